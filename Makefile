@@ -1,0 +1,75 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CTDSM_CELLS := ctdsm_dac1
+PRIM_CELLS := prim_ptap_ring_small prim_ptap_ring_wide prim_ntap_ring_small prim_ntap_ring_wide \
+              prim_current_array_small prim_current_array_mirror prim_mos_nmos prim_mos_pmos prim_passives
+SCHEMATICS := ctdsm_dac1
+LAYOUT_SOURCES := $(wildcard gabbro/*.py gabbro/layout/*.py gabbro/blocks/*.py) scripts/draw_cell.py
+GDS := $(foreach cell,$(CTDSM_CELLS) $(PRIM_CELLS),build/gds/$(cell).gds)
+NETLISTS := $(foreach cell,$(SCHEMATICS),build/xschem/$(cell).spice)
+
+.PHONY: all install views signoff signoff-ctdsm signoff-primitives pending test mc clean
+
+all: install views signoff pending
+
+# INSTALL
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	@for tool in klayout xschem ngspice magic netgen signoff; do \
+	  command -v $$tool >/dev/null || { echo "make: $$tool is missing; .ci/run installs the machine's packages"; exit 1; }; \
+	done
+	test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "make: no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -e '.[test]'
+	touch $@
+
+# LAYOUTS AND NETLISTS
+views: $(GDS) $(NETLISTS)
+
+build/gds/%.gds: $(LAYOUT_SOURCES)
+	mkdir -p build/gds
+	klayout -zz -r scripts/draw_cell.py -rd cell=$* -rd out=$@
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/netlist.sh
+	bash xschem/netlist.sh $* build/xschem
+
+# SIGN-OFF
+# Both configurations run whole, and a failure of either fails make after both have run.
+signoff: views
+	status=0; \
+	signoff run signoff/primitives.toml || status=1; \
+	signoff run signoff/ctdsm.toml || status=1; \
+	exit $$status
+
+signoff-ctdsm: views
+	signoff run signoff/ctdsm.toml
+
+signoff-primitives: views
+	signoff run signoff/primitives.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# TESTS
+test: install
+	$(PYTHON) -m pytest -q
+
+# MONTE CARLO, OUTSIDE CI
+mc: install views
+	signoff sim signoff/ctdsm.toml dac --samples 300
+
+clean:
+	rm -rf build/gds build/xschem build/signoff build/extracted

@@ -1,0 +1,415 @@
+Design review
+=============
+
+This is our table of the findings of the design review of the plan, and of
+five cases raised by a second review of the plan (issue 5). Each row gives the
+failing case with its key figures, the severity, the fix or the reason there is
+none, and the test or run that covers it. The figures in the failing-case and
+fix columns are the reviews' own. The design review worked them out with hand
+calculations, single-device ngspice sweeps on the kit's models and small loop
+models, and the second review found its cases by reading alone. None of these
+figures was measured in this project. Thesis citations refer to *System Design
+of a Wide Bandwidth Continuous-Time Sigma-Delta Modulator*.
+
+So far the project builds ctdsm_dac1, the input DAC, through layout, DRC, LVS
+and extraction in ``signoff run signoff/ctdsm.toml``. It holds 8 NMOS unit
+current sources with steering pairs, sized for 0.1 % unit sigma at about 17 µA
+a unit and about 0.35 V overdrive. Each unit is built from series devices,
+because the models hold only to L = 10 µm. The dac bench prints
+unit_sigma_pct for each of 30 samples into the dac_mismatch row, and the fault
+dac_unit_doubled_mismatch (one unit doubled) must fail spec:dac_mismatch. The
+CI time table holds measured times for these parts. Every other test or run
+named below is not built yet, and the row of the pending list that carries it
+is given in the covered-by column.
+
+Findings of the design review
+-----------------------------
+
+Findings 1 to 10 came from the first round. Findings 11 to 17 were found while
+checking those fixes and in the review of the revision, and the plan took every
+one of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 30 12 26 26
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - DAC1 mismatch
+     - DAC1 errors enter at the input unshaped, because this release has no
+       DWA. In the review's loop model (30 seeded samples at -3 dBFS) the
+       plan's 0.35 % unit sigma left 8 samples under 60 dB, the worst at
+       55.6 dB, while 0.1 % gave 65.5 dB in the worst sample.
+     - Blocks a binding row (sndr_mismatch)
+     - DAC1 is sized for 0.1 % unit sigma (about 550 µm² a unit at 0.35 V
+       overdrive in the review's estimate). The dac_mismatch limit of 0.5 %
+       is unchanged.
+     - Fixed in sizing. ctdsm_dac1 is built to 0.1 % and covered by the
+       dac_mismatch row at 30 samples on the dac bench, with the fault
+       dac_unit_doubled_mismatch. The sndr_mismatch half needs the loop bench
+       and is not built yet (``ctdsm:spec:sndr*``), and neither is the
+       DAC-mismatch sweep of the synthesis study.
+   * - 2
+     - gm1 linearity
+     - At the plan's noise-driven bias (about 30 µA a side, 1.5 kΩ between
+       split tails) the review solved the pair from kit device curves and got
+       HD3 of -32 dBc at tt and -30 dBc at ff_cold for a -3 dBFS input. gm1
+       is ahead of the feedback point, so the loop does not suppress it.
+     - Blocks a binding row (sndr)
+     - Stage 1 runs at 0.6 mA a side with Rs near 1.2 kΩ (after finding 13).
+       The SNDR tone sits near fB/7 on a coherent bin, so that HD3 falls in
+       band and is counted.
+     - Not built yet. A DC sweep of the extracted stage 1 gives ctmodel's
+       cubic term for the sndr rows (``ctdsm:spec:sndr*``), and the im3
+       stretch row (``unbuilt:spec:im3``).
+   * - 3
+     - Transconductor tracking
+     - With fixed bias currents the review found Gm1 at -21 % at ss_hot and
+       +19 % at ff_cold while the DAC currents stayed put, so every Gm/C fell
+       to 0.72 of nominal against 0.91 for DAC/C. Its loop model gave 59.7 dB
+       at ss_hot before noise or mismatch.
+     - Blocks a binding row (sndr)
+     - Stages 2 and 3 and the resonator are biased from a constant-gm
+       reference on rppd, gm1 is degenerated and biased from the ibias
+       mirror, and the DAC units and the reference ladder share that mirror.
+       Every loop coefficient then scales as Ts/(RC). The robustness study
+       adds a Gm·R spread of ±5 %.
+     - Not built yet. The sndr row at ss_hot, ff_cold and ss_fastrc on
+       extracted cells (``ctdsm:spec:sndr*``), and the robustness study of
+       the synthesis.
+   * - 4
+     - ELD and the d2c flow
+     - The plan converted z·L(z) with d2c, which gives the filter for a loop
+       delayed by a whole Ts, and drove it with a 0.25 Ts pulse. In the
+       review's model that loop had an NTF pole at z = -1.99 and gave
+       50.7 dB, and the planned zero-delay agreement test compared two
+       different filters.
+     - Blocks the synthesis tests, risks sndr
+     - The prototype factors out z^-1 (k = 1) as the thesis does, and d2c of
+       the factored filter reproduces equation 3.8. ctdsm's own delay of
+       0.5 Ts + td is handled by pulse matching, and tests tie the two
+       methods at zero delay and at a delay of Ts. The eld_delay row runs
+       from the releasing edge.
+     - Not built yet. The synthesis tests with the reproduction of equation
+       3.8 within the rounding box of equation 3.4
+       (``unbuilt:synthesis:d2c``), and the eld_delay row
+       (``ctdsm:spec:eld_delay*``).
+   * - 5
+     - Comparator metastability
+     - With the DAC switches driven straight from the SR latches, each DAC1
+       edge moved by τ·ln(10 mV/overdrive), and about 7 % of decisions came
+       within 2 mV of a threshold. In the review's loop model this took
+       73.9 dB down to 62.0 dB at a regeneration constant of 22.6 ps and to
+       56.0 dB at 45 ps, while ctmodel and looprun as planned would both
+       pass.
+     - Blocks sndr in silicon while sign-off passes
+     - The code is released on the falling clock edge (finding 11), so no
+       DAC edge depends on the data. A comparator that has not resolved by
+       that edge gives a wrong code, which ctmodel draws from the measured
+       resolution curve.
+     - Not built yet. The loop bench's resolution time against overdrive
+       (``ctdsm:spec:sndr*``), and a row on comparator resolution at ss,
+       1.08 V and -40 C, which waits for the comparator cell
+       (``unbuilt:cell:ctdsm*``).
+   * - 6
+     - The cold slow corner
+     - At ss and 1.08 V the review found the cross-coupled pair's gm at
+       mid-supply to be 162 µS at 125 C but 62 µS at -40 C, because
+       Vthn + \|Vthp\| is 1.005 V cold. Regeneration is 2.6 times slower cold,
+       and both locked ss corners were hot.
+     - Blocks eld_delay unseen
+     - The eld_delay row runs at -40 C and 125 C at every corner (the ``at``
+       key of the locked row). The comparator is chosen and sized at ss,
+       1.08 V and -40 C.
+     - Not built yet. The eld_delay row (``ctdsm:spec:eld_delay*``) and the
+       comparator resolution row (``unbuilt:cell:ctdsm*``).
+   * - 7
+     - ELD ladder values
+     - Driven from 0 and VDD, each bit needs k' of 0.005 to 0.03, which is
+       0.3 to 3.5 MΩ of rppd for Rc. In the review's estimate the resistor's
+       own substrate capacitance is comparable to or larger than Cc, so the
+       thesis's equations 5.5 to 5.8 no longer hold, and the added node
+       capacitance made its loop model diverge.
+     - Risks area and sndr
+     - Each bit switches its Rc and Cc between two reference taps (about
+       0.24 V apart after finding 14), which gives k' near 0.08, Rc near
+       12 Req and resistor capacitance under a tenth of Cc. The ladder is a
+       line of the area budget, and the derivation is redone with the tap
+       swing in place of VDD.
+     - Not built yet. The eld_ladder tests, which rebuild the thesis's
+       Table 9 from its own k and f3dB and check pole and zero on the
+       extracted cell (``unbuilt:synthesis:eld_ladder``), and the ladder
+       transfer that the loop bench measures (``ctdsm:spec:sndr*``).
+   * - 8
+     - Catching an open Rc
+     - In the review's model of a loop with 0.25 Ts of delay, removing the
+       whole direct path still left 72.9 dB, and one Rc of sixteen carries a
+       sixteenth of the path at low frequency. signoff simulates only the
+       named row for a spec fault, so this fault would never fail sndr.
+     - Blocks the faults check
+     - At ctdsm's delay of about 0.65 Ts the loop diverges without its
+       direct path, but an open Rc leaves Cc's step in place. ctmodel is
+       run on each candidate open before the ladder is drawn, and the
+       planted patch is the one shown to fail sndr at every corner. If none
+       does, the fault stays pending with its figures and the ladder is not
+       changed to suit it.
+     - Not built yet. The eld_rc_open fault (``unbuilt:fault:eld_rc_open``)
+       and the ctmodel record in the synthesis note.
+   * - 9
+     - CI time
+     - At about 25 µs per PSP device per solved point, the review estimated
+       about 11 minutes a corner for a 192-cycle looprun and 76 CPU minutes
+       for a loop bench that searched thresholds on the whole quantizer.
+       That is about 129 CPU minutes before DRC, LVS, extraction and tests,
+       against 120 on 2 cores.
+     - Blocks the CI requirement
+     - Every part of CI has a CPU budget, measured and kept in the bench
+       logs. Thresholds are searched on eight comparator instances in one
+       deck, looprun runs the fewest cycles that separate a stable loop from
+       an unstable one, and ``make mc`` stays outside CI.
+     - Partly built. The CI time table holds measured times for the parts
+       that exist (ctdsm_dac1 through sign-off and the dac bench). The
+       looprun (``ctdsm:spec:loop_stability*``), the loop bench
+       (``ctdsm:spec:sndr*``) and the Monte Carlo of the other blocks
+       (``ctdsm:spec:comparator_offset*``) are not built yet, so the total
+       of ``.ci/run`` on 2 cores cannot be judged.
+   * - 10
+     - Noise budget
+     - The plan left out the stage 1 PMOS loads, whose noise current is
+       referred to the input through Gm1 alone. At the first sizing the
+       review found about 12 nV/√Hz from the loads and 17.6 to 21 nV/√Hz in
+       all (27 C to ss_hot), a thermal SNR of 63 to 65 dB.
+     - Fails the stretch row, risks sndr at ss_hot
+     - The budget is held at 125 C with every device. With the bias of
+       finding 13 the plan expects 64 to 65 dB, under the 68 dB stretch row,
+       which is printed as unmet.
+     - Not built yet. The thermal_snr stretch row with noise sources sized
+       from .noise and the static trnoise check
+       (``unbuilt:spec:thermal_snr``).
+   * - 11
+     - Loop delay longer than a clock
+     - With the code held for the next rising edge, the decision of
+       (n-1)Ts reaches the DACs after the sample at nTs. Every path's
+       response at the first sample is then zero, so the NTF's first
+       coefficient (l(1) = 1.325 in the review's model) cannot be matched.
+     - Blocks every SNDR row
+     - The code is released on the falling edge, so the delay is
+       0.5 Ts + td (0.5 to 0.8 Ts). At 0.65 Ts the review's matching gives
+       0.180, 0.672 and 1.418 for the DACs and 0.787 for the direct path,
+       and its model gives 72.4 dB.
+     - Not built yet. The eld_delay row from the releasing edge
+       (``ctdsm:spec:eld_delay*``), the matching tests
+       (``unbuilt:synthesis:d2c``) and the loop bench (``ctdsm:spec:sndr*``).
+   * - 12
+     - RC spread
+     - For an out-of-band gain of 2 at τ = 0.65 Ts, the review's model gave
+       66.2 dB at RC times 1.21 and diverged at RC times 0.81 once τ reached
+       0.75 Ts. A gain of 1.7 stayed stable but gave 60 to 64 dB at RC times
+       1.21.
+     - Blocks sndr at ss_fastrc and the 66 dB target at ss_hot
+     - C1 to C3 are trimmed banks on a 3-bit code (0.8 to 1.25 of nominal in
+       steps of about 7 %), as the thesis concludes in section 4.7. The loop
+       must be stable at every corner with the start-up code (largest
+       capacitance). How the code is found on a chip is case S3.
+     - Not built yet. The sndr rows at ss_fastrc and ss_hot with the trim
+       rule (``ctdsm:spec:sndr*``), and the start-up case of the synthesis
+       study.
+   * - 13
+     - gm1 bias
+     - At Rs = 500 Ω and 0.57 mA a side the review found HD3 of -54.6 dBc at
+       tt. A constant-gm bias swings the current from 0.67 to 1.71 times tt
+       over the corners, which gave -48.5 dBc in the slow cold crossing and
+       -49.9 dBc at ff_cold.
+     - Blocks sndr at tt and ff_cold
+     - Stage 1 is biased from the ibias mirror at 0.6 mA a side with Rs near
+       1.2 kΩ. The review gives -70.4 to -76.2 dBc at every corner and Gm1
+       of about 0.69 mS. The thermal SNR falls to about 64 to 65 dB.
+     - Not built yet. The gm1 cubic term of the extracted stage in the sndr
+       rows (``ctdsm:spec:sndr*``), and the im3 and thermal_snr stretch rows
+       (``unbuilt:spec:im3``, ``unbuilt:spec:thermal_snr``).
+   * - 14
+     - Direct path size
+     - The ladder was sized at 33 mV a side per bit, 1.32 LSB per LSB, which
+       is the direct path for a whole clock of delay. With the matched DACs
+       the review's model gave 56 to 69 dB over τ = 0.5 to 0.65 Ts and
+       quantizer peaks of 5.8 to 7.8 LSB.
+     - Blocks sndr at ff_cold
+     - Each bit moves the node by 0.787 × 25 mV = 19.7 mV a side, with taps
+       about 0.24 V apart, and eld derives k' from the matched path and the
+       quantizer step.
+     - Not built yet. A test that the extracted ladder's step per bit over
+       the quantizer step equals the matched value within 5 % at every
+       corner (``unbuilt:synthesis:eld_ladder``, ``unbuilt:cell:ctdsm*``).
+   * - 15
+     - Tap charge
+     - Each toggle moves Cc·(VH - VL) between the taps. Taken straight from
+       the reference string (9 kΩ at 100 µA), the review found the taps
+       moving about 50 mV and recovering over 1.1 to 3.2 Ts, and its loop
+       model diverged at τ of 0.5 to 0.8 Ts even with 35 pF of decoupling at
+       the longer delays.
+     - Blocks sndr and loop_stability
+     - Two buffers of about 150 to 200 Ω output resistance (about 0.5 mA
+       each) drive VH and VL, with their DC from the reference string. The
+       comparator thresholds come from unloaded taps, and ctmodel carries
+       the buffers' output resistance.
+     - Not built yet. The loop bench with all eight bits toggling and the
+       sndr rows (``ctdsm:spec:sndr*``), and the looprun
+       (``ctdsm:spec:loop_stability*``).
+   * - 16
+     - Stage 3 is lossy
+     - The ladder sets Req·Ceq = Rc·Cc, and keeping Rc's self-capacitance
+       under Cc/10 bounds it. At Ceq = 1.7 pF a side the bound is about
+       3.4 Ts, and the review's ideal-integrator coefficients gave 57 dB at
+       3 Ts (66 to 67 dB once re-matched with the pole).
+     - Blocks sndr with the planned coefficients
+     - Every stage's real time constant is an input of the pulse matching,
+       fitted over the first 6 to 10 samples. Rc·Cc is at least 10 Ts, so Cc
+       is at least 0.24 pF and Ceq at least 2.9 pF a side.
+     - Not built yet. The matching tests (``unbuilt:synthesis:d2c``) and the
+       sndr rows (``ctdsm:spec:sndr*``).
+   * - 17
+     - C1 and its trim
+     - Holding every node to 0.2 V differential, the review found C1 at
+       26.7 pF a side for a Gm1 of 1.33 mS. Grounded banks would take about
+       44,500 µm², and a floating bank's switches at ss and -40 C were 1.3 to
+       6.5 kΩ per 10 µm, with off-state capacitance that keeps about 30 % of
+       a unit in circuit.
+     - Risks the area row
+     - With Gm1 at 0.69 mS, C1 is about 7 pF floating (9 pF at the top
+       code). Each unit's switch is sized for it, the off-state capacitance
+       is counted in the code table, and the trim range (0.8 to 1.25 at
+       every corner) is tested on the extracted bank.
+     - Not built yet. The trim-range test on the extracted bank
+       (``unbuilt:cell:ctdsm*``) and the area row (``ctdsm:spec:area*``).
+
+Cases of the second review
+--------------------------
+
+The five cases of issue 5 are numbered S1 to S5. Each concerns a part that is
+not built yet, so the fix column gives the rule that the part must follow when
+it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 26 10 22 18 10
+
+   * - No.
+     - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - A dead modulator passes loop_stability
+     - If the top schematic swaps the two quantizer inputs, LVS stays clean,
+       the feedback turns positive and dout sticks at all ones or all zeros.
+       looprun removes the fitted sine and DC from a constant code and
+       reports 0 LSB, under the 1.0 LSB limit. A stage without bias or a
+       dead clock path does the same, and the sndr rows never see the
+       top-level wiring.
+     - Blocks loop_stability (every row can pass on a modulator that
+       converts nothing)
+     - looprun fails unless the tone fitted to dout has the expected
+       amplitude and sign for the applied input, within a tolerance stated
+       in the bench, and prints residual_lsb only when it does.
+     - The looprun bench on the extracted modulator
+       (``ctdsm:spec:loop_stability*``).
+     - Not built yet
+   * - S2
+     - Comparator deadline in the loop bench
+     - Comparators start on the rising edge and must resolve by the falling
+       edge, 0.5 Ts later, but the planned loop bench counts a decision as
+       random only if it is unresolved at the end of the low phase (1.0 Ts).
+       In the case's example (1 mV resolves in 0.8 Ts with a 0.1 Ts
+       regeneration constant) only inputs beyond about 20 mV resolve in
+       time, and the bench counts the rest as correct.
+     - Risks sndr at slow cold corners unseen
+     - The loop bench takes the falling edge, less the SR latch's setup
+       time, as the deadline, and models an unresolved comparison as the
+       previous decision held by the SR latch.
+     - The loop bench's resolution measurement (``ctdsm:spec:sndr*``).
+     - Not built yet
+   * - S3
+     - Trim code from RC values that cannot be measured
+     - The calibration sets trim[2:0] from each stage's RC, and the benches
+       take that RC from the extracted stage cells. The block's pins reach
+       no stage node, RC replica or measuring circuit, so the rule cannot be
+       applied to a chip. A fixed code fails too. In the plan's own model
+       the nominal code diverges at RC times 0.81 and τ = 0.75 Ts, and the
+       start-up code on a slow-RC chip gives 58 to 60 dB.
+     - Blocks every SNDR row in use (the rows pass on a code that the chip
+       cannot find)
+     - The calibration uses only the block's pins (for example a code
+       search on dout) or a measurable RC replica, and the loop and looprun
+       benches both choose the code by that same procedure.
+     - No calibration is defined yet. The benches that must apply it are not
+       built yet (``ctdsm:spec:sndr*``, ``ctdsm:spec:loop_stability*``), and
+       the calibration has no pending row of its own.
+     - Still open (and listed)
+   * - S4
+     - DAC switching charge left out of sndr
+     - ctmodel takes each DAC unit's DC current and one delay, but an NRZ
+       unit also makes a charge error at each transition that depends on
+       the previous code and enters at the input unshaped. The case
+       estimates about 4 fC a transition (40 fF on the common-source node
+       moving 0.1 V) against about 108 fC a period for a 35 µA unit.
+     - Risks sndr and sndr_mismatch unseen
+     - ctmodel uses the charge per period of each extracted DAC1 unit for
+       all four pairs of old and new bits, at several loop-node voltages and
+       with the real drivers.
+     - ctdsm_dac1 exists, so the charge per transition of its extracted unit
+       can be measured. That measurement belongs to the loop bench and is not
+       built yet (``ctdsm:spec:sndr*``). Note that the unit is sized for
+       about 17 µA, not 35 µA, so the same charge error would be a larger
+       share of its charge.
+     - Not built yet
+   * - S5
+     - Cc not trimmed with Ceq
+     - Just after a DAC edge the direct path is set by Cc/Ceq. The trim
+       changes C1 to C3 but leaves Cc fixed, so at RC times 0.81 it raises
+       Ceq by 1.235 and the direct path falls from 0.787 to about 0.64, and
+       at RC times 1.21 it rises to about 0.95. Rc cannot correct this
+       before the next sample, Rc·Cc = Req·Ceq no longer holds, and both
+       ends lie outside the ±10 % that the robustness study covers.
+     - Risks sndr at trimmed corners, and a redraw of the ladder after
+       layout
+     - Every Cc is trimmed by the same ratio as its Ceq under the same code,
+       and the direct path is checked on the extracted ladder at every trim
+       code and passive corner. The rule applies to the synthesis study and
+       to the ELD ladder.
+     - The ladder derivation and cell (``unbuilt:synthesis:eld_ladder``,
+       ``unbuilt:cell:ctdsm*``).
+     - Not built yet
+
+Open
+----
+
+Only finding 1 is covered in part today, through the dac_mismatch row on the
+built ctdsm_dac1. Everything else waits for a part:
+
+- The loop bench (``ctdsm:spec:sndr*``) for findings 1 (the sndr_mismatch
+  half), 2, 3, 5, 7, 11, 12, 13, 15 and 16, and for cases S2 and S4.
+- The extracted modulator and looprun (``ctdsm:spec:loop_stability*``) for
+  finding 15 and cases S1 and S3.
+- The trim calibration for case S3, which is still open. A pin-only procedure
+  or a measurable RC replica must be chosen before either bench applies a code.
+- d2c, the pulse matching and the robustness study
+  (``unbuilt:synthesis:d2c``) for findings 4, 11 and 16, and the study sweeps
+  of findings 1, 3 and 12, which have no pending row of their own.
+- The ELD ladder (``unbuilt:synthesis:eld_ladder``,
+  ``unbuilt:fault:eld_rc_open``) for findings 7, 8 and 14 and case S5.
+- The comparator, the quantizer and the delay bench
+  (``ctdsm:spec:eld_delay*``, ``unbuilt:cell:ctdsm*``) for findings 4, 5, 6
+  and 11.
+- Stage 1 with its noise and two-tone runs (``unbuilt:spec:thermal_snr``,
+  ``unbuilt:spec:im3``) for findings 2, 10 and 13.
+- The C1 bank and the top layout (``unbuilt:cell:ctdsm*``,
+  ``ctdsm:spec:area*``) for finding 17.
+- Measured CI times for looprun, the loop bench and the other blocks' Monte
+  Carlo, which finish finding 9.

@@ -1,0 +1,117 @@
+"""Closed substrate and well tap rings."""
+
+import klayout.db as db
+
+from gabbro.layout import tech
+from gabbro.layout.tech import Drawn, box, layer, um
+
+VERSION = "0.1.0"
+
+KINDS = ("ptap", "ntap")
+MIN_WIDTH = 0.36      # one contact row with its Activ enclosure and end caps
+
+
+def tap_strip(cell, kind, strip):
+    """One straight tap: Activ, implant or well, a contact row and Metal1 along its long side."""
+    layout = cell.layout()
+    cell.shapes(layer(layout, tech.ACTIV)).insert(strip)
+    if kind == "ptap":
+        cell.shapes(layer(layout, tech.PSD)).insert(strip.enlarged(tech.PSD_TAP_ENCLOSURE, tech.PSD_TAP_ENCLOSURE))
+    half = tech.CNT_SIZE // 2
+    if strip.width() >= strip.height():
+        y = strip.center().y
+        xs = tech.contact_row(strip.left + tech.CNT_ACT_ENCLOSURE, strip.right - tech.CNT_ACT_ENCLOSURE)
+        centres = [(x, y) for x in xs]
+    else:
+        x = strip.center().x
+        ys = tech.contact_row(strip.bottom + tech.CNT_ACT_ENCLOSURE, strip.top - tech.CNT_ACT_ENCLOSURE)
+        centres = [(x, y) for y in ys]
+    for x, y in centres:
+        cell.shapes(layer(layout, tech.CONT)).insert(box(x - half, y - half, x + half, y + half))
+    cell.shapes(layer(layout, tech.METAL1)).insert(strip)
+    return strip
+
+
+def guard_ring(layout, kind, inner, width=0.5, net=None, name=None, well_fill=False):
+    """A closed tap ring around inner (a db.Box in database units).
+
+    A ptap ring is p+ Activ in pSD, an ntap ring is n+ Activ in its own NWell
+    ring. Each side carries one row of contacts under Metal1 as wide as the
+    Activ, so the Metal1 ring is closed too. The pin is the whole Metal1 ring,
+    named net (vss for ptap and vdd for ntap unless given). well_fill
+    spreads an ntap ring's NWell over the whole inner box, for PMOS devices
+    whose body is the ring.
+    """
+    if well_fill and kind != "ntap":
+        raise ValueError(f"well_fill needs kind 'ntap', not {kind!r}")
+    if kind not in KINDS:
+        raise ValueError(f"kind must be one of {KINDS}, not {kind!r}")
+    if not isinstance(inner, db.Box) or inner.empty() or inner.width() <= 0 or inner.height() <= 0:
+        raise ValueError("inner must be a non-empty db.Box")
+    if width < MIN_WIDTH - 1e-9:
+        raise ValueError(f"width must be at least {MIN_WIDTH} um, not {width:g}")
+    ring_width = um(width)
+    for value in (inner.left, inner.bottom, inner.right, inner.top):
+        if value % tech.GRID:
+            raise ValueError(f"inner box {inner} is off the {tech.GRID} nm grid")
+    net = net or ("vss" if kind == "ptap" else "vdd")
+    name = name or f"{kind}_ring_{inner.width()}x{inner.height()}_w{ring_width}"
+    if layout.cell(name) is not None:
+        raise ValueError(f"name {name!r} is already a cell of the layout")
+
+    cell = layout.create_cell(name)
+    outer = inner.enlarged(ring_width, ring_width)
+
+    # SIDES
+    # Corners belong to the horizontal sides, so the vertical ones stop short
+    # of them and no contact is drawn twice.
+    bottom = box(outer.left, outer.bottom, outer.right, inner.bottom)
+    top = box(outer.left, inner.top, outer.right, outer.top)
+    left = box(outer.left, inner.bottom, inner.left, inner.top)
+    right = box(inner.right, inner.bottom, outer.right, inner.top)
+    for strip in (bottom, top):
+        tap_strip(cell, kind, strip)
+    for strip in (left, right):
+        _vertical_side(cell, kind, strip)
+
+    if kind == "ntap":
+        well = db.Region(outer.enlarged(tech.NW_TAP_ENCLOSURE, tech.NW_TAP_ENCLOSURE))
+        if not well_fill:
+            well -= db.Region(inner.enlarged(-tech.NW_TAP_ENCLOSURE, -tech.NW_TAP_ENCLOSURE))
+        cell.shapes(layer(layout, tech.NWELL)).insert(well)
+
+    drawn = Drawn(cell)
+    for strip in (bottom, top, left, right):
+        drawn.add_pin(net, tech.METAL1, strip)
+    drawn.inner = inner
+    drawn.outer = outer
+    return drawn
+
+
+def _vertical_side(cell, kind, strip):
+    """A side between the corners, with contacts kept clear of the corner contacts."""
+    layout = cell.layout()
+    cell.shapes(layer(layout, tech.ACTIV)).insert(strip)
+    if kind == "ptap":
+        cell.shapes(layer(layout, tech.PSD)).insert(strip.enlarged(tech.PSD_TAP_ENCLOSURE, tech.PSD_TAP_ENCLOSURE))
+    half = tech.CNT_SIZE // 2
+    x = strip.center().x
+    margin = tech.CNT_SPACE - tech.CNT_ACT_ENCLOSURE + 5
+    ys = tech.contact_row(strip.bottom + max(margin, 0) + tech.CNT_ACT_ENCLOSURE, strip.top - max(margin, 0) - tech.CNT_ACT_ENCLOSURE)
+    for y in ys:
+        cell.shapes(layer(layout, tech.CONT)).insert(box(x - half, y - half, x + half, y + half))
+    cell.shapes(layer(layout, tech.METAL1)).insert(strip)
+
+
+def tie_to_ring(cell, ring, strips):
+    """Metal1 from each horizontal tap strip out to the ring's left and right sides.
+
+    A strip joined to the ring only through the substrate leaves its
+    sources on a separate net in extraction, so every strip is strapped.
+    """
+    m1 = layer(cell.layout(), tech.METAL1)
+    for strip in strips:
+        if not (ring.inner.left <= strip.left and strip.right <= ring.inner.right):
+            raise ValueError(f"strip {strip} is not inside the ring {ring.inner}")
+        cell.shapes(m1).insert(box(ring.inner.left - 10, strip.bottom, strip.left + 10, strip.top))
+        cell.shapes(m1).insert(box(strip.right - 10, strip.bottom, ring.inner.right + 10, strip.top))
