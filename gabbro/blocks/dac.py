@@ -17,35 +17,36 @@ SWITCH_PITCH = 4000    # steering pair to steering pair
 RING_GAP = 1000        # contents to the guard ring
 
 
-def unit_outputs(units, segments, doubled=()):
+def unit_outputs(units, segments):
     """Output nets of the array: the diode reference first, so that it takes the centre."""
     outputs = {"ibias": segments}
     for k in range(units):
-        outputs[f"u{k}"] = segments * (2 if k in doubled else 1)
+        outputs[f"u{k}"] = segments
     return outputs
 
 
+@tech.atomic
 def ctdsm_dac(layout, name="ctdsm_dac1", units=8, unit_current=17.25e-6, w=8.0, l=8.0, series=4, segments=2,
-              rows=6, columns=3, switch_w=4.0, switch_l=0.5, doubled=(), pitch=0.5):
+              rows=6, columns=3, switch_w=4.0, switch_l=0.5, pitch=0.5):
     """The DAC cell: units of segments x series devices, each steered to outp (d high) or outn (db high).
 
     unit_current is the design current of a unit, which the bias cell
     delivers into ibias; it sets no geometry and is kept for the benches.
-    doubled lists units drawn with twice the segments.
     """
     if not isinstance(units, int) or units < 1:
         raise ValueError(f"units must be a positive integer, not {units!r}")
     if not 1e-7 <= unit_current <= 1e-3:
         raise ValueError(f"unit_current must be from 0.1 uA to 1 mA, not {unit_current!r}")
-    if any(k not in range(units) for k in doubled):
-        raise ValueError(f"doubled must name units from 0 to {units - 1}, not {doubled!r}")
-    if layout.cell(name) is not None:
-        raise ValueError(f"name {name!r} is already a cell of the layout")
     pitch_units = um(pitch)
+    devices.check_mos("nmos", 2 * switch_w, switch_l, 2, "pair")
+    current_array.assign(unit_outputs(units, segments), rows, columns)
+    for suffix in ("", "_array", "_switch", "_ring"):
+        if layout.cell(name + suffix) is not None:
+            raise ValueError(f"name {name + suffix!r} is already a cell of the layout")
 
     cell = layout.create_cell(name)
     drawn = Drawn(cell)
-    array = current_array.current_array(layout, unit_outputs(units, segments, doubled), rows, columns, w, l, series,
+    array = current_array.current_array(layout, unit_outputs(units, segments), rows, columns, w, l, series,
                                         gate="ibias", name=f"{name}_array")
     cell.insert(db.CellInstArray(array.cell.cell_index(), db.Trans()))
     array_box = array.cell.bbox()

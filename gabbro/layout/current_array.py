@@ -62,6 +62,7 @@ def centroid(grid, net):
     return (sum(r for r, _ in cells) / len(cells), sum(c for _, c in cells) / len(cells))
 
 
+@tech.atomic
 def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", kind="nmos",
                   dummy_rows=1, dummy_columns=1, pitch=0.5, name="current_array"):
     """Segments of series devices (w wide, series x l long) on a rows x columns grid.
@@ -85,8 +86,10 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
         raise ValueError(f"gate net name {gate!r} is empty or reserved")
     grid = assign(outputs, rows, columns)
     pitch_units = um(pitch)
-    if layout.cell(name) is not None:
-        raise ValueError(f"name {name!r} is already a cell of the layout")
+    devices.check_mos(kind, w * series, l, series, "series")
+    for suffix in ("", "_segment", "_dummy_segment", "_dummy_column"):
+        if layout.cell(name + suffix) is not None:
+            raise ValueError(f"name {name + suffix!r} is already a cell of the layout")
 
     cell = layout.create_cell(name)
     segment = devices.mos(layout, kind, w * series, l, series, "series", name=f"{name}_segment")

@@ -15,7 +15,8 @@ MAX_L = 10.0          # longest channel the PSP models are fitted to
 MAX_FINGERS = 64
 
 
-def _check(kind, w, l, fingers, strap):
+def check_mos(kind, w, l, fingers, strap):
+    """Raise ValueError naming the first parameter of mos() that breaks its limit."""
     if kind not in KINDS:
         raise ValueError(f"kind must be one of {KINDS}, not {kind!r}")
     if strap not in STRAPS:
@@ -46,6 +47,7 @@ def _pcell(layout, kind, w, l, fingers):
     return cell
 
 
+@tech.atomic
 def mos(layout, kind, w, l, fingers=1, strap="parallel", name=None):
     """A MOS device from the kit's PCell with its straps.
 
@@ -60,7 +62,7 @@ def mos(layout, kind, w, l, fingers=1, strap="parallel", name=None):
     tied      a dummy; gates joined to the first column, every column is a
               shape of the pin s for the caller to tie down
     """
-    _check(kind, w, l, fingers, strap)
+    check_mos(kind, w, l, fingers, strap)
     name = name or f"{kind}_w{w:g}_l{l:g}_f{fingers}_{strap}".replace(".", "p")
     existing = layout.cell(name)
     if existing is not None:
@@ -163,6 +165,7 @@ CMIM_MIN = 1.14       # MIM.a
 CMIM_MAX = 75.0
 
 
+@tech.atomic
 def rppd(layout, w, l, name=None):
     """A straight rppd resistor from the kit's PCell (no bends), pins a and b at its Metal1 heads."""
     if w < RPPD_MIN_W - 1e-9:
@@ -189,6 +192,7 @@ def rppd(layout, w, l, name=None):
     return drawn
 
 
+@tech.atomic
 def cmim(layout, w, l, name=None):
     """A MIM capacitor from the kit's PCell, pins top (TopMetal1) and bottom (Metal5)."""
     for label_, value in (("w", w), ("l", l)):

@@ -32,6 +32,7 @@ def tap_strip(cell, kind, strip):
     return strip
 
 
+@tech.atomic
 def guard_ring(layout, kind, inner, width=0.5, net=None, name=None, well_fill=False):
     """A closed tap ring around inner (a db.Box in database units).
 

@@ -1,5 +1,7 @@
 """SG13G2 layers and the design rules that gabbro draws to, in database units (1 nm)."""
 
+from contextlib import contextmanager
+from functools import wraps
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -147,3 +149,26 @@ def label(cell, spec, box_, net):
     pin_spec, text_spec = PIN_LAYERS[spec]
     cell.shapes(layer(layout, pin_spec)).insert(box_)
     cell.shapes(layer(layout, text_spec)).insert(db.Text(net, db.Trans(box_.center().x, box_.center().y)))
+
+
+@contextmanager
+def drawing(layout):
+    """Remove every cell made inside the block if it raises, so a refused call leaves the layout as it was."""
+    before = {cell.cell_index() for cell in layout.each_cell()}
+    try:
+        yield
+    except Exception:
+        made = [cell.cell_index() for cell in layout.each_cell() if cell.cell_index() not in before]
+        for index in made:
+            if layout.is_valid_cell_index(index):
+                layout.delete_cell(index)
+        raise
+
+
+def atomic(function):
+    """Decorator for a primitive whose first argument is the layout: a call that raises leaves no cell behind."""
+    @wraps(function)
+    def wrapper(layout, *args, **kwargs):
+        with drawing(layout):
+            return function(layout, *args, **kwargs)
+    return wrapper
