@@ -21,7 +21,14 @@ NETLISTS := $(foreach cell,$(SCHEMATICS),build/xschem/$(cell).spice)
 
 .PHONY: all install views signoff signoff-ctdsm signoff-primitives pending test mc clean
 
-all: install views signoff pending
+# Each step reports its own wall time, so that CI's log holds the budget's figures.
+all:
+	@for step in install views signoff; do \
+	  start=$$SECONDS; \
+	  $(MAKE) --no-print-directory $$step || { echo "time: $$step failed after $$((SECONDS - start)) s"; $(MAKE) --no-print-directory pending; exit 1; }; \
+	  echo "time: $$step $$((SECONDS - start)) s"; \
+	done
+	@$(MAKE) --no-print-directory pending
 
 # INSTALL
 install: $(VENV)/.installed
@@ -49,8 +56,8 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/
 # Both configurations run whole, and a failure of either fails make after both have run.
 signoff: views
 	status=0; \
-	signoff run signoff/primitives.toml || status=1; \
-	signoff run signoff/ctdsm.toml || status=1; \
+	start=$$SECONDS; signoff run signoff/primitives.toml || status=1; echo "time: signoff primitives $$((SECONDS - start)) s"; \
+	start=$$SECONDS; signoff run signoff/ctdsm.toml || status=1; echo "time: signoff ctdsm $$((SECONDS - start)) s"; \
 	exit $$status
 
 signoff-ctdsm: views

@@ -1,0 +1,46 @@
+# gabbro
+
+gabbro is a Python library of analog layout primitives for the IHP SG13G2 process (1.2 V devices). It draws from the kit's SG13_dev PCells with klayout.db and wires with its own channel router. The library is proved by ctdsm, a third-order continuous-time delta-sigma modulator with a 9-level quantizer, clocked at 320 MHz for a 10 MHz band.
+
+## Commands
+
+On a fresh machine, from the repository root:
+
+```
+make        # installs the Python environment, draws every layout, netlists every schematic, runs sign-off
+make test   # runs the tests (after make, because one test reads the sign-off report)
+```
+
+`make mc` runs the dac bench with 300 Monte Carlo samples and stays outside CI. `.ci/run` is what CI runs.
+
+## Tools
+
+The build needs these on PATH, and the machine's image provides them:
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, benches over corners and Monte Carlo, faults |
+| `klayout` | drawing the layouts, with KLAYOUT_PATH at the kit's KLayout folder |
+| `xschem` | netlisting the schematics |
+| `ngspice` | the benches and the mismatch estimate |
+| `magic`, `netgen` | called by `signoff` for LVS and extraction |
+
+The kit is `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 and the packages in `pyproject.toml` are installed into `build/venv` by `make`.
+
+`make` runs `signoff run` on `signoff/primitives.toml` and on `signoff/ctdsm.toml`. The last line of each run is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make` prints at the end. Nothing on that list is signed off.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `gabbro/layout/` | primitives (devices, guard_ring, current_array) and the channel router |
+| `gabbro/blocks/` | generators of the ctdsm cells and the list of cells that `make` draws |
+| `gabbro/characterise/` | measurements on bench output |
+| `xschem/` | schematics and symbols of the ctdsm cells |
+| `cells/` | SPICE netlists of the primitive test cells, written apart from the generators |
+| `benches/` | ngspice decks and their scripts |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted patches) |
+| `doc/` | design notes |
+
+Built files go under `build/` and are not committed.
