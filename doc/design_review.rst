@@ -2,7 +2,7 @@ Design review
 =============
 
 This is our table of the findings of the design review of the plan, and of
-five cases raised by a second review of the plan (issue 5). Each row gives the
+five cases raised by a second review of the plan. Each row gives the
 failing case with its key figures, the severity, the fix or the reason there is
 none, and the test or run that covers it. The figures in the failing-case and
 fix columns are the reviews' own. The design review worked them out with hand
@@ -115,7 +115,7 @@ one of them.
      - Not built yet. The loop bench's resolution time against overdrive
        (``ctdsm:spec:sndr*``), and a row on comparator resolution at ss,
        1.08 V and -40 C, which waits for the comparator cell
-       (``unbuilt:cell:ctdsm*``).
+       (``unbuilt:cell:ctdsm_comparator``).
    * - 6
      - The cold slow corner
      - At ss and 1.08 V the review found the cross-coupled pair's gm at
@@ -127,7 +127,7 @@ one of them.
        key of the locked row). The comparator is chosen and sized at ss,
        1.08 V and -40 C.
      - Not built yet. The eld_delay row (``ctdsm:spec:eld_delay*``) and the
-       comparator resolution row (``unbuilt:cell:ctdsm*``).
+       comparator resolution row (``unbuilt:cell:ctdsm_comparator``).
    * - 7
      - ELD ladder values
      - Driven from 0 and VDD, each bit needs k' of 0.005 to 0.03, which is
@@ -244,7 +244,7 @@ one of them.
        quantizer step.
      - Not built yet. A test that the extracted ladder's step per bit over
        the quantizer step equals the matched value within 5 % at every
-       corner (``unbuilt:synthesis:eld_ladder``, ``unbuilt:cell:ctdsm*``).
+       corner (``unbuilt:synthesis:eld_ladder``, ``unbuilt:cell:ctdsm_eld``).
    * - 15
      - Tap charge
      - Each toggle moves Cc·(VH - VL) between the taps. Taken straight from
@@ -285,12 +285,12 @@ one of them.
        is counted in the code table, and the trim range (0.8 to 1.25 at
        every corner) is tested on the extracted bank.
      - Not built yet. The trim-range test on the extracted bank
-       (``unbuilt:cell:ctdsm*``) and the area row (``ctdsm:spec:area*``).
+       (``unbuilt:cell:ctdsm_stage*``) and the area row (``ctdsm:spec:area*``).
 
 Cases of the second review
 --------------------------
 
-The five cases of issue 5 are numbered S1 to S5. Each concerns a part that is
+The five cases of the second review are numbered S1 to S5. Each concerns a part that is
 not built yet, so the fix column gives the rule that the part must follow when
 it is built.
 
@@ -349,8 +349,8 @@ it is built.
        search on dout) or a measurable RC replica, and the loop and looprun
        benches both choose the code by that same procedure.
      - No calibration is defined yet. The benches that must apply it are not
-       built yet (``ctdsm:spec:sndr*``, ``ctdsm:spec:loop_stability*``), and
-       the calibration has no pending row of its own.
+       built yet, and the reasons of their pending rows (``ctdsm:spec:sndr*``,
+       ``ctdsm:spec:loop_stability*``) name the calibration as undefined.
      - Still open (and listed)
    * - S4
      - DAC switching charge left out of sndr
@@ -384,7 +384,7 @@ it is built.
        code and passive corner. The rule applies to the synthesis study and
        to the ELD ladder.
      - The ladder derivation and cell (``unbuilt:synthesis:eld_ladder``,
-       ``unbuilt:cell:ctdsm*``).
+       ``unbuilt:cell:ctdsm_eld``).
      - Not built yet
 
 Open
@@ -405,11 +405,12 @@ built ctdsm_dac1. Everything else waits for a part:
 - The ELD ladder (``unbuilt:synthesis:eld_ladder``,
   ``unbuilt:fault:eld_rc_open``) for findings 7, 8 and 14 and case S5.
 - The comparator, the quantizer and the delay bench
-  (``ctdsm:spec:eld_delay*``, ``unbuilt:cell:ctdsm*``) for findings 4, 5, 6
+  (``ctdsm:spec:eld_delay*``, ``unbuilt:cell:ctdsm_comparator``,
+  ``unbuilt:cell:ctdsm_quantizer``) for findings 4, 5, 6
   and 11.
 - Stage 1 with its noise and two-tone runs (``unbuilt:spec:thermal_snr``,
   ``unbuilt:spec:im3``) for findings 2, 10 and 13.
-- The C1 bank and the top layout (``unbuilt:cell:ctdsm*``,
+- The C1 bank and the top layout (``unbuilt:cell:ctdsm_stage*``, ``unbuilt:cell:ctdsm``,
   ``ctdsm:spec:area*``) for finding 17.
 - Measured CI times for looprun, the loop bench and the other blocks' Monte
   Carlo, which finish finding 9.

@@ -37,7 +37,7 @@ def ctdsm_dac(layout, name="ctdsm_dac1", units=8, unit_current=17.25e-6, w=8.0, 
         raise ValueError(f"units must be a positive integer, not {units!r}")
     if not 1e-7 <= unit_current <= 1e-3:
         raise ValueError(f"unit_current must be from 0.1 uA to 1 mA, not {unit_current!r}")
-    pitch_units = um(pitch)
+    pitch_units = um(pitch, "pitch")
     devices.check_mos("nmos", 2 * switch_w, switch_l, 2, "pair")
     current_array.assign(unit_outputs(units, segments), rows, columns)
     for suffix in ("", "_array", "_switch", "_ring"):

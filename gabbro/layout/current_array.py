@@ -85,7 +85,7 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
     if not gate or gate == DUMMY:
         raise ValueError(f"gate net name {gate!r} is empty or reserved")
     grid = assign(outputs, rows, columns)
-    pitch_units = um(pitch)
+    pitch_units = um(pitch, "pitch")
     devices.check_mos(kind, w * series, l, series, "series")
     for suffix in ("", "_segment", "_dummy_segment", "_dummy_column"):
         if layout.cell(name + suffix) is not None:

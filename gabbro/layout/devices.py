@@ -34,9 +34,9 @@ def check_mos(kind, w, l, fingers, strap):
         raise ValueError(f"w per finger under 0.3 um must be a multiple of 10 nm, not {finger_w:g}")
     if not MIN_L - 1e-9 <= l <= MAX_L + 1e-9:
         raise ValueError(f"l must be from {MIN_L} to {MAX_L} um, not {l:g}")
-    um(w)
-    um(l)
-    um(finger_w)
+    um(w, "w")
+    um(l, "l")
+    um(finger_w, "w per finger")
 
 
 def _pcell(layout, kind, w, l, fingers):
@@ -172,8 +172,8 @@ def rppd(layout, w, l, name=None):
         raise ValueError(f"w must be at least {RPPD_MIN_W} um, not {w:g}")
     if l < RPPD_MIN_L - 1e-9:
         raise ValueError(f"l must be at least {RPPD_MIN_L} um, not {l:g}")
-    um(w)
-    um(l)
+    um(w, "w")
+    um(l, "l")
     name = name or f"rppd_w{w:g}_l{l:g}".replace(".", "p")
     if layout.cell(name) is not None:
         raise ValueError(f"name {name!r} is already a cell of the layout")
@@ -198,7 +198,7 @@ def cmim(layout, w, l, name=None):
     for label_, value in (("w", w), ("l", l)):
         if not CMIM_MIN - 1e-9 <= value <= CMIM_MAX + 1e-9:
             raise ValueError(f"{label_} must be from {CMIM_MIN} to {CMIM_MAX} um, not {value:g}")
-        um(value)
+        um(value, label_)
     name = name or f"cmim_w{w:g}_l{l:g}".replace(".", "p")
     if layout.cell(name) is not None:
         raise ValueError(f"name {name!r} is already a cell of the layout")

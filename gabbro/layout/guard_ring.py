@@ -51,7 +51,7 @@ def guard_ring(layout, kind, inner, width=0.5, net=None, name=None, well_fill=Fa
         raise ValueError("inner must be a non-empty db.Box")
     if width < MIN_WIDTH - 1e-9:
         raise ValueError(f"width must be at least {MIN_WIDTH} um, not {width:g}")
-    ring_width = um(width)
+    ring_width = um(width, "width")
     for value in (inner.left, inner.bottom, inner.right, inner.top):
         if value % tech.GRID:
             raise ValueError(f"inner box {inner} is off the {tech.GRID} nm grid")

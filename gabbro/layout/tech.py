@@ -74,11 +74,11 @@ NW_NACT_SPACE = 310        # NW.d
 LATCHUP_TAP_DISTANCE = 20000   # LU.b
 
 
-def um(value):
-    """Micrometres to database units, refusing values off the 5 nm grid."""
+def um(value, name="value"):
+    """Micrometres to database units, refusing values off the 5 nm grid (name is the parameter, for the message)."""
     units = round(value / DBU)
     if abs(units * DBU - value) > 1e-9 or units % GRID:
-        raise ValueError(f"{value} um is off the {GRID} nm grid")
+        raise ValueError(f"{name} = {value} um is off the {GRID} nm grid")
     return units
 
 

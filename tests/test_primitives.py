@@ -1,0 +1,358 @@
+import json
+import os
+import shutil
+import subprocess
+import time
+from collections import Counter
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from gabbro.blocks import dac
+from gabbro.layout import current_array, devices, guard_ring, tech
+from gabbro.layout.current_array import assign
+from gabbro.layout.tech import box
+
+ROOT = Path(__file__).resolve().parent.parent
+HASH_SCRIPT = "tests/draw_hashes.py"
+RECORDED = ROOT / "tests" / "cases" / "geometry_hashes.json"
+FAULTS = ROOT / "tests" / "faults"
+HASH_TIMEOUT = 300     # seconds
+RING_INNER = box(0, 0, 5000, 3000)
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout
+
+
+def cell_names(layout):
+    return [cell.name for cell in layout.each_cell()]
+
+
+# GEOMETRY HASHES
+
+def kit_environment():
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    env = dict(os.environ, PDK_ROOT=pdk_root, KLAYOUT_PATH=str(kit))
+    return kit, env
+
+
+def test_geometry_hashes_match_record(tmp_path):
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        pytest.fail("klayout is not on PATH, so the geometry hashes cannot be checked")
+    kit, env = kit_environment()
+    if not kit.is_dir():
+        pytest.fail(f"the kit's klayout folder {kit} is missing, so the SG13_dev PCells cannot be placed")
+
+    out = tmp_path / "hashes.json"
+    command = [klayout, "-zz", "-r", HASH_SCRIPT, "-rd", f"out={out}"]
+    start = time.monotonic()
+    try:
+        result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=HASH_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{HASH_SCRIPT} did not finish within {HASH_TIMEOUT} s")
+    elapsed = time.monotonic() - start
+    if result.returncode != 0:
+        pytest.fail(f"{HASH_SCRIPT} exited with {result.returncode} after {elapsed:.1f} s:\n"
+                    f"{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
+    if not out.is_file():
+        pytest.fail(f"{HASH_SCRIPT} exited cleanly but wrote no {out.name}")
+
+    produced = json.loads(out.read_text())["hashes"]
+    recorded_file = json.loads(RECORDED.read_text())
+    assert "draw_hashes.py" in recorded_file.get("generator", ""), f"{RECORDED.name} does not name its generator"
+    recorded = recorded_file["hashes"]
+    assert produced, f"{HASH_SCRIPT} produced no hashes"
+
+    problems = []
+    for key in sorted(produced.keys() - recorded.keys()):
+        problems.append(f"{key} has no recorded hash: record it by running "
+                        f"klayout -zz -r {HASH_SCRIPT} -rd out=tests/cases/geometry_hashes.json")
+    for key in sorted(produced.keys() & recorded.keys()):
+        if produced[key] != recorded[key]:
+            primitive = key.split(":", 1)[0]
+            problems.append(f"{primitive} geometry changed without a new VERSION ({key})")
+    for key in sorted(recorded.keys() - produced.keys()):
+        problems.append(f"{key} is recorded but {HASH_SCRIPT} no longer draws it")
+    assert not problems, "\n".join(problems)
+
+
+# BAD PARAMETERS
+
+def mos(**changes):
+    args = dict(kind="nmos", w=4.0, l=0.5, fingers=2, strap="parallel")
+    args.update(changes)
+    return lambda layout: devices.mos(layout, **args)
+
+
+def ring(**changes):
+    args = dict(kind="ptap", inner=RING_INNER, width=0.5)
+    args.update(changes)
+    return lambda layout: guard_ring.guard_ring(layout, **args)
+
+
+def array(**changes):
+    args = dict(outputs={"vb": 2, "o1": 2, "o2": 4}, rows=2, columns=4, w=3.0, l=2.0, series=3, gate="vb")
+    args.update(changes)
+    return lambda layout: current_array.current_array(layout, **args)
+
+
+def ctdsm_dac(**changes):
+    args = dict(dac.DAC1)
+    args.update(changes)
+    return lambda layout: dac.ctdsm_dac(layout, "ctdsm_dac1", **args)
+
+
+BAD = {
+    "mos_kind": (mos(kind="cmos"), r"\bkind\b"),
+    "mos_strap": (mos(strap="cross"), r"\bstrap\b"),
+    "mos_fingers_0": (mos(fingers=0), r"\bfingers\b"),
+    "mos_fingers_65": (mos(w=65.0, fingers=65), r"\bfingers\b"),
+    "mos_pair_3_fingers": (mos(w=3.0, fingers=3, strap="pair"), r"\bfingers\b"),
+    "mos_series_1_finger": (mos(w=1.0, fingers=1, strap="series"), r"\bfingers\b"),
+    "mos_finger_w_0p14": (mos(w=0.28, fingers=2), r"\bw per finger\b"),
+    "mos_finger_w_0p145_single": (mos(w=0.145, fingers=1), r"\bw per finger\b"),
+    "mos_finger_w_0p155_off_10nm": (mos(w=0.155, fingers=1), r"\bw per finger\b"),
+    "mos_finger_w_0p225_off_10nm": (mos(w=0.45, fingers=2), r"\bw per finger\b"),
+    "mos_l_under": (mos(l=0.125), r"\bl\b"),
+    "mos_l_over": (mos(l=10.005), r"\bl\b"),
+    "mos_w_off_grid": (mos(w=1.002, fingers=1), r"\bw\b"),
+    "rppd_w": (lambda layout: devices.rppd(layout, 0.495, 5.0), r"\bw\b"),
+    "rppd_l": (lambda layout: devices.rppd(layout, 1.0, 0.495), r"\bl\b"),
+    "cmim_w_under": (lambda layout: devices.cmim(layout, 1.135, 5.0), r"\bw\b"),
+    "cmim_w_over": (lambda layout: devices.cmim(layout, 75.005, 5.0), r"\bw\b"),
+    "cmim_l_under": (lambda layout: devices.cmim(layout, 6.0, 1.135), r"\bl\b"),
+    "cmim_l_over": (lambda layout: devices.cmim(layout, 6.0, 75.005), r"\bl\b"),
+    "ring_kind": (ring(kind="ntub"), r"\bkind\b"),
+    "ring_width": (ring(width=0.355), r"\bwidth\b"),
+    "ring_inner_off_grid": (ring(inner=box(0, 0, 5002, 3000)), r"\binner\b"),
+    "ring_inner_empty": (ring(inner=db.Box()), r"\binner\b"),
+    "ring_inner_flat": (ring(inner=box(0, 0, 5000, 0)), r"\binner\b"),
+    "ring_well_fill_ptap": (ring(well_fill=True), r"\bwell_fill\b"),
+    "array_odd_segments": (array(outputs={"vb": 3, "o1": 1, "o2": 4}), r"\bsegments of vb\b"),
+    "array_short_of_grid": (array(outputs={"vb": 2, "o1": 2}), r"\bsegments \(4\) must fill the grid\b"),
+    "array_over_grid": (array(outputs={"vb": 4, "o1": 2, "o2": 4}), r"\bsegments \(10\) must fill the grid\b"),
+    "array_empty_output": (array(outputs={"vb": 2, "": 2, "o2": 4}), r"\boutput net name\b"),
+    "array_dummy_output": (array(outputs={"vb": 2, "dummy": 2, "o2": 4}), r"\boutput net name\b"),
+    "array_dummy_rows_0": (array(dummy_rows=0), r"\bdummy_rows\b"),
+    "array_dummy_columns_0": (array(dummy_columns=0), r"\bdummy_columns\b"),
+    "array_dummy_gate": (array(gate="dummy"), r"\bgate\b"),
+    "array_kind": (array(kind="pmos"), r"\bkind\b"),
+    "array_pitch_off_grid": (array(pitch=0.502), r"\bpitch\b"),
+    "dac_units_0": (ctdsm_dac(units=0), r"\bunits\b"),
+    "dac_unit_current_low": (ctdsm_dac(unit_current=0.99e-7), r"\bunit_current\b"),
+    "dac_unit_current_high": (ctdsm_dac(unit_current=1.01e-3), r"\bunit_current\b"),
+}
+
+
+@pytest.mark.parametrize("call, pattern", list(BAD.values()), ids=list(BAD))
+def test_bad_parameter_is_refused(call, pattern):
+    layout = new_layout()
+    with pytest.raises(ValueError, match=pattern):
+        call(layout)
+    assert [c for c in layout.each_cell()] == []
+
+
+def test_ring_name_in_use_is_refused():
+    layout = new_layout()
+    layout.create_cell("taken")
+    with pytest.raises(ValueError, match=r"\bname\b"):
+        guard_ring.guard_ring(layout, "ptap", RING_INNER, 0.5, name="taken")
+    assert cell_names(layout) == ["taken"]
+
+
+# JUST INSIDE THE LIMITS
+
+@pytest.mark.parametrize("kind, w, l, fingers, strap", [
+    ("nmos", 0.15, 0.13, 1, "parallel"),
+    ("pmos", 0.15, 10.0, 1, "tied"),
+    ("nmos", 9.6, 0.5, 64, "parallel"),
+    ("nmos", 0.16, 0.5, 1, "parallel"),
+    ("nmos", 0.305, 0.5, 1, "parallel"),
+    ("nmos", 0.6, 0.5, 2, "pair"),
+    ("pmos", 0.3, 0.5, 2, "series"),
+], ids=["min_w_min_l", "max_l", "max_fingers", "finger_w_10nm", "finger_w_0p3_on_5nm", "pair_2", "series_2"])
+def test_mos_limits_pass_check(kind, w, l, fingers, strap):
+    devices.check_mos(kind, w, l, fingers, strap)
+
+
+# Past the checks the primitive places a kit PCell, which plain Python does not
+# have, so a RuntimeError naming SG13_dev shows that the checks let the call through.
+INSIDE = {
+    "rppd_min": lambda layout: devices.rppd(layout, 0.5, 0.5),
+    "cmim_min": lambda layout: devices.cmim(layout, 1.14, 1.14),
+    "cmim_max": lambda layout: devices.cmim(layout, 75.0, 75.0),
+    "array_least": lambda layout: current_array.current_array(layout, {"o1": 2}, 1, 2, 0.15, 0.13, 2,
+                                                              dummy_rows=1, dummy_columns=1),
+    "dac_units_1_current_min": ctdsm_dac(units=1, unit_current=1e-7, rows=2, columns=2),
+    "dac_current_max": ctdsm_dac(unit_current=1e-3),
+}
+
+
+@pytest.mark.parametrize("call", list(INSIDE.values()), ids=list(INSIDE))
+def test_limits_pass_check(call):
+    layout = new_layout()
+    with pytest.raises(RuntimeError, match="SG13_dev"):
+        call(layout)
+    assert [c for c in layout.each_cell()] == []
+
+
+def test_ring_least_width_draws():
+    layout = new_layout()
+    drawn = guard_ring.guard_ring(layout, "ntap", RING_INNER, 0.36, name="least")
+    assert cell_names(layout) == ["least"]
+    assert drawn.outer == RING_INNER.enlarged(360, 360)
+
+
+# COMMON-CENTROID ASSIGNMENT
+
+GRIDS = [
+    ({"a": 2, "b": 2}, 2, 2),
+    ({"vb": 2, "o1": 2, "o2": 4}, 2, 4),
+    ({"a": 2}, 1, 2),
+    ({"a": 4, "b": 2}, 3, 2),
+    ({"a": 8, "b": 4, "c": 2, "d": 2}, 4, 4),
+    ({"a": 2, "b": 6, "c": 12}, 5, 4),
+    (dac.unit_outputs(8, 2), 6, 3),
+    (dac.unit_outputs(8, 2), 3, 6),
+    ({"a": 10, "b": 2, "c": 6, "d": 2, "e": 4, "f": 6}, 6, 5),
+]
+
+
+def cells_of(grid, net):
+    return [(r, c) for r, row in enumerate(grid) for c, value in enumerate(row) if value == net]
+
+
+def distance(rows, columns, r, c):
+    return (Fraction(2 * r - (rows - 1)) ** 2 + Fraction(2 * c - (columns - 1)) ** 2) / 4
+
+
+def check_centroids(grid, outputs, rows, columns):
+    centre = (Fraction(rows - 1, 2), Fraction(columns - 1, 2))
+    for net in outputs:
+        cells = cells_of(grid, net)
+        assert len(cells) == outputs[net], f"{net} holds {len(cells)} cells, not {outputs[net]}"
+        mean = (Fraction(sum(r for r, _ in cells), len(cells)), Fraction(sum(c for _, c in cells), len(cells)))
+        assert mean == centre, f"{net} centroid {mean} is not the grid centre {centre}"
+
+
+@pytest.mark.parametrize("outputs, rows, columns", GRIDS, ids=lambda value: repr(value).replace(" ", ""))
+def test_assign_common_centroid(outputs, rows, columns):
+    grid = assign(outputs, rows, columns)
+    assert len(grid) == rows and all(len(row) == columns for row in grid)
+    assert all(value in outputs for row in grid for value in row), "a cell is left unassigned"
+    check_centroids(grid, outputs, rows, columns)
+
+    # Priority: every cell of an earlier net is at least as near the centre as any cell of a later one.
+    nets = list(outputs)
+    for index, net in enumerate(nets):
+        farthest = max(distance(rows, columns, r, c) for r, c in cells_of(grid, net))
+        for later in nets[index + 1:]:
+            nearest = min(distance(rows, columns, r, c) for r, c in cells_of(grid, later))
+            assert farthest <= nearest, f"{later} sits nearer the centre than {net}"
+
+
+@pytest.mark.parametrize("outputs, rows, columns", GRIDS, ids=lambda value: repr(value).replace(" ", ""))
+def test_assign_first_net_takes_centre_pairs(outputs, rows, columns):
+    grid = assign(outputs, rows, columns)
+    first = next(iter(outputs))
+    everywhere = sorted(distance(rows, columns, r, c) for r in range(rows) for c in range(columns))
+    taken = sorted(distance(rows, columns, r, c) for r, c in cells_of(grid, first))
+    assert taken == everywhere[:outputs[first]]
+
+
+@pytest.mark.parametrize("outputs, rows, columns", [
+    ({"a": 2, "b": 6}, 2, 4),
+    ({"a": 2, "b": 4, "c": 10}, 4, 4),
+    ({"a": 12, "b": 2, "c": 4}, 3, 6),
+])
+def test_assign_unequal_counts_either_order(outputs, rows, columns):
+    reversed_outputs = dict(reversed(list(outputs.items())))
+    forward = assign(outputs, rows, columns)
+    backward = assign(reversed_outputs, rows, columns)
+    check_centroids(forward, outputs, rows, columns)
+    check_centroids(backward, reversed_outputs, rows, columns)
+    counts = Counter(value for row in forward for value in row)
+    assert counts == Counter(value for row in backward for value in row)
+    assert counts == Counter(outputs)
+
+
+@pytest.mark.parametrize("outputs, rows, columns, pattern", [
+    ({"a": 2}, 0, 2, "rows and columns"),
+    ({"a": 2}, 1, -2, "rows and columns"),
+    ({"a": 2}, 1.0, 2, "rows and columns"),
+    ({}, 1, 2, "outputs"),
+    ({"a": 1, "b": 1}, 1, 2, "segments of a"),
+    ({"a": 0, "b": 2}, 1, 2, "segments of a"),
+    ({"a": 2.0}, 1, 2, "segments of a"),
+    ({"": 2}, 1, 2, "output net name"),
+    ({"dummy": 2}, 1, 2, "output net name"),
+    ({"a": 2, "b": 2}, 2, 3, "must fill the grid"),
+    ({"a": 4, "b": 4}, 3, 3, "must fill the grid"),
+])
+def test_assign_refuses(outputs, rows, columns, pattern):
+    with pytest.raises(ValueError, match=pattern):
+        assign(outputs, rows, columns)
+
+
+# TECH HELPERS
+
+@pytest.mark.parametrize("value", [0.001, 0.0025, 0.002, 0.1234, 1.0001, 0.502, -0.003])
+def test_um_refuses_off_grid(value):
+    with pytest.raises(ValueError, match="grid"):
+        tech.um(value)
+
+
+@pytest.mark.parametrize("value, units", [(0.0, 0), (0.005, 5), (0.13, 130), (0.36, 360), (1.14, 1140),
+                                          (75.0, 75000), (-0.005, -5), (17.325, 17325)])
+def test_um_on_grid(value, units):
+    assert tech.um(value) == units
+    assert isinstance(tech.um(value), int)
+
+
+@pytest.mark.parametrize("size, space", [(tech.CNT_SIZE, tech.CNT_SPACE), (tech.VIA_SIZE, tech.VIA_SPACE)])
+def test_contact_row_fits(size, space):
+    for start in range(-60, 65, 5):
+        for span in range(0, 3005, 5):
+            stop = start + span
+            centres = tech.contact_row(start, stop, size, space)
+            count = len(centres)
+            where = f"contact_row({start}, {stop}, {size}, {space}) = {centres}"
+            assert count * size + max(count - 1, 0) * space <= span, where
+            assert (count + 1) * size + count * space > span, f"{where} leaves room for one more"
+            for centre in centres:
+                assert start <= centre - size // 2 and centre + size // 2 <= stop, where
+                assert centre % tech.GRID == 0, where
+            for left, right in zip(centres, centres[1:]):
+                assert right - left - size >= space, where
+
+
+def test_contact_row_empty_span():
+    assert tech.contact_row(100, 100) == []
+    assert tech.contact_row(100, 100 + tech.CNT_SIZE - 5) == []
+    assert tech.contact_row(500, 100) == []
+
+
+# PLANTED FAULTS
+
+def test_fault_patches_apply():
+    patches = sorted(FAULTS.glob("*.patch"))
+    assert patches, f"no fault patch in {FAULTS}"
+    git = shutil.which("git")
+    if git is None:
+        pytest.fail("git is not on PATH, so the fault patches cannot be checked")
+    problems = []
+    for patch in patches:
+        first = patch.read_text().splitlines()[:1]
+        if not first or not first[0].startswith("Deliberate test bug"):
+            problems.append(f"{patch.name} does not begin with 'Deliberate test bug'")
+        result = subprocess.run([git, "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            problems.append(f"{patch.name} does not apply: {result.stderr.strip()}")
+    assert not problems, "\n".join(problems)
