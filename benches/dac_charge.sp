@@ -51,6 +51,11 @@ meas tran q8 integ diff from=25n to=28.125n
 meas tran q9 integ diff from=28.125n to=31.25n
 meas tran q10 integ diff from=31.25n to=34.375n
 meas tran q11 integ diff from=34.375n to=37.5n
+* common node of unit 0 late in a 1 period (to outp) and late in a 0 period (to outn)
+meas tran node_p avg v(xdut.xu0_u) from=11.5n to=12.5n
+meas tran node_n avg v(xdut.xu0_u) from=17.75n to=18.75n
+let node_step_mv = (node_p - node_n) * 1000
+echo "node_step_mv = $&node_step_mv"
 let q00 = (q1 + q5 + q11) / 3
 let q01 = (q2 + q6 + q8) / 3
 let q11 = (q3 + q9) / 2
