@@ -50,6 +50,25 @@ foreach k 0 1 2 3 4 5 6 7
   alter vd$k dc = 0
   alter vdb$k dc = $high
 end
+
+* every unit into outp, at both ends of the loop node range
+foreach k 0 1 2 3 4 5 6 7
+  alter vd$k dc = $high
+  alter vdb$k dc = 0
+end
+alter voutp dc = 0.6
+alter voutn dc = 0.6
+op
+let low = -i(voutp) * 1e6
+set low = "$&low"
+alter voutp dc = 0.8
+alter voutn dc = 0.8
+op
+let high_out = -i(voutp) * 1e6
+echo "all_units_at_0v6_ua = $low"
+echo "all_units_at_0v8_ua = $&high_out"
+let output_step_pct = 100 * (high_out - $low) / $low
+echo "output_step_pct = $&output_step_pct"
 .endc
 
 .end

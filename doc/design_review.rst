@@ -7,18 +7,19 @@ failing case with its key figures, the severity, the fix or the reason there is
 none, and the test or run that covers it. The figures in the failing-case and
 fix columns are the reviews' own. The design review worked them out with hand
 calculations, single-device ngspice sweeps on the kit's models and small loop
-models, and the second review found its cases by reading alone. None of these
-figures was measured in this project. Thesis citations refer to *System Design
-of a Wide Bandwidth Continuous-Time Sigma-Delta Modulator*.
+models, and the second review found its cases by reading alone. None of those
+figures was measured in this project. The few figures measured here stand in
+the covered-by column with the run that made them. Thesis citations refer to
+*System Design of a Wide Bandwidth Continuous-Time Sigma-Delta Modulator*.
 
 So far the project builds ctdsm_dac1, the input DAC, through layout, DRC, LVS
 and extraction in ``signoff run signoff/ctdsm.toml``. It holds 8 NMOS unit
-current sources with steering pairs, sized for 0.1 % unit sigma at about 17 µA
-a unit and about 0.35 V overdrive. Each unit is built from series devices,
-because the models hold only to L = 10 µm. The dac bench prints
-unit_sigma_pct for each of 30 samples into the dac_mismatch row, and the fault
-dac_unit_doubled_mismatch (one unit doubled) must fail spec:dac_mismatch. The
-CI time table holds measured times for these parts. Every other test or run
+current sources with steering pairs, sized for 0.1 % unit sigma with 512 µm²
+of gate for 17.25 µA a unit. Each unit is built from series devices, because
+the models hold only to L = 10 µm. The dac bench prints unit_sigma_pct for
+each of 30 samples into the dac_mismatch row (0.093 % mean at tt), and the
+fault dac_unit_doubled_mismatch (one unit doubled) fails spec:dac_mismatch.
+The CI time note holds measured times for these parts. Every other test or run
 named below is not built yet, and the row of the pending list that carries it
 is given in the covered-by column.
 
@@ -50,8 +51,9 @@ one of them.
        overdrive in the review's estimate). The dac_mismatch limit of 0.5 %
        is unchanged.
      - Fixed in sizing. ctdsm_dac1 is built to 0.1 % and covered by the
-       dac_mismatch row at 30 samples on the dac bench, with the fault
-       dac_unit_doubled_mismatch. The sndr_mismatch half needs the loop bench
+       dac_mismatch row at 30 samples on the dac bench (0.093 % mean at tt in
+       ``signoff run signoff/ctdsm.toml``, figures in the DAC1 design note),
+       with the fault dac_unit_doubled_mismatch. The sndr_mismatch half needs the loop bench
        and is not built yet (``ctdsm:spec:sndr*``), and neither is the
        DAC-mismatch sweep of the synthesis study.
    * - 2
@@ -363,12 +365,16 @@ it is built.
      - ctmodel uses the charge per period of each extracted DAC1 unit for
        all four pairs of old and new bits, at several loop-node voltages and
        with the real drivers.
-     - ctdsm_dac1 exists, so the charge per transition of its extracted unit
-       can be measured. That measurement belongs to the loop bench and is not
-       built yet (``ctdsm:spec:sndr*``). Note that the unit is sized for
-       about 17 µA, not 35 µA, so the same charge error would be a larger
-       share of its charge.
-     - Not built yet
+     - ctdsm_dac1 exists, and the dac_charge bench measures the charge per
+       transition of its extracted unit 0 with the outputs 0.1 V apart:
+       5.69 fC at tt and 7.23 fC at ff_cold, 10.5 % and 13.3 % of the unit's
+       charge per period, because the unit's common node steps by 72 to 93 mV
+       and carries 80 to 100 fF (``signoff sim signoff/ctdsm.toml dac_charge
+       --corner C``, figures in the DAC1 design note). The case holds, with a
+       larger error than it estimated. Feeding these charges to ctmodel
+       belongs to the loop bench, which is not built yet
+       (``ctdsm:spec:sndr*``).
+     - Not built yet (the case is confirmed by measurement)
    * - S5
      - Cc not trimmed with Ceq
      - Just after a DAC edge the direct path is set by Cc/Ceq. The trim

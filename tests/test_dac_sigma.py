@@ -14,7 +14,7 @@ def log_of(currents):
     return "\n".join(f"dac unit {k} current {value:.6E}" for k, value in enumerate(currents)) + "\n"
 
 
-# SIGMA BY HAND
+# SIGMA OF KNOWN CURRENTS
 def test_sigma_of_known_currents():
     currents = [1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8e-6]
     # mean 4.5 uA, sum of squared deviations 42 uA^2 over 7, so sigma = sqrt(6) uA

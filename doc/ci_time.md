@@ -1,0 +1,27 @@
+# CI time
+
+CI must end within 60 minutes on a 2-core machine. We measure each part of `.ci/run` from the times it prints (`ci-time:` for its own steps, `time:` for the steps of `make`, and the seconds that `signoff run` gives for each check).
+
+The figures below come from one run of `.ci/run` on a clean clone at commit 4387b69, pinned to two cores of an 8-core machine:
+
+```
+git clone -q . ../ci-clean && cd ../ci-clean && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
+```
+
+`nproc` reported 2 cores inside the run. The times are wall-clock seconds on those two cores, so a part's CPU time is at most twice its figure. CPU time was not measured separately.
+
+| part | what runs | wall time on 2 cores | plan's budget (CPU minutes) |
+|---|---|---|---|
+| packages | `apt-get install make git patch` | 4 s | 10, with the tests |
+| install | Python venv and the package with its test extras | 34 s | (in the 10 above) |
+| views | 10 layouts by KLayout, 1 schematic netlist by xschem | 34 s | 15, with DRC, LVS and extraction |
+| sign-off of the primitives | DRC 17 s, LVS 8 s, extraction 8 s, 9 cells | 17 s | (in the 15 above) |
+| sign-off of ctdsm | DRC 17 s, LVS 2 s, extraction 2 s of ctdsm_dac1, the dac bench at 30 samples 40 s, the fault dac_unit_doubled_mismatch 75 s | 117 s | DAC Monte Carlo in 5, faults in the loop bench's 15 |
+| tests | `make test`, 207 tests | 7 s | (in the 10 above) |
+| total | | 213 s | 77 |
+
+Sign-off runs its checks in parallel, so the seconds of the checks add up to more than the wall time of the run.
+
+## What is not measured yet
+
+The loop bench, looprun, the comparator Monte Carlo and the delay bench are not built, so their parts of the budget (15, 30, 5 and 2 CPU minutes) hold no measurement. The layouts of the other cells are not built either. The fault runs are the largest part so far at 75 s for one fault, because each planted fault rebuilds the views of its copy and repeats the 30 samples of its row.
