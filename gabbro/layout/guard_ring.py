@@ -11,21 +11,24 @@ KINDS = ("ptap", "ntap")
 MIN_WIDTH = 0.36      # one contact row with its Activ enclosure and end caps
 
 
-def tap_strip(cell, kind, strip):
-    """One straight tap: Activ, implant or well, a contact row and Metal1 along its long side."""
+def tap_strip(cell, kind, strip, end_margin=0):
+    """One straight tap: Activ, implant or well, a contact row and Metal1 along its long side.
+
+    end_margin keeps the contacts that much further from both ends, clear of
+    the contacts of a strip that meets this one.
+    """
     layout = cell.layout()
     cell.shapes(layer(layout, tech.ACTIV)).insert(strip)
     if kind == "ptap":
         cell.shapes(layer(layout, tech.PSD)).insert(strip.enlarged(tech.PSD_TAP_ENCLOSURE, tech.PSD_TAP_ENCLOSURE))
     half = tech.CNT_SIZE // 2
+    inset = end_margin + tech.CNT_ACT_ENCLOSURE
     if strip.width() >= strip.height():
         y = strip.center().y
-        xs = tech.contact_row(strip.left + tech.CNT_ACT_ENCLOSURE, strip.right - tech.CNT_ACT_ENCLOSURE)
-        centres = [(x, y) for x in xs]
+        centres = [(x, y) for x in tech.contact_row(strip.left + inset, strip.right - inset)]
     else:
         x = strip.center().x
-        ys = tech.contact_row(strip.bottom + tech.CNT_ACT_ENCLOSURE, strip.top - tech.CNT_ACT_ENCLOSURE)
-        centres = [(x, y) for y in ys]
+        centres = [(x, y) for y in tech.contact_row(strip.bottom + inset, strip.top - inset)]
     for x, y in centres:
         cell.shapes(layer(layout, tech.CONT)).insert(box(x - half, y - half, x + half, y + half))
     cell.shapes(layer(layout, tech.METAL1)).insert(strip)
@@ -65,7 +68,7 @@ def guard_ring(layout, kind, inner, width=0.5, net=None, name=None, well_fill=Fa
 
     # SIDES
     # Corners belong to the horizontal sides, so the vertical ones stop short
-    # of them and no contact is drawn twice.
+    # of them and keep their contacts clear of the corner contacts.
     bottom = box(outer.left, outer.bottom, outer.right, inner.bottom)
     top = box(outer.left, inner.top, outer.right, outer.top)
     left = box(outer.left, inner.bottom, inner.left, inner.top)
@@ -73,7 +76,7 @@ def guard_ring(layout, kind, inner, width=0.5, net=None, name=None, well_fill=Fa
     for strip in (bottom, top):
         tap_strip(cell, kind, strip)
     for strip in (left, right):
-        _vertical_side(cell, kind, strip)
+        tap_strip(cell, kind, strip, end_margin=tech.CNT_SPACE - tech.CNT_ACT_ENCLOSURE + 5)
 
     if kind == "ntap":
         well = db.Region(outer.enlarged(tech.NW_TAP_ENCLOSURE, tech.NW_TAP_ENCLOSURE))
@@ -87,21 +90,6 @@ def guard_ring(layout, kind, inner, width=0.5, net=None, name=None, well_fill=Fa
     drawn.inner = inner
     drawn.outer = outer
     return drawn
-
-
-def _vertical_side(cell, kind, strip):
-    """A side between the corners, with contacts kept clear of the corner contacts."""
-    layout = cell.layout()
-    cell.shapes(layer(layout, tech.ACTIV)).insert(strip)
-    if kind == "ptap":
-        cell.shapes(layer(layout, tech.PSD)).insert(strip.enlarged(tech.PSD_TAP_ENCLOSURE, tech.PSD_TAP_ENCLOSURE))
-    half = tech.CNT_SIZE // 2
-    x = strip.center().x
-    margin = tech.CNT_SPACE - tech.CNT_ACT_ENCLOSURE + 5
-    ys = tech.contact_row(strip.bottom + max(margin, 0) + tech.CNT_ACT_ENCLOSURE, strip.top - max(margin, 0) - tech.CNT_ACT_ENCLOSURE)
-    for y in ys:
-        cell.shapes(layer(layout, tech.CONT)).insert(box(x - half, y - half, x + half, y + half))
-    cell.shapes(layer(layout, tech.METAL1)).insert(strip)
 
 
 def tie_to_ring(cell, ring, strips):
