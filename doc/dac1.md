@@ -30,7 +30,7 @@ The channel router wires each row. The drains leave on Metal3 to the right, wher
 
 ## Results
 
-Figures of `signoff run signoff/ctdsm.toml` and `signoff sim signoff/ctdsm.toml BENCH --corner C` at commit 4387b69, on the Magic extraction. The dac bench holds both outputs at 0.7 V and measures each unit alone into `outp`, then all units together with both outputs at 0.6 V and at 0.8 V. The rows without mismatch come from `--samples 0`, and ss_fastrc repeats ss_hot for the DAC, whose devices see no passive skew.
+Figures of `signoff run signoff/ctdsm.toml` and `signoff sim signoff/ctdsm.toml BENCH --corner C` at commit e747b5a, on the Magic extraction. The dac bench holds both outputs at 0.7 V and measures each unit alone into `outp`, then all units together with both outputs at 0.6 V and at 0.8 V. The rows without mismatch come from `--samples 0`, and ss_fastrc repeats ss_hot for the DAC, whose devices see no passive skew.
 
 | figure | tt | ss_hot | ff_cold | ss_fastrc |
 |---|---|---|---|---|
@@ -38,9 +38,9 @@ Figures of `signoff run signoff/ctdsm.toml` and `signoff sim signoff/ctdsm.toml 
 | unit_sigma_pct, largest of 30 samples | 0.142 % | 0.102 % | 0.180 % | 0.102 % |
 | unit current, range of the 30 sample means | 17.22 to 17.29 µA | 17.10 to 17.15 µA | 17.30 to 17.39 µA | 17.10 to 17.15 µA |
 | ibias pin voltage | 0.622 V | 0.736 V | 0.543 V | 0.736 V |
-| all eight units into outp, outputs at 0.6 V (no mismatch) | 137.52 µA | 136.20 µA | 138.09 µA | |
-| the same, outputs at 0.8 V | 138.36 µA | 137.11 µA | 139.26 µA | |
-| rise of the full-scale current from 0.6 V to 0.8 V | 0.61 % | 0.66 % | 0.85 % | |
+| all eight units into outp, outputs at 0.6 V (no mismatch) | 137.52 µA | 136.20 µA | 138.09 µA | 136.20 µA |
+| the same, outputs at 0.8 V | 138.36 µA | 137.11 µA | 139.26 µA | 137.11 µA |
+| rise of the full-scale current from 0.6 V to 0.8 V | 0.61 % | 0.66 % | 0.85 % | 0.66 % |
 | charge error per transition, outputs 0.1 V apart | 5.69 fC (10.5 %) | 3.33 fC (6.2 %) | 7.23 fC (13.3 %) | 3.33 fC (6.2 %) |
 | step of the unit's common node at a transition | 72 mV | 34 mV | 93 mV | 34 mV |
 
@@ -56,7 +56,7 @@ The dac_charge bench toggles unit 0 through every pair of old and new bits, with
 
 ## Open
 
-- The charge per transition is measured but not yet used. The loop bench must feed it to ctmodel per unit, per pair of bits and per output voltage (second review, case S4), and that decides whether DAC1 needs a cascode at the steering pair.
+- The charge per transition is measured on unit 0 only. The unit nets run to their spines and steering pairs over different lengths, so the other units can differ, and the measurement is not used yet. The loop bench must measure every unit and feed the charges to ctmodel per unit, per pair of bits and per output voltage (second review, case S4), and that decides whether DAC1 needs a cascode at the steering pair.
 - A unit gives 0.6 to 0.85 % more current into an output at 0.8 V than at 0.6 V. With the outputs apart, a unit's current then depends on the side it is steered to, which is a signal-dependent error like the charge per transition. The loop bench must carry it too.
 - The quantizer-to-DAC delay (eld_delay row) needs the quantizer and its drivers, which are not built.
 - `ibias` will come from ctdsm_bias, which is not built. The benches feed it from an ideal current source.

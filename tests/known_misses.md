@@ -1,0 +1,3 @@
+# Known misses
+
+Test cases that fail and are kept, with their reasons. None at present.
