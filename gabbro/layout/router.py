@@ -2,20 +2,14 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from gabbro.layout.tech import GRID, METAL2, METAL3, VIA2
+from gabbro.layout.tech import MN_MIN_AREA as METAL_AREA
+from gabbro.layout.tech import MN_SPACE as METAL_SPACE
+from gabbro.layout.tech import MN_WIDTH as METAL_WIDTH
+from gabbro.layout.tech import VIA_ENDCAP as VIA_END
+from gabbro.layout.tech import VIA_SIZE, VIA_SPACE
+
 VERSION = "0.1.0"
-
-# PROCESS RULES (nm, with a database unit of 1 nm)
-GRID = 5
-METAL_WIDTH = 200  # M2.a, M3.a
-METAL_SPACE = 210  # M2.b, M3.b
-METAL_AREA = 144000  # M2.d, M3.d in nm^2
-VIA_SIZE = 190  # V2.a
-VIA_SPACE = 220  # V2.b
-VIA_END = 50  # V2.c1
-
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
 
 DEFAULT_PITCH = 500
 EXIT_SIDES = ("left", "right", "both")
