@@ -19,7 +19,7 @@ LAYOUT_SOURCES := $(wildcard gabbro/*.py gabbro/layout/*.py gabbro/blocks/*.py) 
 GDS := $(foreach cell,$(CTDSM_CELLS) $(PRIM_CELLS),build/gds/$(cell).gds)
 NETLISTS := $(foreach cell,$(SCHEMATICS),build/xschem/$(cell).spice)
 
-.PHONY: all install views signoff signoff-ctdsm signoff-primitives pending test mc clean
+.PHONY: all install views signoff signoff-ctdsm signoff-primitives pending test mc estimates study thesis-fixtures clean
 
 # Each step reports its own wall time, so that CI's log holds the budget's figures.
 all:
@@ -71,12 +71,28 @@ pending:
 	@cat signoff/pending
 
 # TESTS
+# The models are small matrices, so BLAS threads only cost time.
 test: install
-	$(PYTHON) -m pytest -q
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
 # MONTE CARLO, OUTSIDE CI
 mc: install views
 	signoff sim signoff/ctdsm.toml dac --samples 300
+
+# SYNTHESIS STUDY, OUTSIDE CI
+# estimates runs ngspice on the kit and writes doc/synthesis/kit_estimates.json,
+# study reads it and writes doc/synthesis/study.json, tables.md and the plots.
+estimates: install
+	$(PYTHON) benches/kit_estimates.py
+
+study: install
+	$(PYTHON) -m pip install -q -e '.[study]'
+	$(PYTHON) scripts/synthesis_study.py
+
+# THESIS is the plain-text copy of the thesis on a wide-bandwidth CT sigma-delta modulator.
+thesis-fixtures: install
+	test -n "$(THESIS)" || { echo "make: set THESIS to the thesis text"; exit 1; }
+	$(PYTHON) scripts/thesis_fixtures.py $(THESIS)
 
 clean:
 	rm -rf build/gds build/xschem build/signoff build/extracted

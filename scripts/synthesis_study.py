@@ -1,0 +1,460 @@
+"""The ctdsm synthesis study: writes doc/synthesis/study.json, tables.md and the plots.
+
+Run from the repository root:  python scripts/synthesis_study.py [--workers N]
+It reads doc/synthesis/kit_estimates.json (benches/kit_estimates.py).
+"""
+
+import os
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import argparse  # noqa: E402
+import json  # noqa: E402
+import math  # noqa: E402
+import subprocess  # noqa: E402
+import sys  # noqa: E402
+import time  # noqa: E402
+from dataclasses import replace  # noqa: E402
+from multiprocessing import Pool  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.getcwd())
+
+from gabbro.synthesis import ctmodel, design, eld, ntf, scaling, simulate, topology, trim  # noqa: E402
+
+OUT = "doc/synthesis"
+KIT = os.path.join(OUT, "kit_estimates.json")
+TS = 3.125e-9
+FS = 1 / TS
+UNIT = 0.025                    # V differential per quantizer unit
+BOLTZMANN = 1.380649e-23
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_fastrc")
+TD = {"tt": 0.15, "ss_hot": 0.30, "ff_cold": 0.05, "ss_fastrc": 0.30}    # assumed until the delay bench exists
+SAMPLES = 2 ** 15
+SWITCH_SETTLING = 0.05          # a trim unit's R_on C_unit, in Ts
+TAP_BUFFER_OHM = 175.0
+LADDER_MISMATCH = 0.01          # per-bit sigma of Rc and Cc
+DAC_SIGMA = (0.001, 0.005, 0.005)
+COMPARATOR_SIGMA_V = 0.004
+DAC1_GM_OVER_ID = 5.0           # long-channel unit sources
+SEEDS = range(1, 31)
+
+
+# KIT FIGURES
+def kit_figures():
+    with open(KIT, encoding="utf-8") as source:
+        kit = json.load(source)
+    figures = kit["figures"]
+    tt = figures["tt"]
+    corners = {}
+    for name in CORNERS:
+        corner = figures[name]
+        rc = (corner["rppd"]["w0.5um"]["sheet_ohm_per_square"] / tt["rppd"]["w0.5um"]["sheet_ohm_per_square"]
+              * corner["cmim"]["ff_per_um2"] / tt["cmim"]["ff_per_um2"])
+        temperature = kit["corners"][name]["temperature_c"] + 273.15
+        gm1 = corner["gm1"]["gm1_s"]
+        dac1_unit = gm1 * UNIT
+        dac_noise = 8 * 4 * BOLTZMANN * temperature * (2 / 3) * DAC1_GM_OVER_ID * dac1_unit
+        stage1 = corner["noise"]["input_nv"] * 1e-9
+        density = math.sqrt(stage1 ** 2 + dac_noise / gm1 ** 2)
+        switch = corner["switch"]
+        corners[name] = {
+            "rc": rc,
+            "resistor": corner["rppd"]["w0.5um"]["sheet_ohm_per_square"] / tt["rppd"]["w0.5um"]["sheet_ohm_per_square"],
+            "gm1_s": gm1,
+            "gm1_rdeg": corner["gm1"]["gm1_rdeg"],
+            "hd3_dbc": corner["gm1"]["hd3_fft_dbc"],
+            "cubic": -corner["gm1"]["cubic_per_v2"] * UNIT ** 2,
+            "stage1_nv": stage1 * 1e9,
+            "dac1_nv": math.sqrt(dac_noise) / gm1 * 1e9,
+            "input_nv": density * 1e9,
+            "noise_units": (density / UNIT) ** 2 * FS,
+            "switch_product": switch["on_ohm"] * switch["off_ff"] * 1e-15,
+            "rppd_ff_per_kohm": corner["rppd"]["w0.5um"]["cap_ff_per_kohm"],
+            "cmim_ff_per_um2": corner["cmim"]["ff_per_um2"],
+            "tau": 0.5 + TD[name],
+        }
+    return kit, corners
+
+
+def thermal_snr(density_nv):
+    signal = (0.2 * 10 ** (-3 / 20)) ** 2 / 2
+    return 10 * math.log10(signal / ((density_nv * 1e-9) ** 2 * 10e6))
+
+
+# RUNS
+def base_model(tau=None, choice=design.CHOICE):
+    loop, coefficients = design.matched(choice)
+    model = ctmodel.nominal(loop, coefficients, choice.tau)
+    return model if tau is None else replace(model, tau=tau)
+
+
+def measure(model, samples=SAMPLES, seed=1):
+    try:
+        value, result = ctmodel.sndr(model, samples=samples, seed=seed)
+        return {"sndr_db": round(value, 2), "peaks": [round(float(p), 3) for p in result.peaks(ctmodel.SETTLE)]}
+    except ctmodel.Diverged:
+        return {"sndr_db": None, "diverged": True}
+
+
+def task_amplitude(h_inf, amplitude):
+    shape = ntf.design(3, 16, h_inf)
+    return h_inf, amplitude, round(simulate.sqnr(shape, amplitude), 2)
+
+
+def task_robust(rc, tau, gmr, direct):
+    model = ctmodel.corner(base_model(tau), rc=rc, gmr=gmr, direct=direct)
+    return {"rc": rc, "tau": tau, "gmr": gmr, "direct": direct, **measure(model)}
+
+
+def task_delay(tau):
+    return {"tau": tau, **measure(base_model(tau))}
+
+
+def task_gain(h_inf, rc, tau):
+    choice = replace(design.CHOICE, h_inf=h_inf)
+    model = ctmodel.corner(base_model(tau, choice), rc=rc)
+    return {"h_inf": h_inf, "rc": rc, "tau": tau, **measure(model)}
+
+
+def task_startup(name, rc, tau, factor):
+    model = ctmodel.corner(base_model(tau), rc=rc, trim=factor)
+    return {"corner": name, "rc": rc, "tau": tau, "factor": factor, **measure(model)}
+
+
+def corner_model(corner, factor, tap_lag, noise=True, cubic=True):
+    model = replace(base_model(corner["tau"]), tap_lag=tap_lag,
+                    noise=corner["noise_units"] if noise else 0.0, cubic=corner["cubic"] if cubic else 0.0)
+    return ctmodel.corner(model, rc=corner["rc"], trim=factor)
+
+
+def task_corner(name, corner, factor, tap_lag):
+    quantization = measure(corner_model(corner, factor, tap_lag, noise=False, cubic=False))
+    everything = measure(corner_model(corner, factor, tap_lag))
+    return {"corner": name, "factor": factor, "quantization": quantization, "all": everything}
+
+
+def draw(model, seed, dac_only=False):
+    generator = np.random.default_rng(seed)
+    dac = tuple(np.asarray(d) * (1 + sigma * generator.standard_normal(ctmodel.UNITS))
+                for d, sigma in zip(model.dac, DAC_SIGMA if not dac_only else (DAC_SIGMA[0], 0, 0)))
+    if dac_only:
+        return replace(model, dac=dac)
+    offsets = generator.standard_normal(ctmodel.UNITS) * COMPARATOR_SIGMA_V / UNIT
+    capacitive = np.asarray(model.direct_capacitive) * (1 + LADDER_MISMATCH * generator.standard_normal(ctmodel.UNITS))
+    resistive = np.asarray(model.direct_resistive) * (1 + LADDER_MISMATCH * generator.standard_normal(ctmodel.UNITS))
+    return replace(model, dac=dac, thresholds=tuple(np.asarray(model.thresholds) + offsets),
+                   direct_capacitive=tuple(capacitive), direct_resistive=tuple(resistive))
+
+
+def task_mismatch(seed, corner, factor, tap_lag):
+    alone = measure(draw(base_model(), seed, dac_only=True), seed=seed)
+    everything = measure(draw(corner_model(corner, factor, tap_lag), seed), seed=seed)
+    return {"seed": seed, "dac1_alone": alone, "all": everything}
+
+
+def opened(model, kind, k_prime, outputs=8):
+    """The model with an Rc open, from the per-side conductance of the stage 3 node.
+
+    Each side's node has G = 1/R3 + sum of 1/Rc over the connected bits. A
+    bit's DC gain is its 1/Rc over G, and the node's pole is G/C. The
+    differential values are the means of the two sides. The resonator's own
+    gain stays, so its natural frequency moves with the pole.
+    """
+    connected = np.ones((2, outputs))
+    if kind == "one_rc":
+        connected[0, 0] = 0
+    elif kind == "one_strap":
+        connected[0, :] = 0
+    elif kind == "both_straps":
+        connected[:, :] = 0
+    elif kind != "none":
+        raise ValueError(f"unknown open {kind!r}")
+    conductance = (1 - outputs * k_prime) + k_prime * connected.sum(axis=1)    # in units of 1/Req
+    gain = k_prime * connected / conductance[:, None]                            # per side and bit
+    resistive = np.asarray(model.direct_resistive) * gain.mean(axis=0) / k_prime
+    loop = model.loop
+    p3 = loop.p3 * conductance.mean()
+    g = loop.g
+    resonance = math.sqrt(g * loop.c2 + loop.p2 * p3)
+    return replace(model, loop=replace(loop, p3=p3, resonance=resonance), direct_resistive=tuple(resistive))
+
+
+def task_open(name, corner, factor, tap_lag, kind, k_prime):
+    model = opened(corner_model(corner, factor, tap_lag), kind, k_prime)
+    return {"corner": name, "open": kind, **measure(model)}
+
+
+def task_spectrum():
+    model = base_model()
+    k = simulate.coherent_bin(SAMPLES, 1 / (7 * 32))
+    amplitude = 8 * 10 ** (-3 / 20) * float(np.mean(model.dac[0])) / model.input_gain
+    result = ctmodel.run(model, [(amplitude, k / SAMPLES, 0.0)], SAMPLES + 256)
+    return simulate.spectrum(result.v[256:]).tolist(), k
+
+
+# LADDER AND TRIM
+def ladder_options(d0, corners, p3):
+    worst_c = max(c["rppd_ff_per_kohm"] for c in corners.values()) * 1e-18
+    t3 = TS / p3
+    buffered = eld.design(d0, UNIT, 0.24, t3, worst_c)    # one LSB is 50 mV, 25 mV a side
+    rail = eld.design(d0, UNIT, 1.2, t3, worst_c)
+    return {"rppd_f_per_ohm": worst_c, "t3_s": t3, "buffered": buffered, "rail": rail}
+
+
+def trim_bank(corners):
+    products = {name: c["switch_product"] for name, c in corners.items()}
+    x = max(products.values()) / (SWITCH_SETTLING * TS)
+    alpha = x / (1 + x)
+    bank = trim.design(0.8, 1.25, alpha)
+    per_corner = {}
+    for name, c in corners.items():
+        xc = c["switch_product"] / (SWITCH_SETTLING * TS)
+        factors = trim.Bank(bank.fixed, bank.unit, xc / (1 + xc)).factors()
+        code = trim.matched_code(c["rc"], factors)
+        per_corner[name] = {"rc": c["rc"], "factors": factors.tolist(), "code": code,
+                            "factor": float(factors[code]), "residual": float(c["rc"] * factors[code])}
+    return bank, per_corner
+
+
+# REPORT
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
+                           check=True).stdout.strip()
+    return head + ("-dirty" if dirty else "")
+
+
+def fmt(result):
+    if result.get("diverged"):
+        return "diverged"
+    return f"{result['sndr_db']:.1f}"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    arguments = parser.parse_args()
+    start = time.time()
+    kit, corners = kit_figures()
+    loop, coefficients = design.matched()
+    d1, d2, d3, d0 = (float(c) for c in coefficients)
+    ladder = ladder_options(d0, corners, design.CHOICE.p3)
+    bank, trims = trim_bank(corners)
+    ceq = math.ceil(ladder["buffered"]["ceq"] * 1e13) / 1e13    # next 0.1 pF above the self-capacitance bound
+    ladder_values = eld.ladder(TS / (design.CHOICE.p3 * ceq), ceq, ladder["buffered"]["k_prime"])
+    tap_lag = TAP_BUFFER_OHM * 4 * ladder_values["cc"] / TS
+
+    with Pool(arguments.workers) as pool:
+        amplitudes = pool.starmap(task_amplitude, [(h, a) for h in (1.5, 1.7, 2.0, 2.5)
+                                                   for a in (-60, -40, -20, -12, -9, -6, -4, -3, -2, -1)])
+        gains = pool.starmap(task_gain, [(h, rc, tau) for h in (1.5, 1.7, 2.0, 2.5)
+                                         for rc, tau in ((1.0, 0.65), (0.96, 0.85), (1.04, 0.5), (1.04, 0.85))])
+        delays = pool.map(task_delay, (0.5, 0.55, 0.65, 0.75, 0.8, 0.85))
+        robust = pool.starmap(task_robust, [(rc, tau, gmr, direct) for rc in (0.96, 1.0, 1.04)
+                                            for tau in (0.5, 0.65, 0.85) for gmr in (0.95, 1.0, 1.05)
+                                            for direct in (0.9, 1.0, 1.1)])
+        startup = pool.starmap(task_startup, [(name, corners[name]["rc"], tau, 1.25) for name in CORNERS
+                                              for tau in (0.5, 0.65, 0.85)])
+        corner_runs = pool.starmap(task_corner, [(name, corners[name], trims[name]["factor"], tap_lag)
+                                                 for name in CORNERS])
+        mismatch = pool.starmap(task_mismatch, [(seed, corners["ss_hot"], trims["ss_hot"]["factor"], tap_lag)
+                                                for seed in SEEDS])
+        opens = pool.starmap(task_open, [(name, corners[name], trims[name]["factor"], tap_lag, kind,
+                                          ladder_values["cc"] / ceq)
+                                         for name in CORNERS for kind in ("none", "one_rc", "one_strap", "both_straps")])
+        spectrum, signal_bin = pool.apply(task_spectrum)
+
+    nominal = next(r for r in delays if r["tau"] == design.CHOICE.tau)
+    levels = scaling.Levels(dac1_unit=corners["tt"]["gm1_s"] * UNIT, ceq=ceq)
+    values = scaling.circuit(loop, coefficients, nominal["peaks"], levels)
+    # A unit in volts follows rppd, because the quantizer step is ibias times a resistor.
+    swings = {r["corner"]: {name: peak * scale * corners[r["corner"]]["resistor"] for name, peak, scale in
+                            zip(("stage1_v", "stage2_v", "quantizer_v"), r["all"]["peaks"], values["volts_per_unit"])}
+              for r in corner_runs if not r["all"].get("diverged")}
+
+    cost = {}
+    for label, option in (("buffered", ladder["buffered"]), ("rail", ladder["rail"])):
+        cost[label] = {"dac3_total_a": 8 * d3 * option["ceq"] * UNIT / TS,
+                       "gm3_s": loop.c2 * option["ceq"] * UNIT / (values["volts_per_unit"][1] * TS),
+                       "cap_area_um2": 2 * option["ceq"] * 1.25 / (corners["tt"]["cmim_ff_per_um2"] * 1e-15),
+                       "buffer_a": 2 * 0.5e-3 if label == "buffered" else 0.0}
+    ladder["cost"] = cost
+
+    study = {
+        "generated_by": "scripts/synthesis_study.py; do not edit",
+        "commit": commit(),
+        "command": f"python scripts/synthesis_study.py --workers {arguments.workers}",
+        "seconds": round(time.time() - start, 1),
+        "choice": design.CHOICE.__dict__,
+        "ntf": {"zeros": [[z.real, z.imag] for z in design.shape().zeros],
+                "poles": [[p.real, p.imag] for p in design.shape().poles],
+                "numerator": design.shape().numerator.tolist(), "denominator": design.shape().denominator.tolist()},
+        "loop": {"c1": loop.c1, "c2": loop.c2, "g": loop.g, "resonance": loop.resonance,
+                 "p1": loop.p1, "p2": loop.p2, "p3": loop.p3},
+        "coefficients": {"d1": d1, "d2": d2, "d3": d3, "d0": d0},
+        "corners": corners, "trim": {"bank": bank.__dict__, "corners": trims},
+        "ladder": {**ladder, "chosen_ceq": ceq, "chosen": ladder_values, "tap_lag_ts": tap_lag},
+        "amplitudes": amplitudes, "gains": gains, "delays": delays, "robust": robust, "startup": startup,
+        "corner_runs": corner_runs, "mismatch": mismatch, "opens": opens, "values": values, "swings": swings,
+        "thermal_snr_db": {name: thermal_snr(c["input_nv"]) for name, c in corners.items()},
+    }
+    with open(os.path.join(OUT, "study.json"), "w", encoding="utf-8") as out:
+        json.dump(study, out, indent=1, default=float)
+    write_tables(study)
+    plot(study, spectrum, signal_bin)
+    print(f"study written in {study['seconds']} s at {study['commit']}")
+
+
+def write_tables(study):
+    lines = [f"Generated by `{study['command']}` at {study['commit']} from scripts/synthesis_study.py. Do not edit.", ""]
+
+    lines += ["## SQNR against out-of-band gain", "",
+              "| h_inf | peak SQNR (dB) at dBFS | -3 dBFS | ctmodel RC 1.0, tau 0.65 | RC 0.96, tau 0.85 | RC 1.04, tau 0.5 | RC 1.04, tau 0.85 |",
+              "|---|---|---|---|---|---|---|"]
+    for h in (1.5, 1.7, 2.0, 2.5):
+        points = [(a, s) for hh, a, s in study["amplitudes"] if hh == h]
+        best = max(points, key=lambda p: p[1])
+        at3 = next(s for a, s in points if a == -3)
+        runs = [fmt(r) for r in study["gains"] if r["h_inf"] == h]
+        lines.append(f"| {h} | {best[1]:.1f} at {best[0]} | {at3:.1f} | " + " | ".join(runs) + " |")
+
+    c = study["coefficients"]
+    lines += ["", "## Matched coefficients", "",
+              f"tau {study['choice']['tau']} Ts, leaks p1 {study['loop']['p1']}, p2 {study['loop']['p2']}, "
+              f"p3 {study['loop']['p3']} per Ts, fitted over {study['choice']['fit_samples']} samples.", "",
+              "| d1 | d2 | d3 | d0 (direct) | resonator g | resonance (rad/Ts) |", "|---|---|---|---|---|---|",
+              f"| {c['d1']:.4f} | {c['d2']:.4f} | {c['d3']:.4f} | {c['d0']:.4f} | {study['loop']['g']:.5f} | {study['loop']['resonance']:.5f} |",
+              "", "| tau (Ts) | SQNR at -3 dBFS (dB), coefficients matched at 0.65 |", "|---|---|"]
+    lines += [f"| {r['tau']} | {fmt(r)} |" for r in study["delays"]]
+
+    lines += ["", "## Robustness (quantization only)", "",
+              "Residual RC after trim, tau = 0.5 Ts + td, Gm R of every transconductor, and the direct path.", "",
+              "| RC | tau | least SQNR over Gm R 0.95 to 1.05 and direct 0.9 to 1.1 (dB) | at Gm R, direct |", "|---|---|---|---|"]
+    for rc in (0.96, 1.0, 1.04):
+        for tau in (0.5, 0.65, 0.85):
+            runs = [r for r in study["robust"] if r["rc"] == rc and r["tau"] == tau]
+            worst = min(runs, key=lambda r: -1e9 if r.get("diverged") else r["sndr_db"])
+            lines.append(f"| {rc} | {tau} | {fmt(worst)} | {worst['gmr']}, {worst['direct']} |")
+    below = [r for r in study["robust"] if r.get("diverged") or r["sndr_db"] < 66]
+    lines += ["", f"Points under 66 dB: {len(below)} of {len(study['robust'])}."]
+    for r in below:
+        lines.append(f"- RC {r['rc']}, tau {r['tau']}, Gm R {r['gmr']}, direct {r['direct']}: {fmt(r)} dB")
+
+    bank = study["trim"]["bank"]
+    lines += ["", "## Trim", "",
+              f"Fixed part {bank['fixed']:.4f}, LSB unit {bank['unit']:.4f} of nominal, off-state share {bank['alpha']:.4f}.", "",
+              "| corner | RC factor | code | factor | RC after trim | start-up SQNR at tau 0.5, 0.65, 0.85 (dB) |", "|---|---|---|---|---|---|"]
+    for name, t in study["trim"]["corners"].items():
+        runs = [fmt(r) for r in study["startup"] if r["corner"] == name]
+        lines.append(f"| {name} | {t['rc']:.4f} | {t['code']} | {t['factor']:.4f} | {t['residual']:.4f} | {', '.join(runs)} |")
+
+    lines += ["", "## Corners", "",
+              "| corner | tau | RC after trim | quantization (dB) | with noise and HD3 (dB) | input noise (nV/rtHz) | thermal SNR (dB) | HD3 of gm1 (dBc) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for r in study["corner_runs"]:
+        k = study["corners"][r["corner"]]
+        lines.append(f"| {r['corner']} | {k['tau']} | {study['trim']['corners'][r['corner']]['residual']:.4f} | "
+                     f"{fmt(r['quantization'])} | {fmt(r['all'])} | {k['input_nv']:.2f} | "
+                     f"{study['thermal_snr_db'][r['corner']]:.1f} | {k['hd3_dbc']:.1f} |")
+
+    alone = [r["dac1_alone"] for r in study["mismatch"]]
+    everything = [r["all"] for r in study["mismatch"]]
+
+    def least(runs):
+        worst = min(runs, key=lambda r: -1e9 if r.get("diverged") else r["sndr_db"])
+        return fmt(worst)
+
+    lines += ["", "## Mismatch, 30 seeds", "",
+              "| case | least SNDR (dB) | median (dB) |", "|---|---|---|",
+              f"| DAC1 units at 0.1 % alone, nominal loop | {least(alone)} | {np.median([r['sndr_db'] for r in alone if not r.get('diverged')]):.1f} |",
+              f"| everything at ss_hot | {least(everything)} | {np.median([r['sndr_db'] for r in everything if not r.get('diverged')]):.1f} |"]
+
+    lines += ["", "## Rc opens (noise and HD3 on)", "", "| corner | none | one Rc | one side's strap | both straps |",
+              "|---|---|---|---|---|"]
+    for name in CORNERS:
+        runs = {r["open"]: fmt(r) for r in study["opens"] if r["corner"] == name}
+        lines.append(f"| {name} | {runs['none']} | {runs['one_rc']} | {runs['one_strap']} | {runs['both_straps']} |")
+
+    v = study["values"]
+    lad = study["ladder"]
+    lines += ["", "## Circuit values", "", "| value | figure |", "|---|---|",
+              f"| Gm1 | {v['gm1'] * 1e3:.3f} mS |", f"| C1 (floating, nominal code) | {v['c1'] * 1e12:.3f} pF |",
+              f"| R1 (across stage 1) | {v['r1'] / 1e3:.1f} kOhm |", f"| DAC1 unit | {v['dac1_unit'] * 1e6:.2f} uA |",
+              f"| gm2 | {v['gm2'] * 1e3:.3f} mS |", f"| C2 (floating) | {v['c2'] * 1e12:.3f} pF |",
+              f"| R2 | {v['r2'] / 1e3:.1f} kOhm |", f"| DAC2 unit | {v['dac2_unit'] * 1e6:.2f} uA |",
+              f"| resonator gm (stage 3 into 2) | {v['resonator_gm'] * 1e6:.2f} uS |",
+              f"| gm3 | {v['gm3'] * 1e3:.3f} mS |", f"| Req, Ceq (a side) | {v['req'] / 1e3:.2f} kOhm, {v['ceq'] * 1e12:.2f} pF |",
+              f"| DAC3 unit | {v['dac3_unit'] * 1e6:.2f} uA |",
+              f"| Rc, Cc | {v['rc'] / 1e3:.1f} kOhm, {v['cc'] * 1e15:.1f} fF |", f"| R3, C3 | {v['r3'] / 1e3:.2f} kOhm, {v['c3'] * 1e12:.3f} pF |",
+              f"| k', step a side | {v['k_prime']:.4f}, {v['eld_step'] * 1e3:.2f} mV |",
+              f"| VH, VL | {v['vh']:.3f} V, {v['vl']:.3f} V |",
+              f"| volts per unit (stages 1, 2, 3) | {', '.join(f'{s * 1e3:.2f} mV' for s in v['volts_per_unit'])} |",
+              f"| tap buffer output resistance, tap lag | {TAP_BUFFER_OHM:.0f} Ohm, {lad['tap_lag_ts']:.4f} Ts |",
+              "", "Peaks at -3 dBFS after start-up, the stage 3 node taken at the samples and on both sides of each DAC edge, with every unit scaled by the corner's rppd.", "",
+              "| corner | stage 1 peak (V diff) | stage 2 peak | stage 3 (quantizer) node peak |", "|---|---|---|---|"]
+    for name, s in study["swings"].items():
+        lines.append(f"| {name} | {s['stage1_v']:.3f} | {s['stage2_v']:.3f} | {s['quantizer_v']:.3f} |")
+
+    b, r = lad["buffered"], lad["rail"]
+    lines += ["", "## Ladder scale", "",
+              f"At the self-capacitance bound (Rc's capacitance a tenth of Cc, {lad['rppd_f_per_ohm'] * 1e18:.3f} fF per kOhm) and Rc Cc = {lad['t3_s'] * 1e9:.2f} ns.", "",
+              "| taps | k' | Req | Ceq | Rc | Cc | R3 | C3 |", "|---|---|---|---|---|---|---|---|"]
+    for label, x in (("buffered, 0.24 V", b), ("rails, 1.2 V", r)):
+        lines.append(f"| {label} | {x['k_prime']:.4f} | {x['req'] / 1e3:.2f} kOhm | {x['ceq'] * 1e12:.2f} pF | "
+                     f"{x['rc'] / 1e3:.1f} kOhm | {x['cc'] * 1e15:.1f} fF | {x['r3'] / 1e3:.2f} kOhm | {x['c3'] * 1e12:.2f} pF |")
+    lines += ["", "| taps | DAC3 current, 8 units | gm3 | tap buffers | Ceq bank area, both sides at the top code |", "|---|---|---|---|---|"]
+    for label, key in (("buffered, 0.24 V", "buffered"), ("rails, 1.2 V", "rail")):
+        x = lad["cost"][key]
+        lines.append(f"| {label} | {x['dac3_total_a'] * 1e6:.0f} uA | {x['gm3_s'] * 1e3:.2f} mS | {x['buffer_a'] * 1e3:.1f} mA | "
+                     f"{x['cap_area_um2']:.0f} um2 |")
+    with open(os.path.join(OUT, "tables.md"), "w", encoding="utf-8") as out:
+        out.write("\n".join(lines) + "\n")
+
+
+def plot(study, spectrum, signal_bin):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6, 4))
+    for h in (1.5, 1.7, 2.0, 2.5):
+        points = sorted((a, s) for hh, a, s in study["amplitudes"] if hh == h)
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", label=f"h_inf {h}")
+    axes.set_xlabel("input (dBFS)")
+    axes.set_ylabel("SQNR (dB)")
+    axes.grid(True)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "sqnr_vs_amplitude.png"), dpi=90)
+
+    figure, axes = pyplot.subplots(figsize=(6, 4))
+    power = np.asarray(spectrum)
+    frequency = np.arange(len(power)) / (2 * (len(power) - 1))
+    axes.semilogx(frequency[1:] * FS / 1e6, 10 * np.log10(power[1:] / power[signal_bin - 1:signal_bin + 2].sum()), linewidth=0.6)
+    axes.axvline(10, color="grey", linestyle="--")
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("dB relative to the tone")
+    axes.grid(True)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "spectrum.png"), dpi=90)
+
+    figure, axes = pyplot.subplots(figsize=(6, 4))
+    alone = [r["dac1_alone"]["sndr_db"] for r in study["mismatch"]]
+    everything = [r["all"]["sndr_db"] for r in study["mismatch"]]
+    seeds = [r["seed"] for r in study["mismatch"]]
+    axes.plot(seeds, alone, "o", label="DAC1 at 0.1 % alone, nominal")
+    axes.plot(seeds, everything, "s", label="everything at ss_hot")
+    axes.axhline(60, color="red", linestyle="--")
+    axes.set_xlabel("seed")
+    axes.set_ylabel("SNDR at -3 dBFS (dB)")
+    axes.grid(True)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "mismatch.png"), dpi=90)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,34 @@
+import os
+import re
+
+import pytest
+
+KNOWN_MISSES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "known_misses.md")
+ROW = re.compile(r"^\|\s*`(tests/[^`]+::[^`]+)`\s*\|(.+)\|$")
+
+
+def known_misses():
+    """Node ids and reasons from the table in known_misses.md."""
+    misses = {}
+    with open(KNOWN_MISSES, encoding="utf-8") as text:
+        for line in text:
+            match = ROW.match(line.strip())
+            if match:
+                misses[match.group(1)] = match.group(2).strip()
+    return misses
+
+
+# A listed miss must still fail (strict), so that one that starts to pass is
+# reported and taken off the list. A listed name that no longer exists in a
+# collected file is an error, so that a renamed case cannot drop out unseen.
+def pytest_collection_modifyitems(config, items):
+    misses = known_misses()
+    collected = {item.nodeid for item in items}
+    files = {nodeid.split("::")[0] for nodeid in collected}
+    for item in items:
+        if item.nodeid in misses:
+            item.add_marker(pytest.mark.xfail(strict=True, reason="known miss: " + misses[item.nodeid]))
+    lost = [nodeid for nodeid in misses if nodeid.split("::")[0] in files and nodeid not in collected
+            and not any(arg.count("::") for arg in config.args)]
+    if lost:
+        raise pytest.UsageError("known_misses.md lists tests that do not exist: " + ", ".join(sorted(lost)))
