@@ -113,6 +113,13 @@ def task_delay(tau):
     return {"tau": tau, **measure(base_model(tau))}
 
 
+def task_leak(leak):
+    choice = replace(design.CHOICE, p1=leak, p2=leak)
+    loop, coefficients = design.matched(choice)
+    return {"leak": leak, "coefficients": [float(c) for c in coefficients],
+            **measure(ctmodel.nominal(loop, coefficients, choice.tau))}
+
+
 def task_gain(h_inf, rc, tau):
     choice = replace(design.CHOICE, h_inf=h_inf)
     model = ctmodel.corner(base_model(tau, choice), rc=rc)
@@ -253,6 +260,7 @@ def main():
         gains = pool.starmap(task_gain, [(h, rc, tau) for h in (1.5, 1.7, 2.0, 2.5)
                                          for rc, tau in ((1.0, 0.65), (0.96, 0.85), (1.04, 0.5), (1.04, 0.85))])
         delays = pool.map(task_delay, (0.5, 0.55, 0.65, 0.75, 0.8, 0.85))
+        leaks = pool.map(task_leak, (0.0, 0.01, 0.02, 0.04, 0.08))
         robust = pool.starmap(task_robust, [(rc, tau, gmr, direct) for rc in (0.96, 1.0, 1.04)
                                             for tau in (0.5, 0.65, 0.85) for gmr in (0.95, 1.0, 1.05)
                                             for direct in (0.9, 1.0, 1.1)])
@@ -297,7 +305,7 @@ def main():
         "coefficients": {"d1": d1, "d2": d2, "d3": d3, "d0": d0},
         "corners": corners, "trim": {"bank": bank.__dict__, "corners": trims},
         "ladder": {**ladder, "chosen_ceq": ceq, "chosen": ladder_values, "tap_lag_ts": tap_lag},
-        "amplitudes": amplitudes, "gains": gains, "delays": delays, "robust": robust, "startup": startup,
+        "amplitudes": amplitudes, "gains": gains, "delays": delays, "leaks": leaks, "robust": robust, "startup": startup,
         "corner_runs": corner_runs, "mismatch": mismatch, "opens": opens, "values": values, "swings": swings,
         "thermal_snr_db": {name: thermal_snr(c["input_nv"]) for name, c in corners.items()},
     }
@@ -329,6 +337,8 @@ def write_tables(study):
               f"| {c['d1']:.4f} | {c['d2']:.4f} | {c['d3']:.4f} | {c['d0']:.4f} | {study['loop']['g']:.5f} | {study['loop']['resonance']:.5f} |",
               "", "| tau (Ts) | SQNR at -3 dBFS (dB), coefficients matched at 0.65 |", "|---|---|"]
     lines += [f"| {r['tau']} | {fmt(r)} |" for r in study["delays"]]
+    lines += ["", "| leak p1 = p2 (1/Ts) | d1, d2, d3, d0 matched again | SQNR at -3 dBFS (dB) |", "|---|---|---|"]
+    lines += [f"| {r['leak']} | {', '.join(f'{c:.3f}' for c in r['coefficients'])} | {fmt(r)} |" for r in study["leaks"]]
 
     lines += ["", "## Robustness (quantization only)", "",
               "Residual RC after trim, tau = 0.5 Ts + td, Gm R of every transconductor, and the direct path.", "",
