@@ -19,9 +19,11 @@ of gate for 17.25 µA a unit. Each unit is built from series devices, because
 the models hold only to L = 10 µm. The dac bench prints unit_sigma_pct for
 each of 30 samples into the dac_mismatch row (0.093 % mean at tt), and the
 fault dac_unit_doubled_mismatch (one unit doubled) fails spec:dac_mismatch.
-The CI time note holds measured times for these parts. Every other test or run
-named below is not built yet, and the row of the pending list that carries it
-is given in the covered-by column.
+The CI time note holds measured times for these parts. The synthesis study
+(``python scripts/synthesis_study.py`` at 41d4a9d, figures in the synthesis
+note) models the loop with kit figures for single devices, and its tests run
+in ``make test``. Every other test or run named below is not built yet, and
+the row of the pending list that carries it is given in the covered-by column.
 
 Findings of the design review
 -----------------------------
@@ -53,9 +55,11 @@ one of them.
      - Fixed in sizing. ctdsm_dac1 is built to 0.1 % and covered by the
        dac_mismatch row at 30 samples on the dac bench (0.093 % mean at tt in
        ``signoff run signoff/ctdsm.toml``, figures in the DAC1 design note),
-       with the fault dac_unit_doubled_mismatch. The sndr_mismatch half needs the loop bench
-       and is not built yet (``ctdsm:spec:sndr*``), and neither is the
-       DAC-mismatch sweep of the synthesis study.
+       with the fault dac_unit_doubled_mismatch. In the synthesis study
+       (``ctmodel``, 30 seeds at 0.1 %) the least sample gives 65.1 dB
+       alone and 61.1 dB with every other error at ss_hot (synthesis note).
+       The sndr_mismatch half on extracted cells needs the loop bench and is
+       not built yet (``ctdsm:spec:sndr*``).
    * - 2
      - gm1 linearity
      - At the plan's noise-driven bias (about 30 µA a side, 1.5 kΩ between
@@ -66,9 +70,12 @@ one of them.
      - Stage 1 runs at 0.6 mA a side with Rs near 1.2 kΩ (after finding 13).
        The SNDR tone sits near fB/7 on a coherent bin, so that HD3 falls in
        band and is counted.
-     - Not built yet. A DC sweep of the extracted stage 1 gives ctmodel's
-       cubic term for the sndr rows (``ctdsm:spec:sndr*``), and the im3
-       stretch row (``unbuilt:spec:im3``).
+     - In part. A DC sweep and a transient of the plan's pair on the kit's
+       models give HD3 of -73 to -77 dBc at the four corners, and ctmodel
+       carries that cubic term with the tone at bin 147 of 32768 (synthesis
+       note). The term from the extracted stage 1 in the sndr rows
+       (``ctdsm:spec:sndr*``) and the im3 stretch row (``unbuilt:spec:im3``)
+       are not built yet.
    * - 3
      - Transconductor tracking
      - With fixed bias currents the review found Gm1 at -21 % at ss_hot and
@@ -81,9 +88,11 @@ one of them.
        mirror, and the DAC units and the reference ladder share that mirror.
        Every loop coefficient then scales as Ts/(RC). The robustness study
        adds a Gm·R spread of ±5 %.
-     - Not built yet. The sndr row at ss_hot, ff_cold and ss_fastrc on
-       extracted cells (``ctdsm:spec:sndr*``), and the robustness study of
-       the synthesis.
+     - In part. The robustness study of the synthesis note runs Gm·R of
+       every transconductor at 0.95 and 1.05 with the residual RC, the
+       delay and the direct path, and its least point is 68.8 dB. The sndr
+       row at ss_hot, ff_cold and ss_fastrc on extracted cells
+       (``ctdsm:spec:sndr*``) is not built yet.
    * - 4
      - ELD and the d2c flow
      - The plan converted z·L(z) with d2c, which gives the filter for a loop
@@ -97,10 +106,10 @@ one of them.
        0.5 Ts + td is handled by pulse matching, and tests tie the two
        methods at zero delay and at a delay of Ts. The eld_delay row runs
        from the releasing edge.
-     - Not built yet. The synthesis tests with the reproduction of equation
-       3.8 within the rounding box of equation 3.4
-       (``unbuilt:synthesis:d2c``), and the eld_delay row
-       (``ctdsm:spec:eld_delay*``).
+     - In part. ``tests/test_d2c.py`` reproduces equation 3.8 within the
+       rounding box of equation 3.4, holds d2c to a time-domain run within
+       1e-9, and ties d2c to pulse matching at zero delay and at a delay of
+       Ts. The eld_delay row (``ctdsm:spec:eld_delay*``) is not built yet.
    * - 5
      - Comparator metastability
      - With the DAC switches driven straight from the SR latches, each DAC1
@@ -143,10 +152,12 @@ one of them.
        12 Req and resistor capacitance under a tenth of Cc. The ladder is a
        line of the area budget, and the derivation is redone with the tap
        swing in place of VDD.
-     - Not built yet. The eld_ladder tests, which rebuild the thesis's
-       Table 9 from its own k and f3dB and check pole and zero on the
-       extracted cell (``unbuilt:synthesis:eld_ladder``), and the ladder
-       transfer that the loop bench measures (``ctdsm:spec:sndr*``).
+     - In part. ``tests/test_eld.py`` rebuilds Table 9 from the thesis's
+       own k, f3dB and Req, and the synthesis note sizes the ladder at the
+       kit's rppd capacitance (Ceq 3.3 pF, Rc 118.9 kΩ, Cc 262.8 fF) and
+       compares a rail-driven ladder. Pole and zero on the extracted cell
+       (``unbuilt:cell:ctdsm_eld``) and the ladder transfer that the loop
+       bench measures (``ctdsm:spec:sndr*``) are not built yet.
    * - 8
      - Catching an open Rc
      - In the review's model of a loop with 0.25 Ts of delay, removing the
@@ -160,8 +171,11 @@ one of them.
        planted patch is the one shown to fail sndr at every corner. If none
        does, the fault stays pending with its figures and the ladder is not
        changed to suit it.
-     - Not built yet. The eld_rc_open fault (``unbuilt:fault:eld_rc_open``)
-       and the ctmodel record in the synthesis note.
+     - Run in ctmodel, not caught. The synthesis note runs one open Rc, one
+       side's strap and both straps at every corner with Cc in place, and
+       none falls under 60 dB (63.6 to 66.5 dB). The fault stays on the
+       pending list (``unbuilt:fault:eld_rc_open``) and the ladder is not
+       changed.
    * - 9
      - CI time
      - At about 25 µs per PSP device per solved point, the review estimated
@@ -190,9 +204,11 @@ one of them.
      - The budget is held at 125 C with every device. With the bias of
        finding 13 the plan expects 64 to 65 dB, under the 68 dB stretch row,
        which is printed as unmet.
-     - Not built yet. The thermal_snr stretch row with noise sources sized
-       from .noise and the static trnoise check
-       (``unbuilt:spec:thermal_snr``).
+     - In part. ``.noise`` of the plan's stage 1 on the kit's models gives
+       18.2 nV/√Hz at ss_hot, the loads 13.9 of it, and with DAC1's
+       estimate a thermal SNR of 64.6 dB (synthesis note). The stretch row
+       with noise sources from the extracted cells and the static trnoise
+       check (``unbuilt:spec:thermal_snr``) are not built yet.
    * - 11
      - Loop delay longer than a clock
      - With the code held for the next rising edge, the decision of
@@ -204,9 +220,11 @@ one of them.
        0.5 Ts + td (0.5 to 0.8 Ts). At 0.65 Ts the review's matching gives
        0.180, 0.672 and 1.418 for the DACs and 0.787 for the direct path,
        and its model gives 72.4 dB.
-     - Not built yet. The eld_delay row from the releasing edge
-       (``ctdsm:spec:eld_delay*``), the matching tests
-       (``unbuilt:synthesis:d2c``) and the loop bench (``ctdsm:spec:sndr*``).
+     - In part. ``tests/test_d2c.py`` gives 0.180, 0.672, 1.418 and 0.787
+       at 0.65 Ts with ideal integrators, and ``tests/test_ctmodel.py``
+       shows the loop diverging without the direct path. The eld_delay row
+       (``ctdsm:spec:eld_delay*``) and the loop bench
+       (``ctdsm:spec:sndr*``) are not built yet.
    * - 12
      - RC spread
      - For an out-of-band gain of 2 at τ = 0.65 Ts, the review's model gave
@@ -218,9 +236,11 @@ one of them.
        steps of about 7 %), as the thesis concludes in section 4.7. The loop
        must be stable at every corner with the start-up code (largest
        capacitance). How the code is found on a chip is case S3.
-     - Not built yet. The sndr rows at ss_fastrc and ss_hot with the trim
-       rule (``ctdsm:spec:sndr*``), and the start-up case of the synthesis
-       study.
+     - In part. The synthesis note gives the bank with the switches'
+       off-state capacitance counted, the code at each corner, and the
+       start-up code at every corner and delay (60.0 dB at worst, at
+       ss_hot). The sndr rows at ss_fastrc and ss_hot with a code found
+       from the pins (``ctdsm:spec:sndr*``) are not built yet.
    * - 13
      - gm1 bias
      - At Rs = 500 Ω and 0.57 mA a side the review found HD3 of -54.6 dBc at
@@ -244,9 +264,10 @@ one of them.
      - Each bit moves the node by 0.787 × 25 mV = 19.7 mV a side, with taps
        about 0.24 V apart, and eld derives k' from the matched path and the
        quantizer step.
-     - Not built yet. A test that the extracted ladder's step per bit over
-       the quantizer step equals the matched value within 5 % at every
-       corner (``unbuilt:synthesis:eld_ladder``, ``unbuilt:cell:ctdsm_eld``).
+     - In part. ``eld.k_prime`` takes k' from the matched direct path and
+       the quantizer step (0.7644 × 25 mV = 19.1 mV a side, k' = 0.0796 in
+       the synthesis note). The test on the extracted ladder's step per bit
+       (``unbuilt:cell:ctdsm_eld``) is not built yet.
    * - 15
      - Tap charge
      - Each toggle moves Cc·(VH - VL) between the taps. Taken straight from
@@ -272,8 +293,10 @@ one of them.
      - Every stage's real time constant is an input of the pulse matching,
        fitted over the first 6 to 10 samples. Rc·Cc is at least 10 Ts, so Cc
        is at least 0.24 pF and Ceq at least 2.9 pF a side.
-     - Not built yet. The matching tests (``unbuilt:synthesis:d2c``) and the
-       sndr rows (``ctdsm:spec:sndr*``).
+     - In part. ``d2c.match`` takes every stage's leak and fits 8 samples.
+       With Rc·Cc = 10 Ts and R1·C1 = R2·C2 = 50 Ts it gives 71.7 dB at
+       -3 dBFS (synthesis note). The sndr rows (``ctdsm:spec:sndr*``) are
+       not built yet.
    * - 17
      - C1 and its trim
      - Holding every node to 0.2 V differential, the review found C1 at
@@ -389,15 +412,18 @@ it is built.
        and the direct path is checked on the extracted ladder at every trim
        code and passive corner. The rule applies to the synthesis study and
        to the ELD ladder.
-     - The ladder derivation and cell (``unbuilt:synthesis:eld_ladder``,
-       ``unbuilt:cell:ctdsm_eld``).
+     - The ladder derivation trims every Cc with its Ceq (``eld.trimmed``,
+       and ``ctmodel.corner`` moves the direct path as 1/trim only when Cc
+       is fixed). The direct path on the extracted cell
+       (``unbuilt:cell:ctdsm_eld``) is not built yet.
      - Not built yet
 
 Open
 ----
 
-Only finding 1 is covered in part today, through the dac_mismatch row on the
-built ctdsm_dac1. Everything else waits for a part:
+Findings 1 to 4, 7, 8, 10 to 12, 14 and 16 are covered in part by the
+dac_mismatch row on the built ctdsm_dac1 and by the synthesis study and its
+tests. Everything else waits for a part:
 
 - The loop bench (``ctdsm:spec:sndr*``) for findings 1 (the sndr_mismatch
   half), 2, 3, 5, 7, 11, 12, 13, 15 and 16, and for cases S2 and S4.
@@ -405,11 +431,9 @@ built ctdsm_dac1. Everything else waits for a part:
   finding 15 and cases S1 and S3.
 - The trim calibration for case S3, which is still open. A pin-only procedure
   or a measurable RC replica must be chosen before either bench applies a code.
-- d2c, the pulse matching and the robustness study
-  (``unbuilt:synthesis:d2c``) for findings 4, 11 and 16, and the study sweeps
-  of findings 1, 3 and 12, which have no pending row of their own.
-- The ELD ladder (``unbuilt:synthesis:eld_ladder``,
-  ``unbuilt:fault:eld_rc_open``) for findings 7, 8 and 14 and case S5.
+- The ELD ladder cell (``unbuilt:cell:ctdsm_eld``) for findings 7 and 14
+  and case S5. The synthesis study found no Rc open that fails 60 dB, so
+  finding 8 has no planted fault (``unbuilt:fault:eld_rc_open``).
 - The comparator, the quantizer and the delay bench
   (``ctdsm:spec:eld_delay*``, ``unbuilt:cell:ctdsm_comparator``,
   ``unbuilt:cell:ctdsm_quantizer``) for findings 4, 5, 6

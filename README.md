@@ -11,7 +11,16 @@ make        # installs the Python environment, draws every layout, netlists ever
 make test   # runs the tests (after make, because one test reads the sign-off report)
 ```
 
-`make mc` runs the dac bench with 300 Monte Carlo samples and stays outside CI. `.ci/run` is what CI runs.
+These targets stay outside CI:
+
+| target | what it runs |
+|---|---|
+| `make mc` | the dac bench with 300 Monte Carlo samples |
+| `make estimates` | ngspice on the kit's models for the synthesis study, into `doc/synthesis/kit_estimates.json` |
+| `make study` | the synthesis study (`scripts/synthesis_study.py`), into `doc/synthesis/` |
+| `make thesis-fixtures THESIS=FILE` | the thesis numbers of `tests/fixtures/thesis.json`, from the plain-text thesis |
+
+`.ci/run` is what CI runs.
 
 ## Tools
 
@@ -35,12 +44,13 @@ The kit is `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 and 
 |---|---|
 | `gabbro/layout/` | primitives (devices, guard_ring, current_array) and the channel router |
 | `gabbro/blocks/` | generators of the ctdsm cells and the list of cells that `make` draws |
+| `gabbro/synthesis/` | NTF, discrete-time simulation, loop filter, d2c and pulse matching, ELD ladder, trim, the behavioural loop (ctmodel) and scaling, with the chosen design in `design.py` |
 | `gabbro/characterise/` | measurements on bench output |
 | `xschem/` | schematics and symbols of the ctdsm cells |
 | `cells/` | SPICE netlists of the primitive test cells, written apart from the generators |
 | `benches/` | ngspice decks and their scripts |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted patches) |
-| `doc/` | design notes |
+| `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (numbers taken from references by a script) and `faults/` (planted patches); `known_misses.md` lists the cases that fail and are kept |
+| `doc/` | design notes (`synthesis.md` holds the loop synthesis) |
 
 Built files go under `build/` and are not committed.
