@@ -22,7 +22,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.getcwd())
 
-from gabbro.synthesis import ctmodel, design, eld, ntf, scaling, simulate, topology, trim  # noqa: E402
+from gabbro.synthesis import ctmodel, design, eld, ntf, report, scaling, simulate, trim  # noqa: E402
 
 OUT = "doc/synthesis"
 KIT = os.path.join(OUT, "kit_estimates.json")
@@ -204,7 +204,7 @@ def task_spectrum():
 
 # LADDER AND TRIM
 def ladder_options(d0, corners, p3):
-    worst_c = max(c["rppd_ff_per_kohm"] for c in corners.values()) * 1e-18
+    worst_c = report.greatest({name: c["rppd_ff_per_kohm"] for name, c in corners.items()})[1] * 1e-18
     t3 = TS / p3
     buffered = eld.design(d0, UNIT, 0.24, t3, worst_c)    # one LSB is 50 mV, 25 mV a side
     rail = eld.design(d0, UNIT, 1.2, t3, worst_c)
@@ -213,7 +213,7 @@ def ladder_options(d0, corners, p3):
 
 def trim_bank(corners):
     products = {name: c["switch_product"] for name, c in corners.items()}
-    x = max(products.values()) / (SWITCH_SETTLING * TS)
+    x = report.greatest(products)[1] / (SWITCH_SETTLING * TS)
     alpha = x / (1 + x)
     bank = trim.design(0.8, 1.25, alpha)
     per_corner = {}
@@ -232,12 +232,6 @@ def commit():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
                            check=True).stdout.strip()
     return head + ("-dirty" if dirty else "")
-
-
-def fmt(result):
-    if result.get("diverged"):
-        return "diverged"
-    return f"{result['sndr_db']:.1f}"
 
 
 def main():
@@ -326,7 +320,7 @@ def write_tables(study):
         points = [(a, s) for hh, a, s in study["amplitudes"] if hh == h]
         best = max(points, key=lambda p: p[1])
         at3 = next(s for a, s in points if a == -3)
-        runs = [fmt(r) for r in study["gains"] if r["h_inf"] == h]
+        runs = [report.label(r) for r in study["gains"] if r["h_inf"] == h]
         lines.append(f"| {h} | {best[1]:.1f} at {best[0]} | {at3:.1f} | " + " | ".join(runs) + " |")
 
     c = study["coefficients"]
@@ -336,9 +330,9 @@ def write_tables(study):
               "| d1 | d2 | d3 | d0 (direct) | resonator g | resonance (rad/Ts) |", "|---|---|---|---|---|---|",
               f"| {c['d1']:.4f} | {c['d2']:.4f} | {c['d3']:.4f} | {c['d0']:.4f} | {study['loop']['g']:.5f} | {study['loop']['resonance']:.5f} |",
               "", "| tau (Ts) | SQNR at -3 dBFS (dB), coefficients matched at 0.65 |", "|---|---|"]
-    lines += [f"| {r['tau']} | {fmt(r)} |" for r in study["delays"]]
+    lines += [f"| {r['tau']} | {report.label(r)} |" for r in study["delays"]]
     lines += ["", "| leak p1 = p2 (1/Ts) | d1, d2, d3, d0 matched again | SQNR at -3 dBFS (dB) |", "|---|---|---|"]
-    lines += [f"| {r['leak']} | {', '.join(f'{c:.3f}' for c in r['coefficients'])} | {fmt(r)} |" for r in study["leaks"]]
+    lines += [f"| {r['leak']} | {', '.join(f'{c:.3f}' for c in r['coefficients'])} | {report.label(r)} |" for r in study["leaks"]]
 
     lines += ["", "## Robustness (quantization only)", "",
               "Residual RC after trim, tau = 0.5 Ts + td, Gm R of every transconductor, and the direct path.", "",
@@ -346,19 +340,19 @@ def write_tables(study):
     for rc in (0.96, 1.0, 1.04):
         for tau in (0.5, 0.65, 0.85):
             runs = [r for r in study["robust"] if r["rc"] == rc and r["tau"] == tau]
-            worst = min(runs, key=lambda r: -1e9 if r.get("diverged") else r["sndr_db"])
-            lines.append(f"| {rc} | {tau} | {fmt(worst)} | {worst['gmr']}, {worst['direct']} |")
-    below = [r for r in study["robust"] if r.get("diverged") or r["sndr_db"] < 66]
+            worst = report.worst(runs)
+            lines.append(f"| {rc} | {tau} | {report.label(worst)} | {worst['gmr']}, {worst['direct']} |")
+    below = [r for r in study["robust"] if report.sndr_of(r) < 66]
     lines += ["", f"Points under 66 dB: {len(below)} of {len(study['robust'])}."]
     for r in below:
-        lines.append(f"- RC {r['rc']}, tau {r['tau']}, Gm R {r['gmr']}, direct {r['direct']}: {fmt(r)} dB")
+        lines.append(f"- RC {r['rc']}, tau {r['tau']}, Gm R {r['gmr']}, direct {r['direct']}: {report.label(r)} dB")
 
     bank = study["trim"]["bank"]
     lines += ["", "## Trim", "",
               f"Fixed part {bank['fixed']:.4f}, LSB unit {bank['unit']:.4f} of nominal, off-state share {bank['alpha']:.4f}.", "",
               "| corner | RC factor | code | factor | RC after trim | start-up SQNR at tau 0.5, 0.65, 0.85 (dB) |", "|---|---|---|---|---|---|"]
     for name, t in study["trim"]["corners"].items():
-        runs = [fmt(r) for r in study["startup"] if r["corner"] == name]
+        runs = [report.label(r) for r in study["startup"] if r["corner"] == name]
         lines.append(f"| {name} | {t['rc']:.4f} | {t['code']} | {t['factor']:.4f} | {t['residual']:.4f} | {', '.join(runs)} |")
 
     lines += ["", "## Corners", "",
@@ -367,15 +361,14 @@ def write_tables(study):
     for r in study["corner_runs"]:
         k = study["corners"][r["corner"]]
         lines.append(f"| {r['corner']} | {k['tau']} | {study['trim']['corners'][r['corner']]['residual']:.4f} | "
-                     f"{fmt(r['quantization'])} | {fmt(r['all'])} | {k['input_nv']:.2f} | "
+                     f"{report.label(r['quantization'])} | {report.label(r['all'])} | {k['input_nv']:.2f} | "
                      f"{study['thermal_snr_db'][r['corner']]:.1f} | {k['hd3_dbc']:.1f} |")
 
     alone = [r["dac1_alone"] for r in study["mismatch"]]
     everything = [r["all"] for r in study["mismatch"]]
 
     def least(runs):
-        worst = min(runs, key=lambda r: -1e9 if r.get("diverged") else r["sndr_db"])
-        return fmt(worst)
+        return report.label(report.worst(runs))
 
     lines += ["", "## Mismatch, 30 seeds", "",
               "| case | least SNDR (dB) | median (dB) |", "|---|---|---|",
@@ -385,7 +378,7 @@ def write_tables(study):
     lines += ["", "## Rc opens (noise and HD3 on)", "", "| corner | none | one Rc | one side's strap | both straps |",
               "|---|---|---|---|---|"]
     for name in CORNERS:
-        runs = {r["open"]: fmt(r) for r in study["opens"] if r["corner"] == name}
+        runs = {r["open"]: report.label(r) for r in study["opens"] if r["corner"] == name}
         lines.append(f"| {name} | {runs['none']} | {runs['one_rc']} | {runs['one_strap']} | {runs['both_straps']} |")
 
     v = study["values"]

@@ -119,3 +119,22 @@ def test_bad_models(matched, change):
 def test_too_short(matched):
     with pytest.raises(ValueError):
         ctmodel.run(matched, [(1.0, 0.01, 0.0)], 10)
+
+
+# PEAKS
+def test_peaks_in_both_orders():
+    states = np.array([[1.0, -5.0, 2.0], [-3.0, 4.0, 0.5]])
+    early = ctmodel.Result(v=np.zeros(2), y=np.array([0.5, -2.5]), states=states, edge=np.array([[1.0, -3.5], [0.2, 0.1]]))
+    late = ctmodel.Result(v=np.zeros(2), y=np.array([-2.5, 0.5]), states=states[::-1], edge=np.array([[0.2, 0.1], [1.0, -3.5]]))
+    for result in (early, late):
+        assert result.peaks().tolist() == [3.0, 5.0, 3.5]
+    assert late.peaks(1).tolist() == [1.0, 5.0, 3.5]
+    with pytest.raises(ValueError):
+        early.peaks(2)
+
+
+def test_design_delay_out_of_range():
+    from gabbro.synthesis import design
+    for tau in (0.0, 1.0, float("nan")):
+        with pytest.raises(ValueError):
+            design.matched(tau=tau)
