@@ -4,7 +4,7 @@ ctdsm is a third-order continuous-time modulator in feedback form (CIFB) with a 
 
 Every figure below comes from one of two runs, unless a test is named:
 
-- `python scripts/synthesis_study.py --workers 6` at 41d4a9d (72 s on 6 workers, `make study` runs the same script). It writes `doc/synthesis/tables.md` (every table of the study), `doc/synthesis/study.json` and the plots.
+- `python scripts/synthesis_study.py --workers 4` at bf507ed (130 s on 4 workers, `make study` runs the same script). It writes `doc/synthesis/tables.md` (every table of the study), `doc/synthesis/study.json` and the plots.
 - `python benches/kit_estimates.py` at e9d6a09 (26 s, `make estimates`). It runs ngspice on the kit's models and writes `doc/synthesis/kit_estimates.json`.
 
 The figures are of the behavioural loop (`gabbro.synthesis.ctmodel`) fed with kit figures for single devices. None of them is a measurement on a drawn cell.
