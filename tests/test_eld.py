@@ -240,3 +240,14 @@ def test_trimmed_keeps_direct_path(ctdsm, factor):
     zero, pole = eld.pole_zero(*elements(after))
     assert pole == pytest.approx(zero, rel=1e-12)
     assert eld.transfer(*elements(after), 2j * math.pi * 1e11) == pytest.approx(ctdsm["k_prime"], rel=1e-9)
+
+
+def test_study_ladder_pole_on_zero():
+    with open(os.path.join(ROOT, "doc", "synthesis", "study.json"), encoding="utf-8") as source:
+        study = json.load(source)
+    chosen = study["ladder"]["chosen"]
+    zero, pole = eld.pole_zero(chosen["rc"], chosen["cc"], chosen["r3"], chosen["c3"])
+    assert pole == pytest.approx(zero, rel=1e-12)
+    req, ceq = eld.equivalent(chosen["rc"], chosen["cc"], chosen["r3"], chosen["c3"])
+    assert req * ceq == pytest.approx(study["ladder"]["t3_s"], rel=1e-12)
+    assert ceq == pytest.approx(study["ladder"]["chosen_ceq"], rel=1e-12)
