@@ -1,8 +1,4 @@
-"""The ctdsm synthesis study: writes doc/synthesis/study.json, tables.md and the plots.
-
-Run from the repository root:  python scripts/synthesis_study.py [--workers N]
-It reads doc/synthesis/kit_estimates.json (benches/kit_estimates.py).
-"""
+"""The ctdsm synthesis study, from doc/synthesis/kit_estimates.json into doc/synthesis/."""
 
 import os
 

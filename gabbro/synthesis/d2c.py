@@ -1,10 +1,4 @@
-"""Discrete-to-continuous conversion of a loop filter for an NRZ DAC pulse.
-
-d2c is impulse invariance for a zero-order hold, through the matrix logarithm
-(the MATLAB d2c of the thesis on a wide-bandwidth CT sigma-delta modulator,
-section 3.2). match is the pulse-response matching of its section 3.4, for a
-pulse delayed by tau and for stages with leaks.
-"""
+"""Discrete-to-continuous conversion of a loop filter for an NRZ DAC pulse."""
 
 import numpy as np
 from scipy import linalg, signal
@@ -21,7 +15,11 @@ def _real(matrix, what):
 
 
 def d2c_ss(a, b, c, d, period=1.0):
-    """Continuous (A, B, C, D) whose zero-order-hold discretisation at the period is (a, b, c, d)."""
+    """Continuous (A, B, C, D) whose zero-order-hold discretisation at the period is (a, b, c, d).
+
+    This is impulse invariance for an NRZ pulse on [0, Ts], the MATLAB d2c of
+    the thesis on a wide-bandwidth CT sigma-delta modulator, section 3.2.
+    """
     a = np.atleast_2d(np.asarray(a, dtype=float))
     b = np.asarray(b, dtype=float).reshape(len(a), -1)
     if period <= 0:
@@ -92,6 +90,9 @@ def path_responses(loop, tau, samples):
 
 def match(loop, target, tau, fit_samples=8, direct=True):
     """DAC coefficients (d1, d2, d3, d0) whose sampled pulse responses best equal the target l(1), l(2), ...
+
+    This is the pulse-response matching of the thesis's section 3.4, for a
+    pulse delayed by tau and stages with leaks.
 
     The fit is least squares over the first fit_samples samples; an exact
     match is expected for ideal integrators and a residual for leaky stages.

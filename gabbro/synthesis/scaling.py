@@ -1,14 +1,4 @@
-"""Loop coefficients to transconductances, resistors, capacitors and DAC currents.
-
-Voltages are differential. One quantizer unit is 25 mV at the quantizer
-(thresholds 50 mV apart) and at the input (0 dBFS is 8 units, 0.2 V peak).
-C1 and C2 float between the two sides of their stage, so a differential
-current i_p - i_n charges them as (i_p - i_n) / (2 C). Stage 3 is the ELD
-ladder's node, a resistor Req and a capacitor Ceq on each side, so it
-charges as (i_p - i_n) / Ceq. A DAC unit sinks its current from one side or
-the other, so a code v (the sum of +-1 over the units) is a differential
-current of v times the unit current.
-"""
+"""Loop coefficients to transconductances, resistors, capacitors and DAC currents."""
 
 import math
 from dataclasses import dataclass
@@ -37,6 +27,13 @@ class Levels:
 
 def circuit(loop, coefficients, peaks, levels=Levels()):
     """Circuit values of the loop at the nominal corner.
+
+    Voltages are differential, and one quantizer unit is 25 mV at the
+    quantizer and at the input. C1 and C2 float between the two sides, so a
+    differential current i_p - i_n charges them as (i_p - i_n) / (2 C),
+    while the stage 3 node has Req and Ceq on each side and charges as
+    (i_p - i_n) / Ceq. A DAC code v (the sum of +-1 over the units) is a
+    differential current of v unit currents.
 
     peaks holds the largest |x1| and |x2| of the nominal loop at -3 dBFS in
     quantizer units. Stage 1 and 2 are scaled to their peak voltages, stage 3

@@ -1,27 +1,21 @@
-"""The ctdsm loop filter: three stages in feedback form with a resonator from stage 3 into stage 2.
-
-Time is in clock periods (Ts = 1) and voltages in quantizer units, where the
-nine output levels are -8, -6, ..., 8 and the thresholds sit at the odd
-integers. Each stage integrates with its own leak:
-
-    x1' = -p1 x1 + b u - d1 v
-    x2' = c1 x1 - p2 x2 - g x3 - d2 v
-    x3' = c2 x2 - p3 x3 - d3 v
-    y   = x3 - d0 v
-
-where v is the DAC pulse and d0 is the direct path of the ELD ladder.
-"""
+"""The ctdsm loop filter: three stages in feedback form with a resonator from stage 3 into stage 2."""
 
 import math
 from dataclasses import dataclass, replace
 
 import numpy as np
 
-PATHS = ("dac1", "dac2", "dac3", "direct")
-
-
 @dataclass(frozen=True)
 class Loop:
+    """Stage gains and leaks in clock periods (Ts = 1) and quantizer units (thresholds at the odd integers).
+
+        x1' = -p1 x1 + b u - d1 v
+        x2' = c1 x1 - p2 x2 - g x3 - d2 v
+        x3' = c2 x2 - p3 x3 - d3 v
+        y   = x3 - d0 v
+
+    v is the DAC pulse and d0 the direct path of the ELD ladder.
+    """
     c1: float = 1.0         # stage 1 to stage 2 gain per Ts
     c2: float = 1.0         # stage 2 to stage 3 gain per Ts
     resonance: float = 0.0  # natural frequency of the stage 2 and 3 pair, rad per Ts

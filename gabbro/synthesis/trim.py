@@ -1,10 +1,4 @@
-"""RC trim of the loop capacitors: a fixed part and a binary bank of switched units.
-
-A unit whose switch is off still couples through the switch's off-state
-capacitance, so it adds alpha = C_off / (C_unit + C_off) of itself. The
-bank is sized so that code 0 gives the smallest factor and code 7 the
-largest, with alpha counted.
-"""
+"""RC trim of the loop capacitors: a fixed part and a binary bank of switched units."""
 
 import math
 from dataclasses import dataclass
@@ -16,6 +10,7 @@ BITS = 3
 
 @dataclass(frozen=True)
 class Bank:
+    """A unit whose switch is off still couples through the switch's off-state capacitance, so it adds alpha = C_off / (C_unit + C_off) of itself."""
     fixed: float     # fixed part, relative to the nominal capacitance
     unit: float      # least significant unit, relative to nominal
     alpha: float     # share of an off unit still in circuit
