@@ -29,7 +29,7 @@ The NTF has one zero at DC and a pair at ±sqrt(3/5) of the band edge (0.775 fB,
 | 2.0 | 73.0 | 71.7 | 70.0 |
 | 2.5 | 78.3 | 76.7 | diverges at RC 0.96, tau 0.85 Ts |
 
-We keep an out-of-band gain of 2.0. A gain of 2.5 diverges inside the residual RC error that the trim leaves, and 1.7 leaves too little for the sum of the other errors. `tests/test_ntf.py` holds the discrete-time SQNR at -3 dBFS to the linear-model estimate from the NTF's in-band gain within 1.5 dB, and a (1 - z^-1)^2 modulator to the textbook formula within 1.5 dB.
+We keep an out-of-band gain of 2.0. A gain of 2.5 diverges inside the residual RC error that the trim leaves. A gain of 1.7 starts 4.5 dB lower, and at 2.0 the noise and mismatch runs below already cost 7 to 10 dB. `tests/test_ntf.py` holds the discrete-time SQNR at -3 dBFS to the linear-model estimate from the NTF's in-band gain within 1.5 dB, and a (1 - z^-1)^2 modulator to the textbook formula within 1.5 dB.
 
 ## Loop filter
 
@@ -42,7 +42,7 @@ x3' = c2 x2 - p3 x3 - d3 v
 y   = x3 - d0 v
 ```
 
-The resonator sits on stages 2 and 3, so stage 1 stays a plain integrator ahead of the resonator's small transconductor (12 µS), and its noise and distortion are not shaped by the extra path. Each stage has a real time constant. Stage 3 has Req Ceq = Rc Cc = 10 Ts (p3 = 0.1), and stages 1 and 2 have R1 C1 = R2 C2 = 50 Ts (p1 = p2 = 0.02). With the coefficients matched again, leaks of 0 to 0.08 on stages 1 and 2 give 71.0 to 71.7 dB, so 50 Ts is a loose bound for the CMFB sense resistors.
+The resonator sits on stages 2 and 3, so stage 1 stays a plain integrator, and the resonator needs only a small transconductor (12 µS) between the two stages behind it. Each stage has a real time constant. Stage 3 has Req Ceq = Rc Cc = 10 Ts (p3 = 0.1), and stages 1 and 2 have R1 C1 = R2 C2 = 50 Ts (p1 = p2 = 0.02). With the coefficients matched again, leaks of 0 to 0.08 on stages 1 and 2 give 71.0 to 71.7 dB, so 50 Ts is a loose bound for the CMFB sense resistors.
 
 d2c converts a discrete loop filter for a zero-order hold by the matrix logarithm. The tests in `tests/test_d2c.py` tie it to three other results:
 
