@@ -132,24 +132,27 @@ def test_bad_transfer_functions(numerator, denominator):
 
 
 # D2C AGAINST PULSE MATCHING
-def test_matching_at_zero_delay_is_d2c_of_l(design):
+def matched_filter(design, tau, direct):
+    """Coefficients, fit error and normalised transfer function of the ideal loop matched at tau."""
     numerator, denominator, resonance = design
     target = loopfilter.impulse(numerator, denominator, 12)[1:]
-    coefficients, error = d2c.match(topology.ideal(resonance), target, 0.0, fit_samples=8, direct=False)
+    coefficients, error = d2c.match(topology.ideal(resonance), target, tau, fit_samples=8, direct=direct)
+    return coefficients, error, target, normalised(*d2c.continuous_filter(topology.ideal(resonance), coefficients))
+
+
+def test_matching_at_zero_delay_is_d2c_of_l(design):
+    numerator, denominator, _ = design
+    coefficients, error, _, matched = matched_filter(design, 0.0, direct=False)
     assert error < 1e-12 and coefficients[3] == 0.0
-    expected = normalised(*d2c.d2c(numerator, denominator))
-    matched = normalised(*d2c.continuous_filter(topology.ideal(resonance), coefficients))
-    assert matched == pytest.approx(expected, abs=1e-9)
+    assert matched == pytest.approx(normalised(*d2c.d2c(numerator, denominator)), abs=1e-9)
 
 
 def test_matching_at_one_period_is_d2c_of_z_l(design):
-    numerator, denominator, resonance = design
-    target = loopfilter.impulse(numerator, denominator, 12)[1:]
-    coefficients, error = d2c.match(topology.ideal(resonance), target, 1.0, fit_samples=8)
+    numerator, denominator, _ = design
+    coefficients, error, target, matched = matched_filter(design, 1.0, direct=True)
     assert error < 1e-12
     assert coefficients[3] == pytest.approx(target[0], rel=1e-12)    # direct path l(1)
     expected = normalised(*d2c.d2c(*loopfilter.factor_delay(numerator, denominator, 1)))
-    matched = normalised(*d2c.continuous_filter(topology.ideal(resonance), coefficients))
     assert matched == pytest.approx(expected, abs=1e-9)
 
 

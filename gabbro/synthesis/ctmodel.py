@@ -63,11 +63,10 @@ def nominal(loop, coefficients, tau, **options):
 def corner(model, rc=1.0, gmr=1.0, direct=1.0, cc_trimmed=True, trim=1.0, input_gmr=1.0):
     """The model with RC times rc and the banks at trim, transconductors times gmr and the direct path times direct.
 
-    input_gmr moves gm1 alone, on top of gmr.
-
     Every integrator gain, leak and DAC coefficient scales as 1/(rc trim).
     The ladder is a ratio of like elements and does not move with RC, but a
-    fixed Cc against a trimmed Ceq moves its step as 1/trim.
+    fixed Cc against a trimmed Ceq moves its step as 1/trim. input_gmr moves
+    gm1 alone, on top of gmr.
     """
     scale = rc * trim
     loop = model.loop.scaled(rc=scale, gmr=gmr)
