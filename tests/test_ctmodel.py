@@ -91,6 +91,116 @@ def test_resolution_time():
     assert comparator.resolves(np.array([2.0, math.exp(-6.99), math.exp(-7.01), 0.0])).tolist() == [True, True, False, False]
 
 
+def test_one_slow_comparator_among_fast_ones(matched):
+    fast = ctmodel.Resolution(delay=0.1, time_constant=0.01, reference=1.0, deadline=0.45)
+    never = ctmodel.Resolution(delay=0.5, time_constant=0.01, reference=1.0, deadline=0.45)
+    mixed = (fast,) * 3 + (never,) + (fast,) * 4
+    result = ctmodel.run(replace(matched, resolution=mixed), [(4.0, 0.01, 0.0)], 512)
+    assert result.unresolved > 0
+    all_fast = ctmodel.run(replace(matched, resolution=(fast,) * 8), [(4.0, 0.01, 0.0)], 512)
+    assert all_fast.unresolved == 0
+    with pytest.raises(ValueError):
+        ctmodel.run(replace(matched, resolution=(fast,) * 7), [(4.0, 0.01, 0.0)], 64)
+
+
+# DAC1 TRANSITION CHARGE AND OUTPUT SLOPE
+FAR = 100.0    # a threshold that no quantizer input reaches
+
+
+def one_unit(matched, level=3.0):
+    """matched with comparator 0 at zero and the rest never rising, driven by a DC input of level units."""
+    thresholds = (0.0,) + (FAR,) * 7
+    return replace(matched, thresholds=thresholds), [(level, 0.0, math.pi / 2)]
+
+
+def first_edge_x1(model, level):
+    # From rest with every bit low (v = -8) until the first edge at tau.
+    p1, tau, d1 = model.loop.p1, model.tau, float(model.dac[0][0])
+    drive = model.input_gain * level + 8 * d1
+    return drive * tau if p1 == 0 else drive * (1 - math.exp(-p1 * tau)) / p1
+
+
+@pytest.mark.parametrize("rising, falling", [(0.2, 0.0), (10.5, 3.0)])
+def test_one_unit_toggling_against_a_hand_step(matched, rising, falling):
+    model, tones = one_unit(matched)
+    x1 = first_edge_x1(model, 3.0)
+    volts = 0.1 / x1                  # the outputs exactly 0.1 V apart at the edge
+    transition = ctmodel.Transition(charge=((rising, falling),) + ((0.0, 0.0),) * 7, volts=volts)
+    plain = ctmodel.run(model, tones, 64)
+    charged = ctmodel.run(replace(model, transition=transition), tones, 64)
+    assert plain.v[0] == -6            # unit 0 rose at the first edge, alone
+    # The rising unit moves x1 toward zero by its charge share of one unit's period step d1.
+    step = -rising / 100 * float(model.dac[0][0])
+    decay = math.exp(-model.loop.p1 * (1 - model.tau))
+    assert charged.states[0, 0] - plain.states[0, 0] == pytest.approx(step * decay, rel=1e-9)
+
+
+def test_charge_scales_with_the_output_difference(matched):
+    model, tones = one_unit(matched)
+    x1 = first_edge_x1(model, 3.0)
+    plain = ctmodel.run(model, tones, 64).states[0, 0]
+    steps = []
+    for volts in (0.05 / x1, 0.1 / x1, -0.1 / x1):
+        if volts < 0:
+            continue
+        transition = ctmodel.Transition(charge=((1.0, 1.0),) * 8, volts=volts)
+        steps.append(ctmodel.run(replace(model, transition=transition), tones, 64).states[0, 0] - plain)
+    assert steps[1] == pytest.approx(2 * steps[0], rel=1e-9)
+    assert steps[0] < 0
+
+
+def test_output_slope_is_a_stage_1_leak(matched):
+    # While every bit stays low, x1 charges toward (b u + 8 d1) / (p1 + leak).
+    model = replace(matched, thresholds=(FAR,) * 8)
+    tones = [(3.0, 0.0, math.pi / 2)]
+    volts = 0.02
+    transition = ctmodel.Transition(charge=((0.0, 0.0),) * 8, volts=volts, slope=(0.3,) * 8)
+    leak = 8 * float(model.dac[0][0]) * 0.3 / 100 / 0.2 * volts / 2
+    drive = model.input_gain * 3.0 + 8 * float(model.dac[0][0])
+    rate = model.loop.p1 + leak
+    result = ctmodel.run(replace(model, transition=transition), tones, 64)
+    held = int(np.argmax(result.v != -8))     # until y first reaches a threshold
+    assert held >= 3
+    n = np.arange(1, held + 1)
+    assert result.states[:held, 0] == pytest.approx(drive * (1 - np.exp(-rate * n)) / rate, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    dict(charge=((0.2, 0.2),) * 7), dict(slope=(0.1,) * 9), dict(volts=0.0), dict(difference=-0.1),
+    dict(charge=((math.nan, 0.2),) * 8),
+])
+def test_bad_transitions(matched, change):
+    transition = replace(ctmodel.unsigned(0.2, 0.04), **change)
+    with pytest.raises(ValueError):
+        ctmodel.run(replace(matched, transition=transition), [(1.0, 0.01, 0.0)], 64)
+
+
+# Stage 1 at 0.2 V differential peak at -3 dBFS, as in the plan's DAC units section.
+@pytest.fixture(scope="module")
+def plan_swing(matched):
+    value, result = ctmodel.sndr(matched)
+    return value, 0.2 / result.peaks(ctmodel.SETTLE)[0]
+
+
+def test_plan_transition_charge_of_the_first_dac1(matched, plan_swing):
+    _, volts = plan_swing
+    value, _ = ctmodel.sndr(replace(matched, transition=ctmodel.unsigned(10.5, volts)))
+    assert value == pytest.approx(42.0, abs=2.0)
+
+
+def test_plan_cost_of_the_charge_row(matched, plan_swing):
+    base, volts = plan_swing
+    value, _ = ctmodel.sndr(replace(matched, transition=ctmodel.unsigned(0.2, volts)))
+    assert base - value == pytest.approx(3.0, abs=2.0)
+
+
+def test_unsigned_charge_costs_more_than_signed(matched, plan_swing):
+    _, volts = plan_swing
+    unsigned, _ = ctmodel.sndr(replace(matched, transition=ctmodel.unsigned(10.5, volts)))
+    signed, _ = ctmodel.sndr(replace(matched, transition=ctmodel.signed(10.5, volts)))
+    assert unsigned < signed - 5
+
+
 # CORNERS
 def test_corner_scales_every_coefficient(matched):
     slow = ctmodel.corner(matched, rc=1.25)
@@ -101,7 +211,7 @@ def test_corner_scales_every_coefficient(matched):
 
 
 def test_fixed_cc_moves_the_direct_step(matched):
-    fixed = ctmodel.corner(matched, rc=0.81, trim=1.235, cc_trimmed=False)
+    fixed = ctmodel.corner(matched, rc=0.81, trim=1.235, cc_trim=1.0)
     assert np.asarray(fixed.direct_capacitive) == pytest.approx(np.asarray(matched.direct_capacitive) / 1.235)
     assert fixed.direct_resistive == pytest.approx(matched.direct_resistive)
 

@@ -5,7 +5,7 @@ import os
 import numpy
 import pytest
 
-from gabbro.synthesis import eld
+from gabbro.synthesis import eld, trim
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIXTURE = os.path.join(ROOT, "tests", "fixtures", "thesis.json")
@@ -224,6 +224,25 @@ def test_fixed_cc_moves_direct_path():
     assert ratio == pytest.approx(0.81, abs=0.005)
     assert DIRECT_PATH * ratio == pytest.approx(0.64, abs=0.005)
     assert DIRECT_PATH * eld.direct_path_after_trim(1.0, 1 / 1.21) == pytest.approx(0.95, abs=0.005)
+
+
+def test_cc_bank_at_the_matched_code():
+    ceq_bank = trim.design(0.8, 1.25, 0.09)
+    factors = ceq_bank.factors()
+    code = trim.matched_code(0.81, factors)
+    # A fixed Cc at RC times 0.81 moves the direct path by about 20 %.
+    assert eld.direct_path_after_trim(1.0, factors[code]) == pytest.approx(0.8, abs=0.02)
+    # A Cc bank of the same fixed part, units and off share holds it at every code.
+    cc_bank = trim.Bank(ceq_bank.fixed, ceq_bank.unit, ceq_bank.alpha)
+    assert cc_bank.factors() / factors == pytest.approx(1.0, rel=1e-12)
+
+
+def test_fixed_cc_in_the_ladder(ctdsm):
+    after = eld.trimmed(ctdsm, 1.235, cc_factor=1.0)
+    assert after["cc"] == ctdsm["cc"]
+    assert after["c3"] == pytest.approx(1.235 * ctdsm["c3"], rel=1e-12)
+    assert after["ceq"] == pytest.approx(8 * after["cc"] + after["c3"], rel=1e-12)
+    assert after["rc"] * after["cc"] < 0.95 * after["req"] * after["ceq"]
 
 
 @pytest.mark.parametrize("factor", [1 / 1.21, 1.235])

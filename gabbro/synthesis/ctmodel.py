@@ -31,9 +31,67 @@ class Resolution:
     deadline: float
 
     def resolves(self, overdrive):
-        overdrive = np.maximum(np.abs(overdrive), 1e-300)
-        time = self.delay + self.time_constant * np.log(np.maximum(self.reference / overdrive, 1.0))
-        return time <= self.deadline
+        return _resolves(self.delay, self.time_constant, self.reference, self.deadline, overdrive)
+
+
+def _resolves(delay, time_constant, reference, deadline, overdrive):
+    overdrive = np.maximum(np.abs(overdrive), 1e-300)
+    time = delay + time_constant * np.log(np.maximum(reference / overdrive, 1.0))
+    return time <= deadline
+
+
+def _comparators(resolution):
+    """Per-comparator (delay, time constant, reference, deadline) arrays from one Resolution or UNITS of them."""
+    if isinstance(resolution, Resolution):
+        resolution = (resolution,) * UNITS
+    resolution = tuple(resolution)
+    if len(resolution) != UNITS or not all(isinstance(r, Resolution) for r in resolution):
+        raise ValueError(f"resolution must be one Resolution or {UNITS} of them")
+    return tuple(np.array([getattr(r, name) for r in resolution], dtype=float)
+                 for name in ("delay", "time_constant", "reference", "deadline"))
+
+
+@dataclass(frozen=True)
+class Transition:
+    """DAC1's transition charge and output slope, in the form the DAC benches print them.
+
+    charge[i] holds unit i's (rising, falling) charge in % of its period
+    charge I Ts, measured with the outputs `difference` volts apart. A
+    positive figure is charge that the unit takes from the higher output
+    (or lends the lower one), the sense of a switched capacitor between the
+    outputs, so it pulls them together whichever way the bit goes. The
+    charge is taken as odd and linear in the output difference. slope[i] is
+    unit i's current change in % between outputs at the ends of `span`
+    volts. volts is stage 1's differential voltage per unit of x1.
+    """
+    charge: tuple                 # UNITS (rising, falling) pairs, %
+    volts: float                  # V differential per unit of x1
+    difference: float = 0.1       # V between the outputs at which charge was measured
+    slope: tuple = (0.0,) * UNITS  # % over span
+    span: float = 0.2             # V, outputs at 0.6 and 0.8 V
+
+    def arrays(self):
+        charge = np.asarray(self.charge, dtype=float)
+        slope = np.asarray(self.slope, dtype=float)
+        if charge.shape != (UNITS, 2) or slope.shape != (UNITS,):
+            raise ValueError(f"charge must hold {UNITS} (rising, falling) pairs and slope {UNITS} values")
+        for name in ("volts", "difference", "span"):
+            value = getattr(self, name)
+            if not math.isfinite(value) or value <= 0:
+                raise ValueError(f"{name} must be positive, not {value!r}")
+        if not (np.all(np.isfinite(charge)) and np.all(np.isfinite(slope))):
+            raise ValueError("charge and slope must be finite")
+        return charge / 100 * self.volts / self.difference, slope / 100 / self.span
+
+
+def unsigned(percent, volts, slope=0.0):
+    """Every unit with the same charge at both edges."""
+    return Transition(charge=((percent, percent),) * UNITS, volts=volts, slope=(slope,) * UNITS)
+
+
+def signed(percent, volts):
+    """Every unit with opposite charges at its rising and falling edges."""
+    return Transition(charge=((percent, -percent),) * UNITS, volts=volts)
 
 
 @dataclass(frozen=True)
@@ -48,7 +106,8 @@ class Model:
     cubic: float = 0.0         # gm1 output is b (u - cubic u^3)
     noise: float = 0.0         # one-sided input noise density, units^2 per unit of fs
     tap_lag: float = 0.0       # time constant of the Cc steps from the tap buffers' resistance, Ts
-    resolution: Resolution = None
+    resolution: object = None  # one Resolution for every comparator, or UNITS of them
+    transition: Transition = None   # DAC1 transition charge and output slope
 
 
 def nominal(loop, coefficients, tau, **options):
@@ -60,18 +119,20 @@ def nominal(loop, coefficients, tau, **options):
                  input_gain=d1, tau=tau, **options)
 
 
-def corner(model, rc=1.0, gmr=1.0, direct=1.0, cc_trimmed=True, trim=1.0, input_gmr=1.0):
+def corner(model, rc=1.0, gmr=1.0, direct=1.0, trim=1.0, cc_trim=None, input_gmr=1.0):
     """The model with RC times rc and the banks at trim, transconductors times gmr and the direct path times direct.
 
     Every integrator gain, leak and DAC coefficient scales as 1/(rc trim).
-    The ladder is a ratio of like elements and does not move with RC, but a
-    fixed Cc against a trimmed Ceq moves its step as 1/trim. input_gmr moves
-    gm1 alone, on top of gmr.
+    The ladder is a ratio of like elements and does not move with RC. The
+    step through Cc moves as cc_trim / trim, where cc_trim is the Cc bank's
+    factor at the same code (trim itself by default, 1 for a fixed Cc).
+    input_gmr moves gm1 alone, on top of gmr.
     """
     scale = rc * trim
+    cc_trim = trim if cc_trim is None else cc_trim
     loop = model.loop.scaled(rc=scale, gmr=gmr)
     dac = tuple(np.asarray(d) / scale for d in model.dac)
-    capacitive = np.asarray(model.direct_capacitive) * direct / (1.0 if cc_trimmed else trim)
+    capacitive = np.asarray(model.direct_capacitive) * direct * cc_trim / trim
     resistive = np.asarray(model.direct_resistive) * direct
     return replace(model, loop=loop, dac=dac, direct_capacitive=tuple(capacitive),
                    direct_resistive=tuple(resistive), input_gain=model.input_gain * gmr * input_gmr / scale)
@@ -119,6 +180,11 @@ def _system(model, components):
     size = 3 + (1 if lag else 0) + 2 * len(components)
     a = np.zeros((size, size))
     a[:3, :3] = loop.a()
+    if model.transition is not None:
+        # Every unit sinks more from the higher output whichever side it
+        # steers to, so the output slope is a leak on stage 1.
+        _, slope = model.transition.arrays()
+        a[0, 0] -= float(np.asarray(model.dac[0], dtype=float) @ slope) * model.transition.volts / 2
     b = np.zeros((size, 6))
     b[0, 0] = b[1, 1] = b[2, 2] = -1.0
     b[2, 3] = loop.p3       # Rc and Cc paths: x3 carries p3 (Sc - Sr), y loses Sc
@@ -191,30 +257,27 @@ def run(model, tones, samples, seed=1):
     for k in range(len(components)):
         state[start + 2 * k] = 1.0    # cos(0) = 1, sin(0) = 0
 
-    # One period is phi_after phi_before, with the old code's inputs before
-    # the edge and the new code's after it, so both fold into the signs.
     weights = np.vstack([np.array([np.asarray(d, dtype=float) for d in model.dac]),
                          np.asarray(model.direct_capacitive, dtype=float),
                          np.asarray(model.direct_resistive, dtype=float)])
-    transition = phi_after @ phi_before
-    old_code = phi_after @ gamma_before[:, :5] @ weights
-    new_code = gamma_after[:, :5] @ weights
+    before_code = gamma_before[:, :5] @ weights
+    after_code = gamma_after[:, :5] @ weights
     thresholds = np.asarray(model.thresholds, dtype=float)
     capacitive = np.asarray(model.direct_capacitive, dtype=float)
+    comparators = _comparators(model.resolution) if model.resolution is not None else None
+    if model.transition is not None:
+        charge, _ = model.transition.arrays()
+        charge = charge * np.asarray(model.dac[0], dtype=float)[:, None]    # state step per unit of x1
+    else:
+        charge = None
 
     generator = np.random.default_rng(seed)
     if model.noise:
         draws = generator.standard_normal((samples, 2))
         draws[:, 0] *= math.sqrt(model.noise / (2 * model.tau))
         draws[:, 1] *= math.sqrt(model.noise / (2 * (1 - model.tau)))
-        noise = np.outer(draws[:, 0], phi_after @ gamma_before[:, 5]) + np.outer(draws[:, 1], gamma_after[:, 5])
-    else:
-        noise = None
-
-    # stage 3 node at the edge, before the new code reaches the ladder and after
-    node_state = phi_before[2] - (phi_before[3] if lag else 0.0)
-    node_code = (gamma_before[2, :5] - (gamma_before[3, :5] if lag else 0.0)) @ weights
-    node_noise = gamma_before[2, 5] - (gamma_before[3, 5] if lag else 0.0)
+    noise_before = gamma_before[:, 5]
+    noise_after = gamma_after[:, 5]
 
     bits = np.zeros(UNITS)
     signs = 2 * bits - 1
@@ -226,19 +289,29 @@ def run(model, tones, samples, seed=1):
     for n in range(samples):
         yn = state[2] - (state[3] if lag else capacitive @ signs)
         decisions = (yn > thresholds).astype(float)
-        if model.resolution is not None:
-            resolved = model.resolution.resolves(yn - thresholds)
+        if comparators is not None:
+            resolved = _resolves(*comparators, yn - thresholds)
             unresolved += int(np.count_nonzero(~resolved & (decisions != bits)))
             decisions = np.where(resolved, decisions, bits)
         new_signs = 2 * decisions - 1
-        node = node_state @ state + node_code @ signs + (node_noise * draws[n, 0] if noise is not None else 0.0)
+
+        # state at the DAC edge, before the new code acts
+        state = phi_before @ state + before_code @ signs
+        if model.noise:
+            state += noise_before * draws[n, 0]
+        node = state[2] - (state[3] if lag else 0.0)
         if lag:
             edge[n] = node, node
         else:
             edge[n] = node - capacitive @ signs, node - capacitive @ new_signs
-        state = transition @ state + old_code @ signs + new_code @ new_signs
-        if noise is not None:
-            state += noise[n]
+        if charge is not None:
+            rising = (decisions > bits)
+            falling = (decisions < bits)
+            state[0] -= state[0] * (charge[rising, 0].sum() + charge[falling, 1].sum())
+
+        state = phi_after @ state + after_code @ new_signs
+        if model.noise:
+            state += noise_after * draws[n, 1]
         bits, signs = decisions, new_signs
         y[n] = yn
         v[n] = signs.sum()

@@ -105,20 +105,25 @@ def design(direct_path, lsb, swing, t3, c_per_ohm, n=8, fraction=0.1):
 
 
 # TRIM
-def trimmed(values, factor):
-    """Ladder after a trim code that scales Ceq by factor, with every Cc banked at the same ratio.
+def trimmed(values, factor, cc_factor=None):
+    """Ladder after a trim code that scales C3 by factor and every Cc by cc_factor (factor by default).
 
-    Cc, C3 and Ceq scale together and the resistors stay, so Rc Cc = Req Ceq
-    and the direct path Cc / Ceq just after a DAC edge are both kept.
+    With the Cc banks at the same code and ratios as C3, Cc, C3 and Ceq
+    scale together and the resistors stay, so Rc Cc = Req Ceq and the
+    direct path Cc / Ceq just after a DAC edge are both kept. A fixed Cc is
+    cc_factor = 1.
     """
     factor = _positive("factor", factor)
+    cc_factor = factor if cc_factor is None else _positive("cc_factor", cc_factor)
     missing = [name for name in ("cc", "c3") if name not in values]
     if missing:
         raise ValueError(f"values must hold cc and c3, missing {', '.join(missing)}")
     result = dict(values)
-    for name in ("cc", "c3", "ceq"):
-        if name in result:
-            result[name] = result[name] * factor
+    outputs = result.get("n", 8)
+    result["cc"] = values["cc"] * cc_factor
+    result["c3"] = values["c3"] * factor
+    if "ceq" in result:
+        result["ceq"] = outputs * result["cc"] + result["c3"]
     return result
 
 

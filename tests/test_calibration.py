@@ -1,0 +1,140 @@
+import math
+
+import numpy as np
+import pytest
+
+from gabbro.synthesis import calibration, ctmodel, design, trim
+
+SAMPLES = calibration.SAMPLES
+LOW_BIN = 3 * SAMPLES // 32 + 1      # inside fB ... 4 fB
+HIGH_BIN = SAMPLES // 4 + 1          # inside fs/8 ... fs/2
+
+
+def two_tones(low_db):
+    """A record whose ratio is low_db: one tone in each band, the upper of unit amplitude."""
+    n = np.arange(SAMPLES)
+    low = 10 ** (low_db / 20) * np.sin(2 * math.pi * LOW_BIN * n / SAMPLES)
+    return low + np.sin(2 * math.pi * HIGH_BIN * n / SAMPLES + 0.3)
+
+
+def runner(table):
+    """run(code) for the search from a table of code to a ratio in dB, an exception, or a record."""
+    def run(code):
+        entry = table[code]
+        if isinstance(entry, Exception):
+            raise entry
+        if isinstance(entry, (int, float)):
+            return two_tones(entry)
+        return entry
+    return run
+
+
+FAR = {code: -40.0 for code in calibration.CODES}
+
+
+@pytest.fixture(scope="module")
+def model():
+    loop, coefficients = design.matched()
+    return ctmodel.nominal(loop, coefficients, design.CHOICE.tau)
+
+
+# RATIO
+def test_ratio_of_two_tones():
+    assert calibration.ratio(two_tones(-12.0)) == pytest.approx(-12.0, abs=0.01)
+    assert calibration.ratio(two_tones(3.0)) == pytest.approx(3.0, abs=0.01)
+
+
+def test_ratio_against_the_ntf(model):
+    # Hand calculation: white quantization noise shaped by |NTF|^2, summed over the two bands.
+    shape = design.shape()
+    w = np.linspace(0, math.pi, 400001)
+    z = np.exp(1j * w)
+    power = np.abs(np.polyval(shape.numerator, z) / np.polyval(shape.denominator, z)) ** 2
+    band = math.pi / 16
+    hand = 10 * math.log10(power[(w >= band) & (w < 4 * band)].sum() / power[w >= 4 * band].sum())
+    measured = calibration.ratio(calibration.record(model))
+    assert measured == pytest.approx(hand, abs=1.5)
+    assert hand == pytest.approx(-13.1, abs=0.1)
+
+
+def test_tone_bin_keeps_the_third_harmonic_below_the_band():
+    k = calibration.tone_bin()
+    assert 3 * k <= SAMPLES // 32 - 3
+    assert abs(k / SAMPLES - 1 / 96) < 3 / SAMPLES
+    assert k % 2 == 1
+
+
+@pytest.mark.parametrize("record", [
+    None, [], "garbage", [[1.0, 2.0]] * 600, np.full(SAMPLES, np.nan), np.ones(100),
+    ["a"] * SAMPLES,
+])
+def test_garbled_records_fail(record):
+    with pytest.raises(ValueError):
+        calibration.ratio(record)
+
+
+def test_railed_record_is_unstable():
+    with pytest.raises(calibration.Unstable):
+        calibration.ratio(np.full(SAMPLES, 8.0))
+
+
+# SEARCH
+def test_closest_code_wins():
+    table = {**FAR, 2: -12.0, 5: -13.5}
+    assert calibration.search(runner(table), -12.3)[0] == 2
+    table = {**FAR, 2: -13.5, 5: -12.0}
+    assert calibration.search(runner(table), -12.3)[0] == 5
+
+
+def test_tie_goes_to_the_larger_capacitance():
+    table = {**FAR, 2: -12.0, 5: -12.0}
+    assert calibration.search(runner(table), -12.3)[0] == 5
+    _, ratios = calibration.search(runner({**FAR, 2: -13.0, 5: -11.0}), 0.0)
+    target = (ratios[2] + ratios[5]) / 2
+    assert calibration.search(runner({**FAR, 2: -13.0, 5: -11.0}), target)[0] == 5
+
+
+def test_diverged_and_railed_codes_are_never_chosen():
+    table = {**FAR, 3: ctmodel.Diverged("diverged"), 4: np.full(SAMPLES, -8.0), 6: -11.0}
+    code, ratios = calibration.search(runner(table), -12.3)
+    assert code == 6
+    assert ratios[3] is None and ratios[4] is None
+
+
+def test_no_stable_code_fails():
+    table = {code: ctmodel.Diverged("diverged") for code in calibration.CODES}
+    with pytest.raises(calibration.Unstable):
+        calibration.search(runner(table), -12.3)
+
+
+@pytest.mark.parametrize("bad", [None, np.array([]), two_tones(-12.0)[:-1], np.full(SAMPLES, np.nan),
+                                 np.array(["x"] * SAMPLES), np.zeros((SAMPLES, 2))])
+def test_a_run_that_returns_garbage_fails(bad):
+    table = {**FAR, 4: bad}
+    with pytest.raises(ValueError):
+        calibration.search(runner(table), -12.3)
+
+
+@pytest.mark.parametrize("codes", [[3], [4, 2], [1, 1, 2]])
+def test_bad_codes(codes):
+    with pytest.raises(ValueError):
+        calibration.search(runner(FAR), -12.3, codes=codes)
+
+
+def test_bad_target():
+    with pytest.raises(ValueError):
+        calibration.search(runner(FAR), math.nan)
+
+
+# BEHAVIOURAL LOOP
+def test_search_on_the_loop_lands_near_the_matched_code(model):
+    bank = trim.design(0.8, 1.25, 0.09)
+    factors = bank.factors()
+    target = calibration.target(model, seeds=(1,))
+    rc = 0.9
+
+    def run(code):
+        return calibration.record(ctmodel.corner(model, rc=rc, trim=factors[code]))
+
+    code, _ = calibration.search(run, target)
+    assert abs(code - trim.matched_code(rc, factors)) <= 1
