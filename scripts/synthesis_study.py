@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.getcwd())
 
-from gabbro.synthesis import ctmodel, design, eld, ntf, report, scaling, simulate, trim  # noqa: E402
+from gabbro.synthesis import calibration, ctmodel, design, eld, ntf, report, scaling, simulate, trim  # noqa: E402
 
 OUT = "doc/synthesis"
 KIT = os.path.join(OUT, "kit_estimates.json")
@@ -30,12 +30,22 @@ CORNERS = ("tt", "ss_hot", "ff_cold", "ss_fastrc")
 TD = {"tt": 0.15, "ss_hot": 0.30, "ff_cold": 0.05, "ss_fastrc": 0.30}    # assumed until the delay bench exists
 SAMPLES = 2 ** 15
 SWITCH_SETTLING = 0.05          # a trim unit's R_on C_unit, in Ts
+SWITCH_WIDTH = 4e-6             # the kit_estimates transmission gate
+MINIMUM_WIDTH = 0.15e-6
 TAP_BUFFER_OHM = 175.0
 LADDER_MISMATCH = 0.01          # per-bit sigma of Rc and Cc
 DAC_SIGMA = (0.001, 0.005, 0.005)
 COMPARATOR_SIGMA_V = 0.004
 DAC1_GM_OVER_ID = 5.0           # long-channel unit sources
 SEEDS = range(1, 31)
+CHARGE_ROW = 0.2                # dac_charge row, % of a unit's period charge with the outputs 0.1 V apart
+SLOPE_ROW = 0.3                 # dac_output_slope row, % between outputs at 0.6 and 0.8 V
+PLAN_STAGE1_PEAK = 0.2          # V differential, the plan's stage 1 swing for the transition-charge figures
+CALIBRATION_RC = tuple(round(0.8 + 0.05 * i, 2) for i in range(10))
+CALIBRATION_TD = (0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35)
+CALIBRATION_SEEDS = (1, 2, 3)
+CHARGE_PERCENT = (0.05, 0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.5)
+SLOPE_PERCENT = (0.1, 0.3, 1.0, 3.0)
 
 
 # KIT FIGURES
@@ -68,6 +78,8 @@ def kit_figures():
             "input_nv": density * 1e9,
             "noise_units": (density / UNIT) ** 2 * FS,
             "switch_product": switch["on_ohm"] * switch["off_ff"] * 1e-15,
+            "switch_on_ohm": switch["on_ohm"],
+            "switch_off_f": switch["off_ff"] * 1e-15,
             "rppd_ff_per_kohm": corner["rppd"]["w0.5um"]["cap_ff_per_kohm"],
             "cmim_ff_per_um2": corner["cmim"]["ff_per_um2"],
             "tau": 0.5 + TD[name],
@@ -127,35 +139,131 @@ def task_startup(name, rc, tau, factor):
     return {"corner": name, "rc": rc, "tau": tau, "factor": factor, **measure(model)}
 
 
-def corner_model(corner, factor, tap_lag, noise=True, cubic=True):
-    model = replace(base_model(corner["tau"]), tap_lag=tap_lag,
-                    noise=corner["noise_units"] if noise else 0.0, cubic=corner["cubic"] if cubic else 0.0)
+def row_transition(corner, stage1_volts):
+    """Every DAC1 unit at the dac_charge and dac_output_slope rows, unsigned. A unit in volts follows rppd."""
+    return ctmodel.unsigned(CHARGE_ROW, stage1_volts * corner["resistor"], slope=SLOPE_ROW)
+
+
+def corner_model(corner, factor, tap_lag, stage1_volts, noise=True, cubic=True, transition=True, tau=None):
+    model = replace(base_model(corner["tau"] if tau is None else tau), tap_lag=tap_lag,
+                    noise=corner["noise_units"] if noise else 0.0, cubic=corner["cubic"] if cubic else 0.0,
+                    transition=row_transition(corner, stage1_volts) if transition else None)
     return ctmodel.corner(model, rc=corner["rc"], trim=factor)
 
 
-def task_corner(name, corner, factor, tap_lag):
-    quantization = measure(corner_model(corner, factor, tap_lag, noise=False, cubic=False))
-    everything = measure(corner_model(corner, factor, tap_lag))
+def task_corner(name, corner, factor, tap_lag, stage1_volts):
+    quantization = measure(corner_model(corner, factor, tap_lag, stage1_volts, noise=False, cubic=False,
+                                        transition=False))
+    everything = measure(corner_model(corner, factor, tap_lag, stage1_volts))
     return {"corner": name, "factor": factor, "quantization": quantization, "all": everything}
 
 
-def draw(model, seed, dac_only=False):
+def draws(seed):
+    """The seed's relative errors: DAC units, comparator offsets (quantizer units) and ladder bits."""
     generator = np.random.default_rng(seed)
-    dac = tuple(np.asarray(d) * (1 + sigma * generator.standard_normal(ctmodel.UNITS))
-                for d, sigma in zip(model.dac, DAC_SIGMA if not dac_only else (DAC_SIGMA[0], 0, 0)))
-    if dac_only:
-        return replace(model, dac=dac)
-    offsets = generator.standard_normal(ctmodel.UNITS) * COMPARATOR_SIGMA_V / UNIT
-    capacitive = np.asarray(model.direct_capacitive) * (1 + LADDER_MISMATCH * generator.standard_normal(ctmodel.UNITS))
-    resistive = np.asarray(model.direct_resistive) * (1 + LADDER_MISMATCH * generator.standard_normal(ctmodel.UNITS))
-    return replace(model, dac=dac, thresholds=tuple(np.asarray(model.thresholds) + offsets),
-                   direct_capacitive=tuple(capacitive), direct_resistive=tuple(resistive))
+    units = ctmodel.UNITS
+    dac = [sigma * generator.standard_normal(units) for sigma in DAC_SIGMA]
+    offsets = generator.standard_normal(units) * COMPARATOR_SIGMA_V / UNIT
+    capacitive = LADDER_MISMATCH * generator.standard_normal(units)
+    resistive = LADDER_MISMATCH * generator.standard_normal(units)
+    return {"dac": dac, "offsets": offsets, "capacitive": capacitive, "resistive": resistive}
 
 
-def task_mismatch(seed, corner, factor, tap_lag):
+def apply(model, errors, parts=("dac1", "dac23", "offsets", "ladder")):
+    """The model with the named parts of a seed's errors."""
+    dac = [np.asarray(d, dtype=float) for d in model.dac]
+    if "dac1" in parts:
+        dac[0] = dac[0] * (1 + errors["dac"][0])
+    if "dac23" in parts:
+        dac[1] = dac[1] * (1 + errors["dac"][1])
+        dac[2] = dac[2] * (1 + errors["dac"][2])
+    model = replace(model, dac=tuple(dac))
+    if "offsets" in parts:
+        model = replace(model, thresholds=tuple(np.asarray(model.thresholds) + errors["offsets"]))
+    if "ladder" in parts:
+        model = replace(model,
+                        direct_capacitive=tuple(np.asarray(model.direct_capacitive) * (1 + errors["capacitive"])),
+                        direct_resistive=tuple(np.asarray(model.direct_resistive) * (1 + errors["resistive"])))
+    return model
+
+
+def draw(model, seed, dac_only=False):
+    return apply(model, draws(seed), ("dac1",) if dac_only else ("dac1", "dac23", "offsets", "ladder"))
+
+
+def task_mismatch(seed, corner, factor, tap_lag, stage1_volts, label="present"):
     alone = measure(draw(base_model(), seed, dac_only=True), seed=seed)
-    everything = measure(draw(corner_model(corner, factor, tap_lag), seed), seed=seed)
-    return {"seed": seed, "dac1_alone": alone, "all": everything}
+    everything = measure(draw(corner_model(corner, factor, tap_lag, stage1_volts), seed), seed=seed)
+    return {"seed": seed, "design": label, "dac1_alone": alone, "all": everything}
+
+
+# SNDR BUDGET
+SHARES = ("td", "thermal", "dac1", "dac23", "hd3", "transition", "ladder", "offsets", "tap_buffers")
+
+
+def budget_model(corner, factor, tap_lag, stage1_volts, seed, share):
+    """The ss_hot loop at its trim code and the design delay, with one share of the errors, 'quantization' for none or 'all'."""
+    everything = share == "all"
+    model = corner_model(corner, factor, tap_lag if share in ("tap_buffers", "all") else 0.0, stage1_volts,
+                         noise=share in ("thermal", "all"), cubic=share in ("hd3", "all"),
+                         transition=share in ("transition", "all"),
+                         tau=corner["tau"] if share in ("td", "all") else design.CHOICE.tau)
+    parts = ("dac1", "dac23", "offsets", "ladder") if everything else tuple(p for p in (share,) if p in
+                                                                               ("dac1", "dac23", "offsets", "ladder"))
+    return apply(model, draws(seed), parts)
+
+
+def task_share(label, corner, factor, tap_lag, stage1_volts, seed, share):
+    return {"design": label, "seed": seed, "share": share,
+            **measure(budget_model(corner, factor, tap_lag, stage1_volts, seed, share), seed=seed)}
+
+
+def power_sum(shares):
+    """Each share's noise power over the tone's (from its run's SNDR less the quantization run's), and their sum in dB."""
+    runs = {r["share"]: r for r in shares}
+    noise = {name: 10 ** (-report.sndr_of(run) / 10) for name, run in runs.items()}
+    quantization = noise["quantization"]
+    parts = {name: noise[name] - quantization for name in SHARES}
+    total = quantization + sum(parts.values())
+    return {"quantization_db": -10 * math.log10(quantization),
+            "shares_db": {name: (-10 * math.log10(value) if value > 0 else None) for name, value in parts.items()},
+            "sum_db": -10 * math.log10(total), "all_db": report.sndr_of(runs["all"])}
+
+
+# CALIBRATION
+def calibration_target(corner):
+    """The designed loop's ratio: nominal cells, RC 1, the design delay, with the corner's noise and HD3."""
+    model = replace(base_model(), noise=corner["noise_units"], cubic=corner["cubic"])
+    return calibration.target(model)
+
+
+def task_search(rc, td, seed, factors, corner, target):
+    model = replace(base_model(0.5 + td), noise=corner["noise_units"], cubic=corner["cubic"])
+
+    def run(code):
+        return calibration.record(ctmodel.corner(model, rc=rc, trim=factors[code]), seed=seed)
+
+    try:
+        code, ratios = calibration.search(run, target)
+    except calibration.Unstable:
+        code, ratios = None, {}
+    return {"rc": rc, "td": td, "seed": seed, "code": code, "ratios": {str(k): v for k, v in ratios.items()}}
+
+
+def task_calibrated(rc, td, code, factor, cc_factor=None):
+    model = ctmodel.corner(base_model(0.5 + td), rc=rc, trim=factor, cc_trim=cc_factor)
+    return {"rc": rc, "td": td, "code": code, "fixed_cc": cc_factor is not None, **measure(model)}
+
+
+# TRANSITION CHARGE
+def task_charge(kind, percent, peak, volts):
+    transition = (ctmodel.unsigned if kind == "unsigned" else ctmodel.signed)(percent, volts)
+    return {"kind": kind, "percent": percent, "stage1_peak_v": peak, **measure(replace(base_model(), transition=transition))}
+
+
+def task_slope(percent, volts):
+    transition = ctmodel.unsigned(0.0, volts, slope=percent)
+    return {"kind": "slope", "percent": percent, **measure(replace(base_model(), transition=transition))}
 
 
 def opened(model, kind, k_prime, outputs=8):
@@ -185,8 +293,8 @@ def opened(model, kind, k_prime, outputs=8):
     return replace(model, loop=replace(loop, p3=p3, resonance=resonance), direct_resistive=tuple(resistive))
 
 
-def task_open(name, corner, factor, tap_lag, kind, k_prime):
-    model = opened(corner_model(corner, factor, tap_lag), kind, k_prime)
+def task_open(name, corner, factor, tap_lag, stage1_volts, kind, k_prime):
+    model = opened(corner_model(corner, factor, tap_lag, stage1_volts), kind, k_prime)
     return {"corner": name, "open": kind, **measure(model)}
 
 
@@ -222,6 +330,25 @@ def trim_bank(corners):
     return bank, per_corner
 
 
+def direct_paths(bank, corners, cc):
+    """Direct path over its matched value at every code, with Cc banked beside Ceq and with a fixed Cc.
+
+    Both banks take one switch per unit sized for R_on C_unit = SWITCH_SETTLING Ts, no narrower than
+    the kit's least width, and the off share follows each corner's R_on C_off.
+    """
+    table = {}
+    for name, c in corners.items():
+        x = c["switch_product"] / (SWITCH_SETTLING * TS)
+        ceq_factors = trim.Bank(bank.fixed, bank.unit, x / (1 + x)).factors()
+        unit = bank.unit * cc
+        width = max(SWITCH_WIDTH * c["switch_on_ohm"] * unit / (SWITCH_SETTLING * TS), MINIMUM_WIDTH)
+        off = c["switch_off_f"] * width / SWITCH_WIDTH
+        cc_factors = trim.Bank(bank.fixed, bank.unit, off / (unit + off)).factors()
+        table[name] = {"cc_unit_f": unit, "switch_width_m": width,
+                       "banked": (cc_factors / ceq_factors).tolist(), "fixed": (1 / ceq_factors).tolist()}
+    return table
+
+
 # REPORT
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
@@ -244,7 +371,19 @@ def main():
     ladder_values = eld.ladder(TS / (design.CHOICE.p3 * ceq), ceq, ladder["buffered"]["k_prime"])
     tap_lag = TAP_BUFFER_OHM * 4 * ladder_values["cc"] / TS
 
+    # Stage 1 volts per unit of x1 from the nominal loop's peaks, for the transition charge
+    nominal_run = measure(base_model())
+    levels = scaling.Levels(dac1_unit=corners["tt"]["gm1_s"] * UNIT, ceq=ceq)
+    values = scaling.circuit(loop, coefficients, nominal_run["peaks"], levels)
+    stage1_volts = values["volts_per_unit"][0]
+    hot = corners["ss_hot"]
+    hot_factor = trims["ss_hot"]["factor"]
+    factors = bank.factors()
+
     with Pool(arguments.workers) as pool:
+        target = pool.apply(calibration_target, (corners["tt"],))
+        searches = pool.starmap_async(task_search, [(rc, td, seed, factors, hot, target) for rc in CALIBRATION_RC
+                                                    for td in CALIBRATION_TD for seed in CALIBRATION_SEEDS])
         amplitudes = pool.starmap(task_amplitude, [(h, a) for h in (1.5, 1.7, 2.0, 2.5)
                                                    for a in (-60, -40, -20, -12, -9, -6, -4, -3, -2, -1)])
         gains = pool.starmap(task_gain, [(h, rc, tau) for h in (1.5, 1.7, 2.0, 2.5)
@@ -256,23 +395,36 @@ def main():
                                             for direct in (0.9, 1.0, 1.1)])
         startup = pool.starmap(task_startup, [(name, corners[name]["rc"], tau, 1.25) for name in CORNERS
                                               for tau in (0.5, 0.65, 0.85)])
-        corner_runs = pool.starmap(task_corner, [(name, corners[name], trims[name]["factor"], tap_lag)
+        corner_runs = pool.starmap(task_corner, [(name, corners[name], trims[name]["factor"], tap_lag, stage1_volts)
                                                  for name in CORNERS])
-        mismatch = pool.starmap(task_mismatch, [(seed, corners["ss_hot"], trims["ss_hot"]["factor"], tap_lag)
-                                                for seed in SEEDS])
-        opens = pool.starmap(task_open, [(name, corners[name], trims[name]["factor"], tap_lag, kind,
+        mismatch = pool.starmap(task_mismatch, [(seed, hot, hot_factor, tap_lag, stage1_volts) for seed in SEEDS])
+        opens = pool.starmap(task_open, [(name, corners[name], trims[name]["factor"], tap_lag, stage1_volts, kind,
                                           ladder_values["cc"] / ceq)
                                          for name in CORNERS for kind in ("none", "one_rc", "one_strap", "both_straps")])
+        charges = pool.starmap(task_charge, [(kind, percent, peak, volts) for kind in ("unsigned", "signed")
+                                             for percent in CHARGE_PERCENT
+                                             for peak, volts in ((PLAN_STAGE1_PEAK, PLAN_STAGE1_PEAK / nominal_run["peaks"][0]),
+                                                                 (levels.stage1_peak, stage1_volts))])
+        slopes = pool.starmap(task_slope, [(percent, stage1_volts) for percent in SLOPE_PERCENT])
+        worst_seed = report.worst([{**r["all"], "seed": r["seed"]} for r in mismatch])["seed"]
+        shares = pool.starmap(task_share, [("present", hot, hot_factor, tap_lag, stage1_volts, worst_seed, share)
+                                           for share in ("quantization", "all") + SHARES])
         spectrum, signal_bin = pool.apply(task_spectrum)
+        searches = searches.get()
 
-    nominal = next(r for r in delays if r["tau"] == design.CHOICE.tau)
-    levels = scaling.Levels(dac1_unit=corners["tt"]["gm1_s"] * UNIT, ceq=ceq)
-    values = scaling.circuit(loop, coefficients, nominal["peaks"], levels)
+        picks = {}
+        for r in searches:
+            matched = trim.matched_code(r["rc"], factors)
+            for code in {matched, r["code"]} - {None}:
+                picks[(r["rc"], r["td"], code)] = float(factors[code])
+        calibrated = pool.starmap(task_calibrated, [(rc, td, code, factor) for (rc, td, code), factor in sorted(picks.items())])
+        fixed_cc = pool.starmap(task_calibrated, [(rc, 0.15, code, float(factors[code]), 1.0) for rc in CALIBRATION_RC
+                                                  for code in (trim.matched_code(rc, factors),)])
+
     # A unit in volts follows rppd, because the quantizer step is ibias times a resistor.
     swings = {r["corner"]: {name: peak * scale * corners[r["corner"]]["resistor"] for name, peak, scale in
                             zip(("stage1_v", "stage2_v", "quantizer_v"), r["all"]["peaks"], values["volts_per_unit"])}
               for r in corner_runs if not r["all"].get("diverged")}
-
     cost = {}
     for label, option in (("buffered", ladder["buffered"]), ("rail", ladder["rail"])):
         cost[label] = {"dac3_total_a": 8 * d3 * option["ceq"] * UNIT / TS,
@@ -298,6 +450,11 @@ def main():
         "amplitudes": amplitudes, "gains": gains, "delays": delays, "leaks": leaks, "robust": robust, "startup": startup,
         "corner_runs": corner_runs, "mismatch": mismatch, "opens": opens, "values": values, "swings": swings,
         "thermal_snr_db": {name: thermal_snr(c["input_nv"]) for name, c in corners.items()},
+        "calibration": {"target_db": target, "factors": factors.tolist(), "searches": searches,
+                        "calibrated": calibrated, "fixed_cc": fixed_cc},
+        "direct_paths": direct_paths(bank, corners, ladder_values["cc"]),
+        "transition": {"stage1_volts": stage1_volts, "charges": charges, "slopes": slopes},
+        "budget": {"present": {"seed": worst_seed, "runs": shares, **power_sum(shares)}},
     }
     with open(os.path.join(OUT, "study.json"), "w", encoding="utf-8") as out:
         json.dump(study, out, indent=1, default=float)
@@ -409,8 +566,116 @@ def write_tables(study):
         x = lad["cost"][key]
         lines.append(f"| {label} | {x['dac3_total_a'] * 1e6:.0f} uA | {x['gm3_s'] * 1e3:.2f} mS | {x['buffer_a'] * 1e3:.1f} mA | "
                      f"{x['cap_area_um2']:.0f} um2 |")
+    lines += calibration_tables(study)
+    lines += transition_tables(study)
+    lines += budget_tables(study)
     with open(os.path.join(OUT, "tables.md"), "w", encoding="utf-8") as out:
         out.write("\n".join(lines) + "\n")
+
+
+def calibration_picks(study):
+    """Per RC factor and td: the matched code, each seed's pick, the ratios at the matched code and the least SQNR over the picks."""
+    cal = study["calibration"]
+    factors = cal["factors"]
+    sqnr = {(r["rc"], r["td"], r["code"]): r for r in cal["calibrated"]}
+    points = []
+    for rc in CALIBRATION_RC:
+        for td in CALIBRATION_TD:
+            runs = [r for r in cal["searches"] if r["rc"] == rc and r["td"] == td]
+            matched = trim.matched_code(rc, factors)
+            picks = [r["code"] for r in runs]
+            ratios = [r["ratios"].get(str(matched)) for r in runs]
+            ratios = [x for x in ratios if x is not None]
+            chosen = [sqnr[(rc, td, code)] for code in set(picks) if code is not None]
+            worst = report.worst(chosen) if chosen else {"sndr_db": None, "diverged": True}
+            off = max(abs(code - matched) if code is not None else 99 for code in picks)
+            points.append({"rc": rc, "td": td, "matched": matched, "picks": picks, "ratios": ratios,
+                           "worst": worst, "off": off,
+                           "miss": off > 1 or report.sndr_of(worst) < 66})
+    return points
+
+
+def calibration_tables(study):
+    cal = study["calibration"]
+    points = calibration_picks(study)
+    lines = ["", "## Calibration search on dout", "",
+             f"Tone at {calibration.TONE_DBFS:g} dBFS on bin {calibration.tone_bin()} of {calibration.SAMPLES}, "
+             f"ss_hot noise and HD3, seeds {', '.join(str(s) for s in CALIBRATION_SEEDS)}. "
+             f"Target ratio {cal['target_db']:.2f} dB (nominal cells, RC 1, tau {design.CHOICE.tau} Ts, tt noise and HD3, "
+             "mean of four seeds). Bank factors " + ", ".join(f"{f:.3f}" for f in cal["factors"]) + ".", "",
+             "Each cell: the matched code, the codes the search picked over the seeds, and the least SQNR at -3 dBFS "
+             "(quantization only) at those picks. A miss is a pick more than one step from the matched code or an SQNR under 66 dB.", "",
+             "| RC | " + " | ".join(f"td {td}" for td in CALIBRATION_TD) + " |",
+             "|---|" + "---|" * len(CALIBRATION_TD)]
+    for rc in CALIBRATION_RC:
+        cells = []
+        for td in CALIBRATION_TD:
+            p = next(x for x in points if x["rc"] == rc and x["td"] == td)
+            picks = ",".join("-" if c is None else str(c) for c in p["picks"])
+            cells.append(f"{p['matched']}: {picks}, {report.label(p['worst'])}{' MISS' if p['miss'] else ''}")
+        lines.append(f"| {rc} | " + " | ".join(cells) + " |")
+    misses = [p for p in points if p["miss"]]
+    lines += ["", f"Misses: {len(misses)} of {len(points)}.", "",
+              "Ratio (dB) at the matched code, mean and spread (largest less least) over the seeds:", "",
+              "| RC | " + " | ".join(f"td {td}" for td in CALIBRATION_TD) + " |",
+              "|---|" + "---|" * len(CALIBRATION_TD)]
+    for rc in CALIBRATION_RC:
+        cells = []
+        for td in CALIBRATION_TD:
+            p = next(x for x in points if x["rc"] == rc and x["td"] == td)
+            r = p["ratios"]
+            cells.append(f"{np.mean(r):.2f} ({max(r) - min(r):.2f})" if r else "unstable")
+        lines.append(f"| {rc} | " + " | ".join(cells) + " |")
+
+    paths = study["direct_paths"]
+    d0 = study["coefficients"]["d0"]
+    lines += ["", "## Direct path after trim", "",
+              f"Direct path over its matched value ({d0:.4f}) at each code, Cc banked with Ceq and fixed.", "",
+              "| corner | Cc LSB unit | its switch width | banked, codes 0 to 7 | fixed, codes 0 to 7 |", "|---|---|---|---|---|"]
+    for name, t in paths.items():
+        lines.append(f"| {name} | {t['cc_unit_f'] * 1e15:.2f} fF | {t['switch_width_m'] * 1e6:.2f} um | "
+                     f"{', '.join(f'{x:.3f}' for x in t['banked'])} | {', '.join(f'{x:.3f}' for x in t['fixed'])} |")
+    fixed = {r["rc"]: r for r in cal["fixed_cc"]}
+    banked = {(r["rc"], r["code"]): r for r in cal["calibrated"] if r["td"] == 0.15}
+    lines += ["", "| RC | matched code | fixed Cc direct path (tt) | SQNR banked (dB, td 0.15) | SQNR fixed Cc |", "|---|---|---|---|---|"]
+    for rc in CALIBRATION_RC:
+        code = trim.matched_code(rc, cal["factors"])
+        lines.append(f"| {rc} | {code} | {paths['tt']['fixed'][code] * d0:.3f} | "
+                     f"{report.label(banked[(rc, code)]) if (rc, code) in banked else 'not run'} | {report.label(fixed[rc])} |")
+    return lines
+
+
+def transition_tables(study):
+    t = study["transition"]
+    lines = ["", "## DAC1 transition charge", "",
+             f"Every unit with the same charge, nominal loop, no noise. Stage 1 at {t['stage1_volts'] * 1e3:.2f} mV a unit "
+             f"(the design's 0.1 V differential peak) and at the plan's {PLAN_STAGE1_PEAK} V.", "",
+             "| charge (% of a unit's period charge at 0.1 V) | unsigned, 0.2 V stage 1 | signed, 0.2 V | unsigned, 0.1 V | signed, 0.1 V |",
+             "|---|---|---|---|---|"]
+    for percent in CHARGE_PERCENT:
+        cells = []
+        for kind, peak in (("unsigned", PLAN_STAGE1_PEAK), ("signed", PLAN_STAGE1_PEAK), ("unsigned", 0.1), ("signed", 0.1)):
+            run = next(r for r in t["charges"] if r["kind"] == kind and r["percent"] == percent
+                       and abs(r["stage1_peak_v"] - peak) < 1e-9)
+            cells.append(report.label(run))
+        lines.append(f"| {percent} | " + " | ".join(cells) + " |")
+    lines += ["", "| output slope (% between 0.6 and 0.8 V, every unit) | SQNR (dB) |", "|---|---|"]
+    lines += [f"| {r['percent']} | {report.label(r)} |" for r in t["slopes"]]
+    return lines
+
+
+def budget_tables(study):
+    lines = []
+    for label, b in study["budget"].items():
+        lines += ["", f"## SNDR budget at ss_hot, {label} design", "",
+                  f"Worst of {len(SEEDS)} seeds with every error on (seed {b['seed']}). Each share is the noise power that "
+                  "its error adds to the quantization run, from one run with that error alone.", "",
+                  "| share | dB below the tone |", "|---|---|", f"| quantization after trim (tau {design.CHOICE.tau}) | {b['quantization_db']:.1f} |"]
+        for name in SHARES:
+            value = b["shares_db"][name]
+            lines.append(f"| {name} | {'none measurable' if value is None else f'{value:.1f}'} |")
+        lines += [f"| sum of powers | {b['sum_db']:.1f} |", f"| every error in one run | {b['all_db']:.1f} |"]
+    return lines
 
 
 def plot(study, spectrum, signal_bin):
@@ -439,6 +704,20 @@ def plot(study, spectrum, signal_bin):
     axes.grid(True)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "spectrum.png"), dpi=90)
+
+    figure, axes = pyplot.subplots(figsize=(6, 4))
+    t = study["transition"]
+    for kind, peak, marker in (("unsigned", PLAN_STAGE1_PEAK, "o"), ("signed", PLAN_STAGE1_PEAK, "s"),
+                               ("unsigned", 0.1, "^"), ("signed", 0.1, "v")):
+        runs = [r for r in t["charges"] if r["kind"] == kind and abs(r["stage1_peak_v"] - peak) < 1e-9]
+        axes.semilogx([r["percent"] for r in runs], [r["sndr_db"] if r["sndr_db"] is not None else np.nan for r in runs],
+                      marker=marker, label=f"{kind}, stage 1 at {peak} V")
+    axes.set_xlabel("transition charge (% of a unit's period charge at 0.1 V)")
+    axes.set_ylabel("SQNR at -3 dBFS (dB)")
+    axes.grid(True)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "transition.png"), dpi=90)
 
     figure, axes = pyplot.subplots(figsize=(6, 4))
     alone = [r["dac1_alone"]["sndr_db"] for r in study["mismatch"]]
