@@ -158,11 +158,11 @@ def task_corner(name, corner, factor, tap_lag, stage1_volts):
     return {"corner": name, "factor": factor, "quantization": quantization, "all": everything}
 
 
-def draws(seed):
+def draws(seed, dac_sigma=DAC_SIGMA):
     """The seed's relative errors: DAC units, comparator offsets (quantizer units) and ladder bits."""
     generator = np.random.default_rng(seed)
     units = ctmodel.UNITS
-    dac = [sigma * generator.standard_normal(units) for sigma in DAC_SIGMA]
+    dac = [sigma * generator.standard_normal(units) for sigma in dac_sigma]
     offsets = generator.standard_normal(units) * COMPARATOR_SIGMA_V / UNIT
     capacitive = LADDER_MISMATCH * generator.standard_normal(units)
     resistive = LADDER_MISMATCH * generator.standard_normal(units)
@@ -187,13 +187,13 @@ def apply(model, errors, parts=("dac1", "dac23", "offsets", "ladder")):
     return model
 
 
-def draw(model, seed, dac_only=False):
-    return apply(model, draws(seed), ("dac1",) if dac_only else ("dac1", "dac23", "offsets", "ladder"))
+def draw(model, seed, dac_only=False, dac_sigma=DAC_SIGMA):
+    return apply(model, draws(seed, dac_sigma), ("dac1",) if dac_only else ("dac1", "dac23", "offsets", "ladder"))
 
 
-def task_mismatch(seed, corner, factor, tap_lag, stage1_volts, label="present"):
-    alone = measure(draw(base_model(), seed, dac_only=True), seed=seed)
-    everything = measure(draw(corner_model(corner, factor, tap_lag, stage1_volts), seed), seed=seed)
+def task_mismatch(seed, corner, factor, tap_lag, stage1_volts, label="present", dac_sigma=DAC_SIGMA):
+    alone = measure(draw(base_model(), seed, dac_only=True, dac_sigma=dac_sigma), seed=seed)
+    everything = measure(draw(corner_model(corner, factor, tap_lag, stage1_volts), seed, dac_sigma=dac_sigma), seed=seed)
     return {"seed": seed, "design": label, "dac1_alone": alone, "all": everything}
 
 
@@ -201,7 +201,7 @@ def task_mismatch(seed, corner, factor, tap_lag, stage1_volts, label="present"):
 SHARES = ("td", "thermal", "dac1", "dac23", "hd3", "transition", "ladder", "offsets", "tap_buffers")
 
 
-def budget_model(corner, factor, tap_lag, stage1_volts, seed, share):
+def budget_model(corner, factor, tap_lag, stage1_volts, seed, share, dac_sigma=DAC_SIGMA):
     """The ss_hot loop at its trim code and the design delay, with one share of the errors, 'quantization' for none or 'all'."""
     everything = share == "all"
     model = corner_model(corner, factor, tap_lag if share in ("tap_buffers", "all") else 0.0, stage1_volts,
@@ -210,12 +210,12 @@ def budget_model(corner, factor, tap_lag, stage1_volts, seed, share):
                          tau=corner["tau"] if share in ("td", "all") else design.CHOICE.tau)
     parts = ("dac1", "dac23", "offsets", "ladder") if everything else tuple(p for p in (share,) if p in
                                                                                ("dac1", "dac23", "offsets", "ladder"))
-    return apply(model, draws(seed), parts)
+    return apply(model, draws(seed, dac_sigma), parts)
 
 
-def task_share(label, corner, factor, tap_lag, stage1_volts, seed, share):
+def task_share(label, corner, factor, tap_lag, stage1_volts, seed, share, dac_sigma=DAC_SIGMA):
     return {"design": label, "seed": seed, "share": share,
-            **measure(budget_model(corner, factor, tap_lag, stage1_volts, seed, share), seed=seed)}
+            **measure(budget_model(corner, factor, tap_lag, stage1_volts, seed, share, dac_sigma), seed=seed)}
 
 
 def power_sum(shares):
@@ -230,24 +230,45 @@ def power_sum(shares):
             "sum_db": -10 * math.log10(total), "all_db": report.sndr_of(runs["all"])}
 
 
+def variants(corners, stage1_volts):
+    """The designs whose SNDR budget the study writes: the present one and the changes that win it back."""
+    return [{"label": "present", "description": "the design above", "changes": {}, "corner": corners["ss_hot"],
+             "stage1_volts": stage1_volts, "dac_sigma": DAC_SIGMA}]
+
+
 # CALIBRATION
-def calibration_target(corner):
-    """The designed loop's ratio: nominal cells, RC 1, the design delay, with the corner's noise and HD3."""
+METRICS = {"ratio": calibration.ratio, "balanced": calibration.balanced}
+
+
+def calibration_target(corner, metric):
+    """The designed loop's metric: nominal cells, RC 1, the design delay, with the corner's noise and HD3."""
     model = replace(base_model(), noise=corner["noise_units"], cubic=corner["cubic"])
-    return calibration.target(model)
+    return calibration.target(model, metric=METRICS[metric])
 
 
-def task_search(rc, td, seed, factors, corner, target):
+def task_search(rc, td, seed, factors, corner, targets):
+    """Both metrics' searches on the same dout records."""
     model = replace(base_model(0.5 + td), noise=corner["noise_units"], cubic=corner["cubic"])
+    records = {}
 
     def run(code):
-        return calibration.record(ctmodel.corner(model, rc=rc, trim=factors[code]), seed=seed)
+        if code not in records:
+            try:
+                records[code] = calibration.record(ctmodel.corner(model, rc=rc, trim=factors[code]), seed=seed)
+            except ctmodel.Diverged as error:
+                records[code] = error
+        if isinstance(records[code], Exception):
+            raise records[code]
+        return records[code]
 
-    try:
-        code, ratios = calibration.search(run, target)
-    except calibration.Unstable:
-        code, ratios = None, {}
-    return {"rc": rc, "td": td, "seed": seed, "code": code, "ratios": {str(k): v for k, v in ratios.items()}}
+    result = {"rc": rc, "td": td, "seed": seed}
+    for name, metric in METRICS.items():
+        try:
+            code, values = calibration.search(run, targets[name], metric=metric)
+        except calibration.Unstable:
+            code, values = None, {}
+        result[name] = {"code": code, "values": {str(k): v for k, v in values.items()}}
+    return result
 
 
 def task_calibrated(rc, td, code, factor, cc_factor=None):
@@ -381,8 +402,8 @@ def main():
     factors = bank.factors()
 
     with Pool(arguments.workers) as pool:
-        target = pool.apply(calibration_target, (corners["tt"],))
-        searches = pool.starmap_async(task_search, [(rc, td, seed, factors, hot, target) for rc in CALIBRATION_RC
+        targets = dict(zip(METRICS, pool.starmap(calibration_target, [(corners["tt"], name) for name in METRICS])))
+        searches = pool.starmap_async(task_search, [(rc, td, seed, factors, hot, targets) for rc in CALIBRATION_RC
                                                     for td in CALIBRATION_TD for seed in CALIBRATION_SEEDS])
         amplitudes = pool.starmap(task_amplitude, [(h, a) for h in (1.5, 1.7, 2.0, 2.5)
                                                    for a in (-60, -40, -20, -12, -9, -6, -4, -3, -2, -1)])
@@ -406,16 +427,23 @@ def main():
                                              for peak, volts in ((PLAN_STAGE1_PEAK, PLAN_STAGE1_PEAK / nominal_run["peaks"][0]),
                                                                  (levels.stage1_peak, stage1_volts))])
         slopes = pool.starmap(task_slope, [(percent, stage1_volts) for percent in SLOPE_PERCENT])
-        worst_seed = report.worst([{**r["all"], "seed": r["seed"]} for r in mismatch])["seed"]
-        shares = pool.starmap(task_share, [("present", hot, hot_factor, tap_lag, stage1_volts, worst_seed, share)
-                                           for share in ("quantization", "all") + SHARES])
+        budgets = {}
+        for variant in variants(corners, stage1_volts):
+            label, corner, volts, sigma = variant["label"], variant["corner"], variant["stage1_volts"], variant["dac_sigma"]
+            runs = mismatch if label == "present" else pool.starmap(
+                task_mismatch, [(seed, corner, hot_factor, tap_lag, volts, label, sigma) for seed in SEEDS])
+            worst_seed = report.worst([{**r["all"], "seed": r["seed"]} for r in runs])["seed"]
+            shares = pool.starmap(task_share, [(label, corner, hot_factor, tap_lag, volts, worst_seed, share, sigma)
+                                               for share in ("quantization", "all") + SHARES])
+            budgets[label] = {"description": variant["description"], "changes": variant["changes"],
+                              "seed": worst_seed, "seeds": runs, "runs": shares, **power_sum(shares)}
         spectrum, signal_bin = pool.apply(task_spectrum)
         searches = searches.get()
 
         picks = {}
         for r in searches:
             matched = trim.matched_code(r["rc"], factors)
-            for code in {matched, r["code"]} - {None}:
+            for code in {matched} | {r[name]["code"] for name in METRICS} - {None}:
                 picks[(r["rc"], r["td"], code)] = float(factors[code])
         calibrated = pool.starmap(task_calibrated, [(rc, td, code, factor) for (rc, td, code), factor in sorted(picks.items())])
         fixed_cc = pool.starmap(task_calibrated, [(rc, 0.15, code, float(factors[code]), 1.0) for rc in CALIBRATION_RC
@@ -450,11 +478,11 @@ def main():
         "amplitudes": amplitudes, "gains": gains, "delays": delays, "leaks": leaks, "robust": robust, "startup": startup,
         "corner_runs": corner_runs, "mismatch": mismatch, "opens": opens, "values": values, "swings": swings,
         "thermal_snr_db": {name: thermal_snr(c["input_nv"]) for name, c in corners.items()},
-        "calibration": {"target_db": target, "factors": factors.tolist(), "searches": searches,
+        "calibration": {"targets_db": targets, "factors": factors.tolist(), "searches": searches,
                         "calibrated": calibrated, "fixed_cc": fixed_cc},
         "direct_paths": direct_paths(bank, corners, ladder_values["cc"]),
         "transition": {"stage1_volts": stage1_volts, "charges": charges, "slopes": slopes},
-        "budget": {"present": {"seed": worst_seed, "runs": shares, **power_sum(shares)}},
+        "budget": budgets,
     }
     with open(os.path.join(OUT, "study.json"), "w", encoding="utf-8") as out:
         json.dump(study, out, indent=1, default=float)
@@ -573,18 +601,18 @@ def write_tables(study):
         out.write("\n".join(lines) + "\n")
 
 
-def calibration_picks(study):
-    """Per RC factor and td: the matched code, each seed's pick, the ratios at the matched code and the least SQNR over the picks."""
+def calibration_picks(study, metric):
+    """Per RC factor and td: the matched code, each seed's pick, the metric at the matched code and the least SQNR over the picks."""
     cal = study["calibration"]
     factors = cal["factors"]
     sqnr = {(r["rc"], r["td"], r["code"]): r for r in cal["calibrated"]}
     points = []
     for rc in CALIBRATION_RC:
         for td in CALIBRATION_TD:
-            runs = [r for r in cal["searches"] if r["rc"] == rc and r["td"] == td]
+            runs = [r[metric] for r in cal["searches"] if r["rc"] == rc and r["td"] == td]
             matched = trim.matched_code(rc, factors)
             picks = [r["code"] for r in runs]
-            ratios = [r["ratios"].get(str(matched)) for r in runs]
+            ratios = [r["values"].get(str(matched)) for r in runs]
             ratios = [x for x in ratios if x is not None]
             chosen = [sqnr[(rc, td, code)] for code in set(picks) if code is not None]
             worst = report.worst(chosen) if chosen else {"sndr_db": None, "diverged": True}
@@ -595,37 +623,44 @@ def calibration_picks(study):
     return points
 
 
+METRIC_TITLES = {"ratio": "ratio (fB to 4 fB over fs/8 to fs/2)",
+                 "balanced": "balanced (ratio plus fB to 2 fB over 2 fB to 4 fB)"}
+
+
 def calibration_tables(study):
     cal = study["calibration"]
-    points = calibration_picks(study)
     lines = ["", "## Calibration search on dout", "",
              f"Tone at {calibration.TONE_DBFS:g} dBFS on bin {calibration.tone_bin()} of {calibration.SAMPLES}, "
-             f"ss_hot noise and HD3, seeds {', '.join(str(s) for s in CALIBRATION_SEEDS)}. "
-             f"Target ratio {cal['target_db']:.2f} dB (nominal cells, RC 1, tau {design.CHOICE.tau} Ts, tt noise and HD3, "
-             "mean of four seeds). Bank factors " + ", ".join(f"{f:.3f}" for f in cal["factors"]) + ".", "",
+             f"ss_hot noise and HD3, seeds {', '.join(str(s) for s in CALIBRATION_SEEDS)}, both metrics on the same records. "
+             f"Targets from the nominal cells (RC 1, tau {design.CHOICE.tau} Ts, tt noise and HD3, mean of four seeds): "
+             + ", ".join(f"{name} {value:.2f} dB" for name, value in cal["targets_db"].items()) + ". Bank factors "
+             + ", ".join(f"{f:.3f}" for f in cal["factors"]) + ".", "",
              "Each cell: the matched code, the codes the search picked over the seeds, and the least SQNR at -3 dBFS "
-             "(quantization only) at those picks. A miss is a pick more than one step from the matched code or an SQNR under 66 dB.", "",
-             "| RC | " + " | ".join(f"td {td}" for td in CALIBRATION_TD) + " |",
-             "|---|" + "---|" * len(CALIBRATION_TD)]
-    for rc in CALIBRATION_RC:
-        cells = []
-        for td in CALIBRATION_TD:
-            p = next(x for x in points if x["rc"] == rc and x["td"] == td)
-            picks = ",".join("-" if c is None else str(c) for c in p["picks"])
-            cells.append(f"{p['matched']}: {picks}, {report.label(p['worst'])}{' MISS' if p['miss'] else ''}")
-        lines.append(f"| {rc} | " + " | ".join(cells) + " |")
-    misses = [p for p in points if p["miss"]]
-    lines += ["", f"Misses: {len(misses)} of {len(points)}.", "",
-              "Ratio (dB) at the matched code, mean and spread (largest less least) over the seeds:", "",
-              "| RC | " + " | ".join(f"td {td}" for td in CALIBRATION_TD) + " |",
-              "|---|" + "---|" * len(CALIBRATION_TD)]
-    for rc in CALIBRATION_RC:
-        cells = []
-        for td in CALIBRATION_TD:
-            p = next(x for x in points if x["rc"] == rc and x["td"] == td)
-            r = p["ratios"]
-            cells.append(f"{np.mean(r):.2f} ({max(r) - min(r):.2f})" if r else "unstable")
-        lines.append(f"| {rc} | " + " | ".join(cells) + " |")
+             "(quantization only) at those picks. A miss is a pick more than one step from the matched code or an SQNR under 66 dB."]
+    for metric in METRICS:
+        points = calibration_picks(study, metric)
+        lines += ["", f"### {METRIC_TITLES[metric]}", "",
+                  "| RC | " + " | ".join(f"td {td}" for td in CALIBRATION_TD) + " |",
+                  "|---|" + "---|" * len(CALIBRATION_TD)]
+        for rc in CALIBRATION_RC:
+            cells = []
+            for td in CALIBRATION_TD:
+                p = next(x for x in points if x["rc"] == rc and x["td"] == td)
+                picks = ",".join("-" if c is None else str(c) for c in p["picks"])
+                cells.append(f"{p['matched']}: {picks}, {report.label(p['worst'])}{' MISS' if p['miss'] else ''}")
+            lines.append(f"| {rc} | " + " | ".join(cells) + " |")
+        misses = [p for p in points if p["miss"]]
+        lines += ["", f"Misses: {len(misses)} of {len(points)}.", "",
+                  "Metric (dB) at the matched code, mean and spread (largest less least) over the seeds:", "",
+                  "| RC | " + " | ".join(f"td {td}" for td in CALIBRATION_TD) + " |",
+                  "|---|" + "---|" * len(CALIBRATION_TD)]
+        for rc in CALIBRATION_RC:
+            cells = []
+            for td in CALIBRATION_TD:
+                p = next(x for x in points if x["rc"] == rc and x["td"] == td)
+                r = p["ratios"]
+                cells.append(f"{np.mean(r):.2f} ({max(r) - min(r):.2f})" if r else "unstable")
+            lines.append(f"| {rc} | " + " | ".join(cells) + " |")
 
     paths = study["direct_paths"]
     d0 = study["coefficients"]["d0"]
@@ -667,9 +702,13 @@ def transition_tables(study):
 def budget_tables(study):
     lines = []
     for label, b in study["budget"].items():
+        least = report.worst([r["all"] for r in b["seeds"]])
+        median = np.median([report.sndr_of(r["all"]) for r in b["seeds"]])
         lines += ["", f"## SNDR budget at ss_hot, {label} design", "",
-                  f"Worst of {len(SEEDS)} seeds with every error on (seed {b['seed']}). Each share is the noise power that "
-                  "its error adds to the quantization run, from one run with that error alone.", "",
+                  f"{b['description'][0].upper()}{b['description'][1:]}."] + [f"- {k}: {v}" for k, v in b["changes"].items()] + [
+                  "", f"Over {len(SEEDS)} seeds with every error on, the least SNDR is {report.label(least)} dB (seed {b['seed']}) "
+                  f"and the median {median:.1f} dB. Each share is the noise power that "
+                  "its error adds to the quantization run of that seed, from one run with that error alone.", "",
                   "| share | dB below the tone |", "|---|---|", f"| quantization after trim (tau {design.CHOICE.tau}) | {b['quantization_db']:.1f} |"]
         for name in SHARES:
             value = b["shares_db"][name]

@@ -1,9 +1,10 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from gabbro.synthesis import calibration, ctmodel, design, trim
+from gabbro.synthesis import calibration, ctmodel, design, simulate, trim
 
 SAMPLES = calibration.SAMPLES
 LOW_BIN = 3 * SAMPLES // 32 + 1      # inside fB ... 4 fB
@@ -44,17 +45,35 @@ def test_ratio_of_two_tones():
     assert calibration.ratio(two_tones(3.0)) == pytest.approx(3.0, abs=0.01)
 
 
-def test_ratio_against_the_ntf(model):
-    # Hand calculation: white quantization noise shaped by |NTF|^2, summed over the two bands.
+def ntf_ratio(first, second):
+    """White quantization noise shaped by the designed |NTF|^2, summed over two bands in units of fB."""
     shape = design.shape()
     w = np.linspace(0, math.pi, 400001)
     z = np.exp(1j * w)
     power = np.abs(np.polyval(shape.numerator, z) / np.polyval(shape.denominator, z)) ** 2
     band = math.pi / 16
-    hand = 10 * math.log10(power[(w >= band) & (w < 4 * band)].sum() / power[w >= 4 * band].sum())
-    measured = calibration.ratio(calibration.record(model))
-    assert measured == pytest.approx(hand, abs=1.5)
+
+    def total(low, high):
+        return power[(w >= low * band) & (w < high * band)].sum()
+
+    return 10 * math.log10(total(*first) / total(*second))
+
+
+def test_ratio_against_the_ntf(model):
+    hand = ntf_ratio((1, 4), (4, 17))
     assert hand == pytest.approx(-13.1, abs=0.1)
+    assert calibration.ratio(calibration.record(model)) == pytest.approx(hand, abs=1.5)
+
+
+def test_slope_ratio_against_the_ntf():
+    # The discrete-time modulator realises the designed NTF exactly, while
+    # the leaks of the continuous loop move its in-band zeros.
+    hand = ntf_ratio((1, 2), (2, 4))
+    n = np.arange(SAMPLES + 256)
+    tone = 8 * 10 ** (calibration.TONE_DBFS / 20) * np.sin(2 * math.pi * calibration.tone_bin() / SAMPLES * n)
+    v, _ = simulate.simulate(tone, design.shape())
+    assert calibration.ratio(v[256:], bands=calibration.SLOPE_BANDS) == pytest.approx(hand, abs=1.0)
+    assert hand == pytest.approx(-20.2, abs=0.2)
 
 
 def test_tone_bin_keeps_the_third_harmonic_below_the_band():
@@ -127,6 +146,22 @@ def test_bad_target():
 
 
 # BEHAVIOURAL LOOP
+@pytest.mark.parametrize("metric, lands", [(calibration.ratio, False), (calibration.balanced, True)])
+def test_short_delay_at_slow_rc(model, metric, lands):
+    # At RC times 1.25 and td = 0 the short delay moves ratio by several
+    # codes' worth, and balanced cancels it.
+    bank = trim.design(0.8, 1.25, 0.09)
+    factors = bank.factors()
+    target = calibration.target(model, seeds=(1,), metric=metric)
+    short = replace(model, tau=0.5)
+
+    def run(code):
+        return calibration.record(ctmodel.corner(short, rc=1.25, trim=factors[code]))
+
+    code, _ = calibration.search(run, target, metric=metric)
+    assert (abs(code - trim.matched_code(1.25, factors)) <= 1) == lands
+
+
 def test_search_on_the_loop_lands_near_the_matched_code(model):
     bank = trim.design(0.8, 1.25, 0.09)
     factors = bank.factors()

@@ -10,7 +10,8 @@ TONE_DBFS = -6.0
 SAMPLES = 8192
 OSR = 16
 CODES = tuple(range(8))
-EDGES = (1, 4, 4, 16)      # bands fB to 4 fB and fs/8 to fs/2, in units of fB
+SHAPE_BANDS = ((1, 4), (4, 16))     # fB to 4 fB over fs/8 to fs/2, in units of fB
+SLOPE_BANDS = ((1, 2), (2, 4))      # fB to 2 fB over 2 fB to 4 fB
 
 
 class Unstable(Exception):
@@ -26,10 +27,18 @@ def tone_bin(samples=SAMPLES, osr=OSR):
     return k
 
 
-def ratio(dout, osr=OSR):
-    """dout's power between fB and 4 fB over its power between fs/8 and fs/2, in dB, with a Hann window.
+def _band_power(power, band, low, high):
+    stop = high * band
+    if stop == len(power) - 1:    # up to fs/2 itself
+        stop += 1
+    return power[low * band:stop].sum()
 
-    A record with no power between fs/8 and fs/2 (a railed or stuck
+
+def ratio(dout, osr=OSR, bands=SHAPE_BANDS):
+    """dout's power in the first band over its power in the second, in dB, with a Hann window.
+
+    The bands are in units of fB, and the default is fB to 4 fB over fs/8
+    to fs/2. A record with no power in the second band (a railed or stuck
     modulator) raises Unstable. A record that is not a finite
     one-dimensional sequence long enough for the bands raises ValueError.
     """
@@ -43,17 +52,27 @@ def ratio(dout, osr=OSR):
     if band < 8:
         raise ValueError(f"dout holds {len(record)} samples, too few for a band of at least 8 bins at OSR {osr}")
     power = simulate.spectrum(record)
-    low = power[EDGES[0] * band:EDGES[1] * band].sum()
-    high = power[EDGES[2] * band:].sum()
-    if not high > 1e-12 * power.sum():
-        raise Unstable("dout holds no power between fs/8 and fs/2")
-    if not low > 0:
-        raise ValueError("dout holds no power between fB and 4 fB")
-    return 10 * math.log10(low / high)
+    (first_low, first_high), (second_low, second_high) = bands
+    first = _band_power(power, band, first_low, first_high)
+    second = _band_power(power, band, second_low, second_high)
+    if not second > 1e-12 * power.sum():
+        raise Unstable(f"dout holds no power between {second_low} and {second_high} fB")
+    if not first > 0:
+        raise ValueError(f"dout holds no power between {first_low} and {first_high} fB")
+    return 10 * math.log10(first / second)
 
 
-def search(run, target, codes=CODES, samples=SAMPLES, osr=OSR):
-    """The code whose dout ratio is closest to target (dB), and the ratio of every code (None where unstable).
+def balanced(dout, osr=OSR):
+    """ratio plus the in-band slope ratio (fB to 2 fB over 2 fB to 4 fB), both in dB.
+
+    A longer loop delay raises the first and lowers the second by about the
+    same amount, while a longer RC raises both, so the sum follows RC alone.
+    """
+    return ratio(dout, osr) + ratio(dout, osr, SLOPE_BANDS)
+
+
+def search(run, target, codes=CODES, samples=SAMPLES, osr=OSR, metric=ratio):
+    """The code whose dout metric is closest to target (dB), and the metric of every code (None where unstable).
 
     run(code) returns the dout record of samples codes with the calibration
     tone at the input, or raises ctmodel.Diverged or Unstable. Codes run
@@ -72,7 +91,7 @@ def search(run, target, codes=CODES, samples=SAMPLES, osr=OSR):
             if record is None or np.ndim(record) != 1 or len(record) != samples:
                 raise ValueError(f"code {code}: run returned {type(record).__name__} "
                                  f"of {np.size(record) if record is not None else 0} samples, not {samples}")
-            ratios[code] = ratio(record, osr)
+            ratios[code] = metric(record, osr)
         except (ctmodel.Diverged, Unstable):
             ratios[code] = None
     stable = {code: value for code, value in ratios.items() if value is not None}
@@ -100,6 +119,6 @@ def record(model, seed=1, samples=SAMPLES, settle=ctmodel.SETTLE):
     return result.v[settle:]
 
 
-def target(model, seeds=(1, 2, 3, 4)):
-    """The designed loop's ratio, the mean over a few noise seeds."""
-    return float(np.mean([ratio(record(model, seed)) for seed in seeds]))
+def target(model, seeds=(1, 2, 3, 4), metric=ratio):
+    """The designed loop's metric, the mean over a few noise seeds."""
+    return float(np.mean([metric(record(model, seed)) for seed in seeds]))
