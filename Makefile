@@ -19,7 +19,7 @@ LAYOUT_SOURCES := $(wildcard gabbro/*.py gabbro/layout/*.py gabbro/blocks/*.py) 
 GDS := $(foreach cell,$(CTDSM_CELLS) $(PRIM_CELLS),build/gds/$(cell).gds)
 NETLISTS := $(foreach cell,$(SCHEMATICS),build/xschem/$(cell).spice)
 
-.PHONY: all install views signoff signoff-ctdsm signoff-primitives pending test mc estimates study thesis-fixtures clean
+.PHONY: all install views signoff signoff-ctdsm signoff-primitives pending test mc estimates stage1-options study thesis-fixtures clean
 
 # Each step reports its own wall time, so that CI's log holds the budget's figures.
 all:
@@ -81,9 +81,13 @@ mc: install views
 
 # SYNTHESIS STUDY, OUTSIDE CI
 # estimates runs ngspice on the kit and writes doc/synthesis/kit_estimates.json,
-# study reads it and writes doc/synthesis/study.json, tables.md and the plots.
+# stage1-options sweeps stage 1 on the kit into doc/synthesis/stage1_options.json,
+# study reads both and writes doc/synthesis/study.json, tables.md and the plots.
 estimates: install
 	$(PYTHON) benches/kit_estimates.py
+
+stage1-options: install
+	$(PYTHON) benches/stage1_options.py
 
 study: install
 	$(PYTHON) -m pip install -q -e '.[study]'

@@ -35,6 +35,9 @@ MINIMUM_WIDTH = 0.15e-6
 TAP_BUFFER_OHM = 175.0
 LADDER_MISMATCH = 0.01          # per-bit sigma of Rc and Cc
 DAC_SIGMA = (0.001, 0.005, 0.005)
+BETTER_DAC_SIGMA = (0.0007, 0.0025, 0.0025)
+STAGE1_OPTIONS = os.path.join(OUT, "stage1_options.json")
+STAGE1_CHOICE = "o37"           # HD3 held at the present -73 dBc, see doc/synthesis.md
 COMPARATOR_SIGMA_V = 0.004
 DAC1_GM_OVER_ID = 5.0           # long-channel unit sources
 SEEDS = range(1, 31)
@@ -230,10 +233,48 @@ def power_sum(shares):
             "sum_db": -10 * math.log10(total), "all_db": report.sndr_of(runs["all"])}
 
 
-def variants(corners, stage1_volts):
+def stage1_corner(corner, option, name="ss_hot"):
+    """The corner's figures with stage 1 replaced by an option of benches/stage1_options.py.
+
+    gm1's third-order term is taken from the option's HD3 at -3 dBFS as a
+    compressive cubic, the sense of the present pair's fit.
+    """
+    figures = option["corners"][name]
+    amplitude = 0.2 * 10 ** (-3 / 20)
+    cubic_per_v2 = 4 * 10 ** (figures["hd3_fft_dbc"] / 20) / amplitude ** 2
+    density = math.hypot(figures["input_nv"], figures["dac1_nv"]) * 1e-9
+    return {**corner, "gm1_s": figures["gm1_ms"] * 1e-3, "hd3_dbc": figures["hd3_fft_dbc"],
+            "cubic": cubic_per_v2 * UNIT ** 2, "stage1_nv": figures["input_nv"], "dac1_nv": figures["dac1_nv"],
+            "input_nv": density * 1e9, "noise_units": (density / UNIT) ** 2 * FS}
+
+
+def variants(corners, stage1_volts, values):
     """The designs whose SNDR budget the study writes: the present one and the changes that win it back."""
+    with open(STAGE1_OPTIONS, encoding="utf-8") as source:
+        options = {o["name"]: o for o in json.load(source)["options"]}
+    option = options[STAGE1_CHOICE]
+    hot = stage1_corner(corners["ss_hot"], option)
+    tt = option["corners"]["tt"]
+    scale = tt["gm1_ms"] * 1e-3 / values["gm1"]
+    circuit = option["circuit"]
+    stage1 = {"stage 1": f"{option['current_ma']:g} mA a side (was 0.6), pair {circuit['pair']}, degeneration {circuit['degeneration']}, "
+                         f"loads {circuit['loads']} with {circuit['load_resistors']} at their sources, tails {circuit['tails']} "
+                         f"with {circuit['tail_resistors']}, widths in um (option {STAGE1_CHOICE} of the stage 1 options)",
+              "Gm1 at tt": f"{tt['gm1_ms']:.3f} mS (was {values['gm1'] * 1e3:.3f})",
+              "DAC1 unit": f"{values['dac1_unit'] * scale * 1e6:.2f} uA (was {values['dac1_unit'] * 1e6:.2f})",
+              "C1": f"{values['c1'] * scale * 1e12:.2f} pF floating (was {values['c1'] * 1e12:.2f})",
+              "R1": f"{values['r1'] / scale / 1e3:.1f} kOhm (was {values['r1'] / 1e3:.1f})",
+              "input noise at ss_hot": f"{hot['input_nv']:.2f} nV/rtHz with DAC1 (was {corners['ss_hot']['input_nv']:.2f})"}
+    matching = {"DAC1 unit sigma": f"{BETTER_DAC_SIGMA[0] * 100:g} % (was {DAC_SIGMA[0] * 100:g}), "
+                                   f"{(DAC_SIGMA[0] / BETTER_DAC_SIGMA[0]) ** 2:.2f} times the gate area",
+                "DAC2 and DAC3 unit sigma": f"{BETTER_DAC_SIGMA[1] * 100:g} % (was {DAC_SIGMA[1] * 100:g}), "
+                                            f"{(DAC_SIGMA[1] / BETTER_DAC_SIGMA[1]) ** 2:.2f} times the gate area"}
     return [{"label": "present", "description": "the design above", "changes": {}, "corner": corners["ss_hot"],
-             "stage1_volts": stage1_volts, "dac_sigma": DAC_SIGMA}]
+             "stage1_volts": stage1_volts, "dac_sigma": DAC_SIGMA},
+            {"label": "quieter stage 1", "description": "stage 1 at more current with degenerated loads and tails",
+             "changes": stage1, "corner": hot, "stage1_volts": stage1_volts, "dac_sigma": DAC_SIGMA},
+            {"label": "quieter stage 1 and matched DACs", "description": "the quieter stage 1 and DAC units of larger area",
+             "changes": {**stage1, **matching}, "corner": hot, "stage1_volts": stage1_volts, "dac_sigma": BETTER_DAC_SIGMA}]
 
 
 # CALIBRATION
@@ -428,7 +469,7 @@ def main():
                                                                  (levels.stage1_peak, stage1_volts))])
         slopes = pool.starmap(task_slope, [(percent, stage1_volts) for percent in SLOPE_PERCENT])
         budgets = {}
-        for variant in variants(corners, stage1_volts):
+        for variant in variants(corners, stage1_volts, values):
             label, corner, volts, sigma = variant["label"], variant["corner"], variant["stage1_volts"], variant["dac_sigma"]
             runs = mismatch if label == "present" else pool.starmap(
                 task_mismatch, [(seed, corner, hot_factor, tap_lag, volts, label, sigma) for seed in SEEDS])

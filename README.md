@@ -17,6 +17,7 @@ These targets stay outside CI:
 |---|---|
 | `make mc` | the dac bench with 300 Monte Carlo samples |
 | `make estimates` | ngspice on the kit's models for the synthesis study, into `doc/synthesis/kit_estimates.json` |
+| `make stage1-options` | ngspice sweep of stage 1 currents, loads and tails for the SNDR budget, into `doc/synthesis/stage1_options.json` |
 | `make study` | the synthesis study (`scripts/synthesis_study.py`), into `doc/synthesis/` |
 | `make thesis-fixtures THESIS=FILE` | the thesis numbers of `tests/fixtures/thesis.json`, from the plain-text thesis |
 
