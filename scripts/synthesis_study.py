@@ -37,7 +37,8 @@ LADDER_MISMATCH = 0.01          # per-bit sigma of Rc and Cc
 DAC_SIGMA = (0.001, 0.005, 0.005)
 BETTER_DAC_SIGMA = (0.0007, 0.0025, 0.0025)
 STAGE1_OPTIONS = os.path.join(OUT, "stage1_options.json")
-STAGE1_CHOICE = "o37"           # HD3 held at the present -73 dBc, see doc/synthesis.md
+STAGE1_VARIANTS = (("o37", DAC_SIGMA), ("o37", BETTER_DAC_SIGMA), ("o23", BETTER_DAC_SIGMA))
+PLAN_OTHER_SUPPLY = 3.1e-3      # stages 2 and 3, comparators, latches and clock, tap buffers, reference and bias
 COMPARATOR_SIGMA_V = 0.004
 DAC1_GM_OVER_ID = 5.0           # long-channel unit sources
 SEEDS = range(1, 31)
@@ -248,33 +249,49 @@ def stage1_corner(corner, option, name="ss_hot"):
             "input_nv": density * 1e9, "noise_units": (density / UNIT) ** 2 * FS}
 
 
+def supply_estimate(stage1_tail, gm1, values):
+    """Supply current at tt in A: stage 1 and the three DACs from the design, the other blocks from the plan's budget lines."""
+    dacs = 8 * (gm1 * UNIT + values["dac2_unit"] + values["dac3_unit"])
+    return 2 * stage1_tail + dacs + PLAN_OTHER_SUPPLY
+
+
 def variants(corners, stage1_volts, values):
     """The designs whose SNDR budget the study writes: the present one and the changes that win it back."""
     with open(STAGE1_OPTIONS, encoding="utf-8") as source:
         options = {o["name"]: o for o in json.load(source)["options"]}
-    option = options[STAGE1_CHOICE]
-    hot = stage1_corner(corners["ss_hot"], option)
-    tt = option["corners"]["tt"]
-    scale = tt["gm1_ms"] * 1e-3 / values["gm1"]
-    circuit = option["circuit"]
-    stage1 = {"stage 1": f"{option['current_ma']:g} mA a side (was 0.6), pair {circuit['pair']}, degeneration {circuit['degeneration']}, "
-                         f"loads {circuit['loads']} with {circuit['load_resistors']} at their sources, tails {circuit['tails']} "
-                         f"with {circuit['tail_resistors']}, widths in um (option {STAGE1_CHOICE} of the stage 1 options)",
-              "Gm1 at tt": f"{tt['gm1_ms']:.3f} mS (was {values['gm1'] * 1e3:.3f})",
-              "DAC1 unit": f"{values['dac1_unit'] * scale * 1e6:.2f} uA (was {values['dac1_unit'] * 1e6:.2f})",
-              "C1": f"{values['c1'] * scale * 1e12:.2f} pF floating (was {values['c1'] * 1e12:.2f})",
-              "R1": f"{values['r1'] / scale / 1e3:.1f} kOhm (was {values['r1'] / 1e3:.1f})",
-              "input noise at ss_hot": f"{hot['input_nv']:.2f} nV/rtHz with DAC1 (was {corners['ss_hot']['input_nv']:.2f})"}
-    matching = {"DAC1 unit sigma": f"{BETTER_DAC_SIGMA[0] * 100:g} % (was {DAC_SIGMA[0] * 100:g}), "
-                                   f"{(DAC_SIGMA[0] / BETTER_DAC_SIGMA[0]) ** 2:.2f} times the gate area",
-                "DAC2 and DAC3 unit sigma": f"{BETTER_DAC_SIGMA[1] * 100:g} % (was {DAC_SIGMA[1] * 100:g}), "
-                                            f"{(DAC_SIGMA[1] / BETTER_DAC_SIGMA[1]) ** 2:.2f} times the gate area"}
-    return [{"label": "present", "description": "the design above", "changes": {}, "corner": corners["ss_hot"],
-             "stage1_volts": stage1_volts, "dac_sigma": DAC_SIGMA},
-            {"label": "quieter stage 1", "description": "stage 1 at more current with degenerated loads and tails",
-             "changes": stage1, "corner": hot, "stage1_volts": stage1_volts, "dac_sigma": DAC_SIGMA},
-            {"label": "quieter stage 1 and matched DACs", "description": "the quieter stage 1 and DAC units of larger area",
-             "changes": {**stage1, **matching}, "corner": hot, "stage1_volts": stage1_volts, "dac_sigma": BETTER_DAC_SIGMA}]
+    present_supply = supply_estimate(0.6e-3, values["gm1"], values)
+    result = [{"label": "present", "description": "the design above",
+               "changes": {"supply estimate at tt": f"{present_supply * 1e3:.2f} mA"},
+               "corner": corners["ss_hot"], "stage1_volts": stage1_volts, "dac_sigma": DAC_SIGMA}]
+    for name, sigma in STAGE1_VARIANTS:
+        option = options[name]
+        hot = stage1_corner(corners["ss_hot"], option)
+        tt = option["corners"]["tt"]
+        scale = tt["gm1_ms"] * 1e-3 / values["gm1"]
+        circuit = option["circuit"]
+        worst = option["worst_hd3_dbc"]
+        changes = {
+            "stage 1": f"{option['current_ma']:g} mA a side (was 0.6), pair {circuit['pair']}, degeneration "
+                       f"{circuit['degeneration']}, loads {circuit['loads']} with {circuit['load_resistors']} at their sources, "
+                       f"tails {circuit['tails']} with {circuit['tail_resistors']}, W/L in um (stage 1 option {name})",
+            "Gm1 at tt": f"{tt['gm1_ms']:.3f} mS (was {values['gm1'] * 1e3:.3f})",
+            "HD3 of gm1": f"{hot['hd3_dbc']:.1f} dBc at ss_hot, {worst:.1f} dBc at {option['worst_hd3_corner']} (the worst corner)",
+            "DAC1 unit": f"{values['dac1_unit'] * scale * 1e6:.2f} uA (was {values['dac1_unit'] * 1e6:.2f})",
+            "C1": f"{values['c1'] * scale * 1e12:.2f} pF floating (was {values['c1'] * 1e12:.2f})",
+            "R1": f"{values['r1'] / scale / 1e3:.1f} kOhm (was {values['r1'] / 1e3:.1f})",
+            "input noise at ss_hot": f"{hot['input_nv']:.2f} nV/rtHz with DAC1 (was {corners['ss_hot']['input_nv']:.2f})",
+            "supply estimate at tt": f"{supply_estimate(option['current_ma'] * 1e-3, tt['gm1_ms'] * 1e-3, values) * 1e3:.2f} mA "
+                                     f"(was {present_supply * 1e3:.2f})"}
+        if sigma != DAC_SIGMA:
+            changes["DAC1 unit sigma"] = (f"{sigma[0] * 100:g} % (was {DAC_SIGMA[0] * 100:g}), "
+                                          f"{(DAC_SIGMA[0] / sigma[0]) ** 2:.2f} times the gate area")
+            changes["DAC2 and DAC3 unit sigma"] = (f"{sigma[1] * 100:g} % (was {DAC_SIGMA[1] * 100:g}), "
+                                                   f"{(DAC_SIGMA[1] / sigma[1]) ** 2:.2f} times the gate area")
+        result.append({"label": f"stage 1 option {name}" + (", DAC units matched better" if sigma != DAC_SIGMA else ""),
+                       "description": "stage 1 at more current with degenerated loads and tails"
+                                      + (", and DAC units of larger area" if sigma != DAC_SIGMA else ""),
+                       "changes": changes, "corner": hot, "stage1_volts": stage1_volts, "dac_sigma": sigma})
+    return result
 
 
 # CALIBRATION
