@@ -1,8 +1,9 @@
 Design review
 =============
 
-This is our table of the findings of the design review of the plan, and of
-five cases raised by a second review of the plan. Each row gives the
+This is our table of the findings of the design review of the plan, of
+five cases raised by a second review of the plan, and of the synthesis
+findings of the review of its second revision. Each row gives the
 failing case with its key figures, the severity, the fix or the reason there is
 none, and the test or run that covers it. The figures in the failing-case and
 fix columns are the reviews' own. The design review worked them out with hand
@@ -20,8 +21,8 @@ the models hold only to L = 10 µm. The dac bench prints unit_sigma_pct for
 each of 30 samples into the dac_mismatch row (0.093 % mean at tt), and the
 fault dac_unit_doubled_mismatch (one unit doubled) fails spec:dac_mismatch.
 The CI time note holds measured times for these parts. The synthesis study
-(``python scripts/synthesis_study.py`` at bf507ed, figures in the synthesis
-note) models the loop with kit figures for single devices, and its tests run
+(``python scripts/synthesis_study.py --workers 8`` at 430e037, figures in the
+synthesis note) models the loop with kit figures for single devices, and its tests run
 in ``make test``. Every other test or run named below is not built yet, and
 the row of the pending list that carries it is given in the covered-by column.
 
@@ -57,7 +58,8 @@ one of them.
        ``signoff run signoff/ctdsm.toml``, figures in the DAC1 design note),
        with the fault dac_unit_doubled_mismatch. In the synthesis study
        (``ctmodel``, 30 seeds at 0.1 %) the least sample gives 65.1 dB
-       alone and 61.1 dB with every other error at ss_hot (synthesis note).
+       alone and 60.6 dB with every other error at ss_hot, the transition
+       charge and output slope at their rows included (synthesis note).
        The sndr_mismatch half on extracted cells needs the loop bench and is
        not built yet (``ctdsm:spec:sndr*``).
    * - 2
@@ -343,9 +345,16 @@ it is built.
      - looprun fails unless the tone fitted to dout has the expected
        amplitude and sign for the applied input, within a tolerance stated
        in the bench, and prints residual_lsb only when it does.
-     - The looprun bench on the extracted modulator
-       (``ctdsm:spec:loop_stability*``).
-     - Not built yet
+     - ``gabbro.characterise.tone_gain`` fits the tone in a short dout
+       record and returns the in-phase amplitude over the one expected from
+       the corner's full scale (DAC1's full-scale current over Gm1). Its
+       tests in ``tests/test_tone_gain.py`` give 0.96 to 0.97 on a working
+       ctmodel loop (the designed loop's in-band STF is 0.966 at fB/3), about
+       -1 with the sign swapped and about 0 for a constant or railed record,
+       and fail a record shorter than two periods or garbled. The looprun
+       bench and its own row (``ctdsm:spec:loop_stability*``) are not built
+       yet.
+     - Function built, bench not built yet
    * - S2
      - Comparator deadline in the loop bench
      - Comparators start on the rising edge and must resolve by the falling
@@ -358,8 +367,13 @@ it is built.
      - The loop bench takes the falling edge, less the SR latch's setup
        time, as the deadline, and models an unresolved comparison as the
        previous decision held by the SR latch.
-     - The loop bench's resolution measurement (``ctdsm:spec:sndr*``).
-     - Not built yet
+     - ctmodel takes each comparator's resolution time against overdrive
+       (one ``Resolution`` or eight) and holds the previous decision when a
+       comparison misses the deadline. ``tests/test_ctmodel.py`` runs a slow
+       comparator against one that always resolves and one slow comparator
+       among fast ones. The loop bench that feeds it measured comparators
+       (``ctdsm:spec:sndr*``) is not built yet.
+     - Model built, bench not built yet
    * - S3
      - Trim code from RC values that cannot be measured
      - The calibration sets trim[2:0] from each stage's RC, and the benches
@@ -373,10 +387,17 @@ it is built.
      - The calibration uses only the block's pins (for example a code
        search on dout) or a measurable RC replica, and the loop and looprun
        benches both choose the code by that same procedure.
-     - No calibration is defined yet. The benches that must apply it are not
-       built yet, and the reasons of their pending rows (``ctdsm:spec:sndr*``,
-       ``ctdsm:spec:loop_stability*``) name the calibration as undefined.
-     - Still open (and listed)
+     - ``gabbro.synthesis.calibration.search`` picks the code from dout
+       alone, with a -6 dBFS tone near fB/3 and 8,192 samples a code. The
+       synthesis study ran it at RC 0.8 to 1.25 and td 0 to 0.35 Ts with
+       ss_hot noise and three seeds (synthesis note, Calibration). With
+       the ratio of finding V1 the search misses at 32 of 80 points, every
+       one at td of 0.1 Ts or less or at RC 1.1 and above. A second metric,
+       the ratio plus the in-band slope ratio, lands within one step at all
+       80 points with at least 69.2 dB. The benches that apply it
+       (``ctdsm:spec:sndr*``, ``ctdsm:spec:loop_stability*``) are not built
+       yet.
+     - Search built, misses recorded, benches not built yet
    * - S4
      - DAC switching charge left out of sndr
      - ctmodel takes each DAC unit's DC current and one delay, but an NRZ
@@ -394,10 +415,16 @@ it is built.
        charge per period, because the unit's common node steps by 72 to 93 mV
        and carries 80 to 100 fF (``signoff sim signoff/ctdsm.toml dac_charge
        --corner C``, figures in the DAC1 design note). The case holds, with a
-       larger error than it estimated. Feeding these charges to ctmodel
-       belongs to the loop bench, which is not built yet
-       (``ctdsm:spec:sndr*``).
-     - Not built yet (the case is confirmed by measurement)
+       larger error than it estimated. ctmodel now takes each unit's charge
+       for a rising and a falling bit, linear in stage 1's output difference,
+       and the units' output slope (``ctmodel.Transition``). One toggling unit
+       matches a hand calculation of the step in x1 to 1e-9. In ctmodel,
+       10.5 % unsigned takes the -3 dBFS SQNR to 46.6 dB with stage 1 at
+       0.2 V differential, and 0.2 % costs 0.6 dB, against the plan's
+       42 dB and 3 dB (two listed misses in ``tests/known_misses.md``). The
+       loop bench that feeds it measured charges (``ctdsm:spec:sndr*``) is
+       not built yet.
+     - Model built, bench not built yet (the case is confirmed by measurement)
    * - S5
      - Cc not trimmed with Ceq
      - Just after a DAC edge the direct path is set by Cc/Ceq. The trim
@@ -412,25 +439,101 @@ it is built.
        and the direct path is checked on the extracted ladder at every trim
        code and passive corner. The rule applies to the synthesis study and
        to the ELD ladder.
-     - The ladder derivation trims every Cc with its Ceq (``eld.trimmed``,
-       and ``ctmodel.corner`` moves the direct path as 1/trim only when Cc
-       is fixed). The direct path on the extracted cell
+     - ``eld.trimmed`` and ``ctmodel.corner`` take Cc's factor at the same
+       code (its own bank, or 1 for a fixed Cc). With each Cc unit's switch
+       sized for its unit, the study's direct path stays at its matched value
+       at every code and corner, and a fixed Cc moves it to 0.80 at code 7
+       (RC 0.8) and to 1.27 at code 0 (``tests/test_eld.py`` holds the 20 %
+       at RC 0.81). The direct path on the extracted cell
        (``unbuilt:cell:ctdsm_eld``) is not built yet.
-     - Not built yet
+     - Model built, cell not built yet
+
+Findings of the review of the second revision
+---------------------------------------------
+
+An independent review of the revised plan found five faults, V1 to V5. The
+three below concern the synthesis. V2 (DAC unit headroom) belongs to the DAC1
+redesign and V4 (doglegs at pin columns) to the router, and neither is built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 26 10 22 18 10
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - Calibration metric
+     - A quiet-input noise search cannot tell the codes apart: the Hann
+       window's leak of a DC offset set the in-band power for every
+       out-of-band gain from 1.5 to 2.6, and a busy loop's in-band noise
+       keeps falling toward instability.
+     - Blocks the sndr rows through the calibration
+     - A -6 dBFS tone near fB/3, 8,192 samples a code, and the code whose
+       ratio of dout power (fB to 4 fB over fs/8 to fs/2) is closest to the
+       designed loop's.
+     - The calibration tables of the synthesis study. In ctmodel the ratio
+       moves about 0.8 dB for each 5 % of RC near nominal, but also about
+       4 dB between td = 0 and 0.35 Ts, so the search misses at 32 of 80
+       points (a pick two or more steps off, or under 66 dB, down to
+       58.7 dB at RC 1.25 and td 0.05 Ts). The four specification corners
+       pair slow RC with long td, and each lands within one step. Adding the
+       ratio of fB to 2 fB over 2 fB to 4 fB, which moves the other way with
+       td, gives a metric that lands within one step at all 80 points
+       (``calibration.balanced``, and ``tests/test_calibration.py`` holds
+       both results at RC 1.25 and td = 0).
+     - Specified search misses, listed. The balanced metric is offered for
+       the plan
+   * - V3
+     - Tone gain at the resistor corners
+     - The full scale is DAC1's current over Gm1 and moves with rppd, so a
+       fixed nominal full scale gives tone_gain of 0.868 to 1.124 on a
+       working loop.
+     - False failure of an own row
+     - The expected amplitude comes from the full scale measured at that
+       corner.
+     - ``tone_gain`` takes the corner's full scale. Its test at gm1 times
+       0.89 gives 0.968 with the corner's full scale and 0.861 with the
+       nominal one. The designed loop's in-band STF is 0.966 at fB/3,
+       because of the stage leaks, so a working loop reads about 0.97 and
+       not 1.
+     - Function built, bench not built yet
+   * - V5
+     - SNDR budget
+     - The plan's shares sum to 60.1 to 61.0 dB at ss_hot for the worst
+       sample before the direct path, td, comparator offsets and tap
+       buffers, with no margin on sndr_mismatch.
+     - Blocks sndr_mismatch
+     - The budget is a sum of powers with a share for each error, and the
+       study must reach 63 dB at the worst corner and sample.
+     - The SNDR budget of the synthesis study, from runs of ctmodel with
+       each error alone on the worst of 30 seeds, checked against one run
+       with every error. The present design sums to 60.8 dB (60.6 dB in one
+       run). A stage 1 at 1 mA a side with degenerated loads and tails
+       (12.6 nV/√Hz at ss_hot with DAC1) and DAC units at 0.07 % and 0.25 %
+       reach 63.3 dB.
+     - Budget met in the model, at a cost in current and area recorded in
+       the synthesis note
 
 Open
 ----
 
-Findings 1 to 4, 7, 8, 10 to 12, 14 and 16 are covered in part by the
-dac_mismatch row on the built ctdsm_dac1 and by the synthesis study and its
-tests. Everything else waits for a part:
+Findings 1 to 4, 7, 8, 10 to 12, 14 and 16, cases S1 to S5 and findings V1,
+V3 and V5 are covered in part by the dac_mismatch row on the built ctdsm_dac1
+and by the synthesis study and its tests. Everything else waits for a part:
 
 - The loop bench (``ctdsm:spec:sndr*``) for findings 1 (the sndr_mismatch
-  half), 2, 3, 5, 7, 11, 12, 13, 15 and 16, and for cases S2 and S4.
+  half), 2, 3, 5, 7, 11, 12, 13, 15 and 16, cases S2 and S4 and finding V5.
 - The extracted modulator and looprun (``ctdsm:spec:loop_stability*``) for
-  finding 15 and cases S1 and S3.
-- The trim calibration for case S3, which is still open. A pin-only procedure
-  or a measurable RC replica must be chosen before either bench applies a code.
+  finding 15, cases S1 and S3 and finding V3.
+- The choice of calibration metric for case S3 and finding V1. The specified
+  ratio misses at 32 of 80 points of the study, and the balanced metric at
+  none. Both benches must apply the one the plan takes.
 - The ELD ladder cell (``unbuilt:cell:ctdsm_eld``) for findings 7 and 14
   and case S5. The synthesis study found no Rc open that fails 60 dB, so
   finding 8 has no planted fault (``unbuilt:fault:eld_rc_open``).

@@ -441,6 +441,7 @@ def main():
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     arguments = parser.parse_args()
     start = time.time()
+    revision = commit()
     kit, corners = kit_figures()
     loop, coefficients = design.matched()
     d1, d2, d3, d0 = (float(c) for c in coefficients)
@@ -521,7 +522,7 @@ def main():
 
     study = {
         "generated_by": "scripts/synthesis_study.py; do not edit",
-        "commit": commit(),
+        "commit": revision,
         "command": f"python scripts/synthesis_study.py --workers {arguments.workers}",
         "seconds": round(time.time() - start, 1),
         "choice": design.CHOICE.__dict__,
