@@ -4,8 +4,9 @@ ctdsm is a third-order continuous-time modulator in feedback form (CIFB) with a 
 
 Every figure below comes from one of two runs, unless a test is named:
 
-- `python scripts/synthesis_study.py --workers 4` at bf507ed (130 s on 4 workers, `make study` runs the same script). It writes `doc/synthesis/tables.md` (every table of the study), `doc/synthesis/study.json` and the plots.
+- `python scripts/synthesis_study.py --workers 8` at 533cf8f (290 s on 8 workers, `make study` runs the same script). It writes `doc/synthesis/tables.md` (every table of the study), `doc/synthesis/study.json` and the plots.
 - `python benches/kit_estimates.py` at e9d6a09 (26 s, `make estimates`). It runs ngspice on the kit's models and writes `doc/synthesis/kit_estimates.json`.
+- `python benches/stage1_options.py` at 6492e78 (74 s, `make stage1-options`, with the study's own outputs of an earlier run uncommitted in the tree, hence the `-dirty` in its header). It sweeps stage 1 on the kit and writes `doc/synthesis/stage1_options.json` and `stage1_options.md`.
 
 The figures are of the behavioural loop (`gabbro.synthesis.ctmodel`) fed with kit figures for single devices. None of them is a measurement on a drawn cell.
 
@@ -68,7 +69,7 @@ Rc's own capacitance to substrate must stay under a tenth of Cc. With the kit's 
 |---|---|---|---|---|---|
 | 9.47 kOhm | 3.30 pF | 118.9 kOhm | 262.8 fF | 26.09 kOhm | 1.198 pF |
 
-Equations 5.14 to 5.17 put the pole and zero of equation 5.5 together, and `tests/test_eld.py` holds them to 1e-12 for a ladder at the bound. Every Cc is a bank switched by the trim code with the same ratios as Ceq, so the direct path just after an edge stays Cc/Ceq at every code. A fixed Cc would move it by 1/trim, to 0.81 of its value at a trim of 1.235 (tested).
+Equations 5.14 to 5.17 put the pole and zero of equation 5.5 together, and `tests/test_eld.py` holds them to 1e-12 for a ladder at the bound. Every Cc is a bank switched by the trim code with the same ratios as Ceq, so the direct path just after an edge stays Cc/Ceq at every code. `eld.trimmed` and `ctmodel.corner` take the Cc bank's factor at the same code as C3's. A Cc LSB unit is 18.6 fF, and its switch sized for R_on C_unit = 0.05 Ts is 0.35 to 1.08 µm wide over the corners, above the kit's least width, so its off-state share equals the Ceq bank's and the direct path stays at its matched value at every code and corner. A fixed Cc would move it to 1.27 to 1.30 of its value at code 0 and to 0.80 at code 7, so to 0.61 at RC times 0.8 and 0.97 at 1.25 (`tests/test_eld.py` holds the 20 % at RC times 0.81). In the loop at td = 0.15 Ts a fixed Cc still gives 70.5 to 72.3 dB at the matched code, because the robustness study already covers a direct path of ±10 % and the remaining error sits at the ends of the range. The direct path on the extracted ladder at every code waits for the ELD cell.
 
 The taps are driven by two followers of about 175 Ohm output resistance. ctmodel carries them as a lag of 175 Ohm × 4 Cc = 0.059 Ts on the Cc step. A ladder driven from the rails was compared at the same bound:
 
@@ -89,7 +90,7 @@ C1, C2, Ceq and every Cc are banks of a fixed part and three binary units. A uni
 | LSB unit | 0.0706 of nominal (MSB 0.2824) |
 | factors at codes 0 to 7, at ss_hot's share | 0.800, 0.864, 0.929, 0.993, 1.057, 1.121, 1.186, 1.250 |
 
-The code is the one that brings RC times the bank factor nearest one on a log scale, and a tie goes to the larger capacitance. This rule reads a stage's RC, which no user can measure. It serves the study as the reference code, and the calibration search on dout replaces it in the synthesis issue that follows this one. The RC factor of each corner is the kit's rppd sheet resistance times its cmim density, against tt.
+The matched code is the one that brings RC times the bank factor nearest one on a log scale, and a tie goes to the larger capacitance. This rule reads a stage's RC, which no user can measure, so it serves only as the reference for the calibration search below and for the corner runs. The RC factor of each corner is the kit's rppd sheet resistance times its cmim density, against tt.
 
 | corner | RC factor | code | RC after trim | start-up code (7) SQNR at tau 0.5, 0.65, 0.85 Ts |
 |---|---|---|---|---|
@@ -100,20 +101,35 @@ The code is the one that brings RC times the bank factor nearest one on a log sc
 
 The loop is stable at every corner with the start-up code (the largest capacitance), so it is safe before calibration. ss_hot's RC factor (1.234) is a little beyond the plan's 1.21, and the bank still brings it to 0.987.
 
+## Calibration from dout
+
+The chip shows no stage node, so the trim code is found from dout alone (`gabbro.synthesis.calibration`). A tone of -6 dBFS near fB/3 (bin 83 of 8,192, so that gm1's third harmonic stays below fB) is applied, each code runs for 8,192 samples, and the search takes the code whose metric is closest to the designed loop's. Codes whose loop diverges or whose dout holds no power above fs/8 are never chosen, a tie goes to the larger capacitance, and a record that is missing, short or not numbers fails the search. The designed loop's metric comes from ctmodel at the nominal cells (RC 1, tau 0.65 Ts, tt noise and HD3, four seeds).
+
+The specified metric is the ratio of dout's power between fB and 4 fB to its power between fs/8 and fs/2 (Hann window), -12.35 dB for the designed loop. `tests/test_calibration.py` holds one run of the nominal loop to the hand figure from the designed NTF's |NTF|² over the two bands (-13.1 dB) within 1.5 dB. The ratio rises with RC by about 0.8 dB for each 5 % below nominal, but it flattens above RC times 1.05 and it moves with the loop delay by about 4 dB between td = 0 and 0.35 Ts (-14.6 dB to -10.5 dB at the matched code). A short delay therefore looks like a large capacitance, and the search walks to the larger codes. Over RC times 0.8 to 1.25 and td 0 to 0.35 Ts, with ss_hot noise and HD3 and three seeds, it misses at 32 of 80 points. At each of them some seed's pick lies two or more steps from the matched code, and at 16 of them the loop at a pick gives under 66 dB (down to 58.7 dB at RC 1.25 and td 0.05 Ts). 23 of the misses lie at td of 0.1 Ts or less, and the rest at 0.15 to 0.3 Ts, where the seed spread (up to 1.6 dB) is larger than a step. The specification corners pair slow passives with slow devices, and the grid points nearest them land within one step with every seed (tt at RC 1.0 and td 0.15 Ts, ss_hot at 1.25 and 0.3, ff_cold at 0.8 and 0.05, ss_fastrc at 0.8 or 0.85 and 0.3). Most misses lie where fast devices meet slow passives, a crossing that the specification runs outside CI.
+
+The ratio of the power between fB and 2 fB to that between 2 fB and 4 fB moves the other way with the delay and the same way with RC. Their sum (`calibration.balanced`, -35.6 dB for the designed loop) follows RC alone and moves about 2.2 dB for each 5 %. On the same records it picks within one step of the matched code at all 80 points, and the loop at the pick gives 69.2 to 72.4 dB. `tests/test_calibration.py` holds the slope ratio of the discrete-time modulator to the hand figure from the NTF (-20.2 dB) within 1 dB, and a run at RC times 1.25 and td = 0 where the specified ratio misses and the balanced one lands. The search takes the metric as an argument. The specified ratio stays the default until the plan takes a decision.
+
+| metric | misses of 80 | least SQNR at a pick | spread over seeds at the matched code |
+|---|---|---|---|
+| ratio, fB to 4 fB over fs/8 to fs/2 | 32 | 58.7 dB | 0.07 to 1.64 dB |
+| balanced, the ratio plus fB to 2 fB over 2 fB to 4 fB | 0 | 69.2 dB | 0.11 to 2.72 dB |
+
+Both tables (the matched code, each seed's pick and the SQNR at the picks for every RC factor and td, and the metric with its spread over seeds) are in `tables.md`.
+
 ## Robustness
 
 The trim leaves at most ±4 % of RC error (half the largest step). We ran 81 points, quantization only: RC 0.96, 1.0 and 1.04, tau 0.5, 0.65 and 0.85 Ts, Gm R of every transconductor at 0.95, 1.0 and 1.05, and the direct path at 0.9, 1.0 and 1.1. The least SQNR is 68.8 dB (RC 1.04, tau 0.85 Ts, Gm R 0.95, direct 0.9), and no point falls under 66 dB. The table of the nine RC and delay pairs is in `tables.md`.
 
 ## Corners, noise and distortion
 
-Each corner runs at its own trim code, with the input-referred noise of stage 1 and DAC1 and gm1's measured third-order term. The delay td is assumed (tt 0.15 Ts, ss 0.30 Ts, ff 0.05 Ts) until the delay bench exists.
+Each corner runs at its own trim code, with the input-referred noise of stage 1 and DAC1, gm1's measured third-order term, and every DAC1 unit at the dac_charge and dac_output_slope rows (0.2 % unsigned, 0.3 %). The delay td is assumed (tt 0.15 Ts, ss 0.30 Ts, ff 0.05 Ts) until the delay bench exists.
 
 | corner | tau | quantization only (dB) | with noise and HD3 (dB) | input noise (nV/√Hz) | thermal SNR (dB) | HD3 of gm1 at -3 dBFS (dBc) |
 |---|---|---|---|---|---|---|
-| tt | 0.65 | 72.0 | 64.7 | 15.51 | 66.2 | -77.0 |
+| tt | 0.65 | 72.0 | 64.9 | 15.51 | 66.2 | -77.0 |
 | ss_hot | 0.80 | 70.9 | 63.6 | 18.57 | 64.6 | -77.1 |
-| ff_cold | 0.55 | 71.4 | 65.7 | 13.11 | 67.7 | -75.7 |
-| ss_fastrc | 0.80 | 71.5 | 64.4 | 16.10 | 65.9 | -73.3 |
+| ff_cold | 0.55 | 71.4 | 65.4 | 13.11 | 67.7 | -75.7 |
+| ss_fastrc | 0.80 | 71.5 | 64.3 | 16.10 | 65.9 | -73.3 |
 
 gm1 is the plan's pair, 0.6 mA a side from the ibias mirror with 1.2 kOhm of rppd between split tails (pair W/L 320/0.5 µm, PMOS loads 480/2 µm, NMOS tails 240/2 µm). Its HD3 is -73 to -77 dBc at every corner, from a fit and from an FFT of a transient that agree within 0.01 dB. The tone sits at bin 147 of 32768 (1.44 MHz, near fB/7), so its third harmonic falls in band and counts.
 
@@ -121,16 +137,82 @@ Noise is referred to the input at 1 MHz from `.noise` at the corner's temperatur
 
 ## Mismatch
 
-Thirty seeds at ss_hot with every error on: DAC1 units at 0.1 % sigma, DAC2 and DAC3 units at 0.5 %, comparator offsets at 4 mV sigma, each bit's Rc and Cc at 1 %, the trim residual of ss_hot, tau = 0.8 Ts, noise and gm1's HD3. Transconductor mismatch is not drawn, because the model is differential and a pair's gain mismatch only moves its common mode.
+Thirty seeds at ss_hot with every error on: DAC1 units at 0.1 % sigma, DAC2 and DAC3 units at 0.5 %, comparator offsets at 4 mV sigma, each bit's Rc and Cc at 1 %, the trim residual of ss_hot, tau = 0.8 Ts, noise, gm1's HD3, and DAC1's transition charge and output slope at their rows. Transconductor mismatch is not drawn, because the model is differential and a pair's gain mismatch only moves its common mode.
 
 | case | least SNDR (dB) | median (dB) |
 |---|---|---|
 | DAC1 at 0.1 % alone, nominal loop | 65.1 | 69.7 |
-| every error, ss_hot | 61.1 | 62.5 |
+| every error, ss_hot | 60.6 | 62.6 |
 
 ![SNDR over 30 seeds](synthesis/mismatch.png)
 
-Every seed holds 60 dB, the worst with 1.1 dB to spare. The DAC1 transition charge is not in this run, so the budget has no share left for it yet.
+Every seed holds 60 dB, the worst with 0.6 dB to spare. The SNDR budget below takes this worst seed apart.
+
+## DAC1 transition charge
+
+A DAC1 unit whose steering node follows the output it connects to takes C·ΔV from the higher output, or lends it to the lower one, at every transition. The error has one sign for a rising and a falling bit and scales with the voltage between the outputs, so it acts as a switched capacitor between stage 1's outputs. ctmodel takes it per unit as the charge at a rising and a falling bit in % of the unit's period charge with the outputs 0.1 V apart, linear in stage 1's differential voltage, together with each unit's current change between outputs at 0.6 and 0.8 V (`ctmodel.Transition`, the form of the dac_charge and dac_output_slope rows). At the DAC edge each toggling unit moves x1 toward zero by its charge share of one unit's period step d1, and the output slope adds a leak to stage 1. Tests hold one toggling unit to a hand calculation of that step (1e-9), its scaling with the output difference, and the slope's leak to the exact solution of x1.
+
+| charge at 0.1 V | unsigned, stage 1 at 0.2 V | signed, 0.2 V | unsigned, 0.1 V (the design) | signed, 0.1 V |
+|---|---|---|---|---|
+| 0 | 71.7 | 71.7 | 71.7 | 71.7 |
+| 0.1 % | 71.4 | 71.5 | 71.7 | 72.3 |
+| 0.2 % | 70.9 | 72.4 | 71.4 | 71.5 |
+| 0.5 % | 69.6 | 71.2 | 70.9 | 71.7 |
+| 1 % | 66.1 | 70.5 | 69.6 | 71.2 |
+| 2 % | 61.0 | 68.7 | 66.1 | 70.5 |
+| 5 % | 53.6 | 63.4 | 59.4 | 67.8 |
+| 10.5 % | 46.9 | 57.4 | 53.1 | 63.0 |
+
+![SQNR against transition charge](synthesis/transition.png)
+
+The figures are SQNR at -3 dBFS on the nominal loop with no noise. The plan gives 41.7 dB at 10.5 % and a 3.0 dB cost at 0.2 % with stage 1 at 0.2 V differential peak. ctmodel gives 46.9 dB and 0.8 dB there (46.6 dB and 0.6 dB on the ideal-integrator loop of the tests), so both of the plan's figures miss by more than 2 dB and stay as listed misses in `tests/known_misses.md`. The plan's figures are met within 2 dB if each toggle's error is counted twice (40.9 dB and 1.3 dB), which the node charge does not give. Our stage 1 swings 0.1 V differential at -3 dBFS, so the 0.2 % row costs 0.3 dB here. An output slope of up to 3 % costs under 0.5 dB, because it only adds a small leak to stage 1.
+
+## Comparator deadline and tone gain
+
+ctmodel takes one comparator resolution model or eight (delay plus a regeneration constant times the log of the overdrive), and a comparison that has not resolved by the deadline keeps the previous decision. The tests run a slow comparator against one that always resolves and a single slow comparator among fast ones. The loop bench will feed it the comparators' measured resolution at ss, 1.08 V, -40 C and 125 C.
+
+`gabbro.characterise.tone_gain` serves looprun. It fits the input tone in a short dout record (at least two periods) and returns the in-phase amplitude over the expected one, where the expected amplitude comes from the full scale measured at that corner (DAC1's full-scale current over Gm1). It takes the tone against a latency of 1.2 Ts, the designed loop's in-band STF phase at fB/3. On a working ctmodel loop it gives 0.964 to 0.966 for records of 2 to 20 periods, because the stage leaks make the designed loop's in-band STF 0.966 at fB/3 rather than 1. With gm1 at 0.89 of nominal (the low resistor corner) it gives 0.968 with the corner's full scale and 0.861 with the nominal one. A swapped sign gives about -1, and a constant or railed record about 0.
+
+## SNDR budget
+
+The budget is a sum of powers at ss_hot for the worst of the 30 seeds with every error on (seed 14). Each share is the noise power that one error adds to the quantization run of that seed (trim residual of ss_hot, tau 0.65 Ts), from one run with that error alone: td (tau 0.8 Ts), thermal noise, DAC1 mismatch, DAC2 and DAC3 mismatch, gm1's HD3, the transition charge and output slope at their rows, the ladder's Rc and Cc mismatch (the direct path), comparator offsets and the tap buffers' lag. The sum is checked against one run with every error on.
+
+| share (dB below the tone) | present | stage 1 o37 | o37, DACs matched better | o23, DACs matched better |
+|---|---|---|---|---|
+| quantization after trim | 72.6 | 72.6 | 72.6 | 72.6 |
+| td | 78.1 | 78.1 | 78.1 | 78.1 |
+| thermal noise | 64.3 | 67.2 | 67.2 | 67.2 |
+| DAC1 mismatch | 66.0 | 66.0 | 69.1 | 69.1 |
+| DAC2 and DAC3 mismatch | 70.4 | 70.4 | 76.0 | 76.0 |
+| gm1's HD3 | 75.6 | 75.3 | 75.3 | 73.4 |
+| transition charge and output slope | 80.3 | 80.3 | 80.3 | 80.3 |
+| ladder (direct path) | 79.5 | 79.5 | 79.5 | 79.5 |
+| comparator offsets | 79.4 | 79.4 | 79.4 | 79.4 |
+| tap buffers | under the runs' resolution | same | same | same |
+| sum of powers | 60.8 | 61.8 | 63.3 | 63.2 |
+| every error in one run | 60.6 | 62.0 | 63.3 | 63.4 |
+| supply estimate at tt | 4.95 mA | 5.92 mA | 5.92 mA | 5.49 mA |
+
+Thermal noise and DAC1 mismatch are the two large shares. The stage 1 options (`benches/stage1_options.py`) cut the noise with more current and with rppd degeneration under the PMOS loads and the NMOS tails, which lowers their noise at the same headroom. Option o37 keeps the present HD3 at 1 mA a side, and option o23 reaches the same noise at 0.8 mA with HD3 of -70.1 dBc at ss_fastrc, 0.1 dB inside the plan's -70 dBc. Thermal noise alone wins 1.4 dB. The rest must come from the DACs: DAC1 units at 0.07 % (2.04 times the gate area) and DAC2 and DAC3 units at 0.25 % (4 times).
+
+We take stage 1 option o23 with the better-matched DAC units, at 63.4 dB in the worst sample at ss_hot (2.8 dB over the present design). It costs 0.54 mA over the present design at tt, against 0.97 mA for o37. The supply estimate takes stage 1 and the DACs from the design and the other blocks from the plan's budget lines (3.1 mA), and at ss_fastrc the plan adds about 0.5 mA for stages 2 and 3, so o23 sits at about 6.0 mA there against the 6 mA row and o37 at about 6.4 mA. The circuit values that change:
+
+| value | present | o23, DACs matched better |
+|---|---|---|
+| stage 1 tail, a side | 0.6 mA | 0.8 mA |
+| pair W/L (µm) | 320/0.5 | 426.7/0.5, 53 fingers |
+| degeneration (rppd W/L, µm) | 2/9 | 2.667/7.65 |
+| PMOS loads | 480/2 | 5120/2 with rppd 26.67/12 at their sources (0.1 V drop) |
+| NMOS tails | 240/2 | 1920/2 with rppd 26.67/5 (0.04 V drop) |
+| Gm1 at tt | 1.271 mS | 1.942 mS |
+| input noise at ss_hot, with DAC1 | 18.57 nV/√Hz | 12.60 nV/√Hz |
+| DAC1 unit | 31.77 µA | 48.54 µA |
+| C1, floating | 7.26 pF | 11.09 pF |
+| R1 | 21.5 kOhm | 14.1 kOhm |
+| DAC1 unit sigma | 0.1 % | 0.07 % (2.04 times the gate area) |
+| DAC2 and DAC3 unit sigma | 0.5 % | 0.25 % (4 times the gate area) |
+
+The chosen design at every corner, 30 seeds each with every error on, is in `tables.md`. The stage 1 swing stays at 0.1 V differential peak. Halving it with twice C1 would give the DAC more headroom and the loads 25 mV more margin (option o25, 68.3 dB thermal at 0.8 mA) at 22 pF of C1, and the DAC1 redesign must weigh that against the bank's area.
 
 ## Rc opens
 
@@ -138,16 +220,16 @@ Each candidate open was run at every corner with Cc in place, noise and HD3 on. 
 
 | corner | no open | one Rc | one side's strap | both straps |
 |---|---|---|---|---|
-| tt | 64.7 | 65.1 | 65.2 | 65.5 |
-| ss_hot | 63.6 | 63.6 | 63.9 | 64.2 |
-| ff_cold | 65.7 | 65.8 | 66.2 | 66.5 |
-| ss_fastrc | 64.4 | 64.3 | 64.6 | 64.9 |
+| tt | 64.9 | 64.9 | 65.2 | 65.5 |
+| ss_hot | 63.6 | 63.6 | 63.9 | 64.1 |
+| ff_cold | 65.4 | 65.8 | 66.1 | 66.5 |
+| ss_fastrc | 64.3 | 64.3 | 64.4 | 64.8 |
 
 No open fails 60 dB at any corner. Rc Cc is 10 Ts, so within one clock the Cc step carries the whole direct path, and losing the resistors only lengthens the stage 3 pole. The fault eld_rc_open therefore stays on the pending list, and the ladder is not changed to make it catchable.
 
 ## Circuit values
 
-Stage 1 and 2 are scaled to 0.1 V and 0.16 V differential peak at -3 dBFS on the nominal loop, and stage 3 is the quantizer's own node at 25 mV a unit. C1 and C2 float between the two sides. The values are at the nominal corner and the nominal trim code.
+Stage 1 and 2 are scaled to 0.1 V and 0.16 V differential peak at -3 dBFS on the nominal loop, and stage 3 is the quantizer's own node at 25 mV a unit. C1 and C2 float between the two sides. The values are at the nominal corner and the nominal trim code, for the present stage 1. The SNDR budget above lists the values that change with the chosen one.
 
 | block | value |
 |---|---|
@@ -166,17 +248,20 @@ Peaks at -3 dBFS after start-up, with each unit scaled by the corner's rppd:
 
 | corner | stage 1 (V diff) | stage 2 (V diff) | stage 3 node (V diff) |
 |---|---|---|---|
-| tt | 0.099 | 0.160 | 0.233 |
-| ss_hot | 0.117 | 0.190 | 0.291 |
-| ff_cold | 0.087 | 0.140 | 0.198 |
-| ss_fastrc | 0.095 | 0.153 | 0.238 |
+| tt | 0.098 | 0.160 | 0.226 |
+| ss_hot | 0.116 | 0.189 | 0.292 |
+| ff_cold | 0.087 | 0.141 | 0.197 |
+| ss_fastrc | 0.094 | 0.154 | 0.241 |
 
 ## Open
 
-- The stage 3 node peaks at 0.23 to 0.29 V differential, taken at the samples and on both sides of each DAC edge. That is over the plan's 0.2 V. The quantizer's own full scale takes ±0.2 V and the direct path steps on top of it, so the stage 3 output must stay linear over about ±0.15 V a side at ss_hot, or the quantizer step must shrink. The stage 3 design must settle this.
-- The full scale ties DAC1's unit to Gm1 (8 units balance Gm1 times 0.2 V). The kit's pair gives Gm1 = 1.27 mS as (i_p - i_n) over the differential input, so the unit is 31.8 µA. The built ctdsm_dac1 has 17.25 µA units, sized for the plan's 0.69 mS, which counts Gm1 as half that difference. The DAC1 redesign must take the new unit current, or stage 1 must take 2.4 kOhm of degeneration at twice the input noise.
-- The thermal SNR (64.6 dB at ss_hot) misses the 68 dB stretch row. The loads and the split tails dominate.
-- The DAC currents (8 × 31.8, 8 × 10.3 and 8 × 39.6 µA, 0.65 mA in all) are twice the plan's 0.3 mA line. DAC3 is set by Ceq, which the Rc self-capacitance bound fixes.
-- td at each corner is assumed, and the comparators' resolution against overdrive is not in these runs, because the quantizer is not built.
-- The DAC transition charge, the calibration search on dout and the SNDR budget as a sum of powers belong to the next synthesis issue.
+- The calibration metric. The specified ratio misses at 32 of 80 points of the calibration study, mostly at short delays with slow passives, and the balanced metric misses at none. The loop bench and looprun must apply the same search, so the plan must take one of them. Until then `calibration.search` defaults to the specified ratio.
+- The plan's transition-charge figures (42 dB at 10.5 %, 3 dB at 0.2 %) are not reproduced. ctmodel gives 46.9 dB and 0.8 dB, and both stay as listed misses.
+- The chosen stage 1 (option o23) holds HD3 at -70.1 dBc at ss_fastrc, 0.1 dB inside the plan's -70 dBc, from the gm1 bench with ideal tails. Its supply estimate is about 6.0 mA at ss_fastrc against the 6 mA row, with the other blocks still at the plan's budget lines. The DAC units at 0.07 % and 0.25 % cost about 2 and 4 times their gate area. The DAC1 redesign and the stage 1 cell must confirm all three.
+- A working loop reads tone_gain of about 0.97, not 1, because of the stage leaks. The own row on looprun (0.9 to 1.1) keeps about 7 points of margin below.
+- The stage 3 node peaks at 0.20 to 0.29 V differential, taken at the samples and on both sides of each DAC edge. That is over the plan's 0.2 V. The quantizer's own full scale takes ±0.2 V and the direct path steps on top of it, so the stage 3 output must stay linear over about ±0.15 V a side at ss_hot, or the quantizer step must shrink. The stage 3 design must settle this.
+- The full scale ties DAC1's unit to Gm1 (8 units balance Gm1 times 0.2 V). The built ctdsm_dac1 has 17.25 µA units, sized for the plan's 0.69 mS, which counts Gm1 as half of (i_p - i_n) over the input. The present stage 1 needs 31.8 µA units and the chosen one 48.5 µA.
+- The thermal SNR misses the 68 dB stretch row with the present stage 1 (64.6 dB at ss_hot) and meets it with option o23 (68.0 dB with DAC1, from the stage 1 options bench).
+- The DAC currents (8 × 48.5, 8 × 10.3 and 8 × 39.6 µA with the chosen stage 1, 0.79 mA in all) are more than twice the plan's 0.3 mA line. DAC3 is set by Ceq, which the Rc self-capacitance bound fixes.
+- td at each corner is assumed, and the comparators' measured resolution is not in these runs, because the quantizer is not built.
 - No Rc open fails sndr, so eld_rc_open has no planted patch.
