@@ -37,8 +37,8 @@ LADDER_MISMATCH = 0.01          # per-bit sigma of Rc and Cc
 DAC_SIGMA = (0.001, 0.005, 0.005)
 BETTER_DAC_SIGMA = (0.0007, 0.0025, 0.0025)
 STAGE1_OPTIONS = os.path.join(OUT, "stage1_options.json")
-STAGE1_VARIANTS = (("o37", DAC_SIGMA), ("o37", BETTER_DAC_SIGMA), ("o23", BETTER_DAC_SIGMA))
-CHOSEN_VARIANT = ("o23", BETTER_DAC_SIGMA)    # run at every corner
+STAGE1_VARIANTS = (("o37", DAC_SIGMA), ("o37", BETTER_DAC_SIGMA), ("o23", BETTER_DAC_SIGMA), ("o24", BETTER_DAC_SIGMA))
+EVERY_CORNER = ("o37", "o23", "o24")    # with BETTER_DAC_SIGMA
 PLAN_OTHER_SUPPLY = 3.1e-3      # stages 2 and 3, comparators, latches and clock, tap buffers, reference and bias
 COMPARATOR_SIGMA_V = 0.004
 DAC1_GM_OVER_ID = 5.0           # long-channel unit sources
@@ -498,10 +498,11 @@ def main():
             budgets[label] = {"description": variant["description"], "changes": variant["changes"],
                               "seed": worst_seed, "seeds": runs, "runs": shares, **power_sum(shares)}
         with open(STAGE1_OPTIONS, encoding="utf-8") as source:
-            chosen_option = {o["name"]: o for o in json.load(source)["options"]}[CHOSEN_VARIANT[0]]
-        chosen = pool.starmap(task_mismatch, [(seed, stage1_corner(corners[name], chosen_option, name), trims[name]["factor"],
-                                               tap_lag, stage1_volts, name, CHOSEN_VARIANT[1])
-                                              for name in CORNERS for seed in SEEDS])
+            options = {o["name"]: o for o in json.load(source)["options"]}
+        chosen = {option: pool.starmap(task_mismatch, [(seed, stage1_corner(corners[name], options[option], name),
+                                                         trims[name]["factor"], tap_lag, stage1_volts, name, BETTER_DAC_SIGMA)
+                                                        for name in CORNERS for seed in SEEDS])
+                  for option in EVERY_CORNER}
         spectrum, signal_bin = pool.apply(task_spectrum)
         searches = searches.get()
 
@@ -548,7 +549,7 @@ def main():
         "direct_paths": direct_paths(bank, corners, ladder_values["cc"]),
         "transition": {"stage1_volts": stage1_volts, "charges": charges, "slopes": slopes},
         "budget": budgets,
-        "chosen": {"option": CHOSEN_VARIANT[0], "dac_sigma": CHOSEN_VARIANT[1], "runs": chosen},
+        "every_corner": {"dac_sigma": BETTER_DAC_SIGMA, "runs": chosen},
     }
     with open(os.path.join(OUT, "study.json"), "w", encoding="utf-8") as out:
         json.dump(study, out, indent=1, default=float)
@@ -766,16 +767,19 @@ def transition_tables(study):
 
 
 def budget_tables(study):
-    chosen = study["chosen"]
-    lines = ["", f"## Stage 1 option {chosen['option']} with DAC units at "
-                 f"{', '.join(f'{x * 100:g}' for x in chosen['dac_sigma'])} % at every corner", "",
-             f"{len(SEEDS)} seeds a corner with every error on, each corner at its own trim code, tau and stage 1 figures.", "",
-             "| corner | least SNDR (dB) | seed | median (dB) |", "|---|---|---|---|"]
-    for name in CORNERS:
-        runs = [r for r in chosen["runs"] if r["design"] == name]
-        worst = report.worst([{**r["all"], "seed": r["seed"]} for r in runs])
-        median = np.median([report.sndr_of(r["all"]) for r in runs])
-        lines.append(f"| {name} | {report.label(worst)} | {worst['seed']} | {median:.1f} |")
+    every = study["every_corner"]
+    lines = ["", f"## Stage 1 options with DAC units at {', '.join(f'{x * 100:g}' for x in every['dac_sigma'])} % at every corner", "",
+             f"{len(SEEDS)} seeds a corner with every error on, each corner at its own trim code, tau and stage 1 figures. "
+             "Each cell: the least SNDR (dB), its seed, and the median.", "",
+             "| stage 1 option | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for option, runs in every["runs"].items():
+        cells = []
+        for name in CORNERS:
+            at = [r for r in runs if r["design"] == name]
+            worst = report.worst([{**r["all"], "seed": r["seed"]} for r in at])
+            median = np.median([report.sndr_of(r["all"]) for r in at])
+            cells.append(f"{report.label(worst)} (seed {worst['seed']}), {median:.1f}")
+        lines.append(f"| {option} | " + " | ".join(cells) + " |")
     for label, b in study["budget"].items():
         least = report.worst([r["all"] for r in b["seeds"]])
         median = np.median([report.sndr_of(r["all"]) for r in b["seeds"]])
