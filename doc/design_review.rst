@@ -21,7 +21,7 @@ the models hold only to L = 10 µm. The dac bench prints unit_sigma_pct for
 each of 30 samples into the dac_mismatch row (0.093 % mean at tt), and the
 fault dac_unit_doubled_mismatch (one unit doubled) fails spec:dac_mismatch.
 The CI time note holds measured times for these parts. The synthesis study
-(``python scripts/synthesis_study.py --workers 8`` at 430e037, figures in the
+(``python scripts/synthesis_study.py --workers 8`` at 57409bf, figures in the
 synthesis note) models the loop with kit figures for single devices, and its tests run
 in ``make test``. Every other test or run named below is not built yet, and
 the row of the pending list that carries it is given in the covered-by column.
@@ -514,11 +514,11 @@ yet.
      - The SNDR budget of the synthesis study, from runs of ctmodel with
        each error alone on the worst of 30 seeds, checked against one run
        with every error. The present design sums to 60.8 dB (60.6 dB in one
-       run). A stage 1 at 1 mA a side with degenerated loads and tails
-       (12.6 nV/√Hz at ss_hot with DAC1) and DAC units at 0.07 % and 0.25 %
-       reach 63.3 dB.
-     - Budget met in the model, at a cost in current and area recorded in
-       the synthesis note
+       run). A stage 1 at 0.8 mA a side with degenerated loads and tails
+       (14.1 nV/√Hz at ss_hot with DAC1) and DAC units at 0.07 % and 0.25 %
+       reach 63.0 dB at ss_hot and 63.1 to 64.1 dB at the other corners.
+     - Budget met in the model with no margin, at a cost in current and
+       area recorded in the synthesis note
 
 Open
 ----

@@ -4,7 +4,7 @@ ctdsm is a third-order continuous-time modulator in feedback form (CIFB) with a 
 
 Every figure below comes from one of two runs, unless a test is named:
 
-- `python scripts/synthesis_study.py --workers 8` at 533cf8f (290 s on 8 workers, `make study` runs the same script). It writes `doc/synthesis/tables.md` (every table of the study), `doc/synthesis/study.json` and the plots.
+- `python scripts/synthesis_study.py --workers 8` at 57409bf (525 s on 8 workers, `make study` runs the same script). It writes `doc/synthesis/tables.md` (every table of the study), `doc/synthesis/study.json` and the plots.
 - `python benches/kit_estimates.py` at e9d6a09 (26 s, `make estimates`). It runs ngspice on the kit's models and writes `doc/synthesis/kit_estimates.json`.
 - `python benches/stage1_options.py` at 6492e78 (74 s, `make stage1-options`, with the study's own outputs of an earlier run uncommitted in the tree, hence the `-dirty` in its header). It sweeps stage 1 on the kit and writes `doc/synthesis/stage1_options.json` and `stage1_options.md`.
 
@@ -177,42 +177,51 @@ ctmodel takes one comparator resolution model or eight (delay plus a regeneratio
 
 The budget is a sum of powers at ss_hot for the worst of the 30 seeds with every error on (seed 14). Each share is the noise power that one error adds to the quantization run of that seed (trim residual of ss_hot, tau 0.65 Ts), from one run with that error alone: td (tau 0.8 Ts), thermal noise, DAC1 mismatch, DAC2 and DAC3 mismatch, gm1's HD3, the transition charge and output slope at their rows, the ladder's Rc and Cc mismatch (the direct path), comparator offsets and the tap buffers' lag. The sum is checked against one run with every error on.
 
-| share (dB below the tone) | present | stage 1 o37 | o37, DACs matched better | o23, DACs matched better |
+| share (dB below the tone) | present | stage 1 o37 | o37, DACs matched better | o23, DACs matched better | o24, DACs matched better |
+|---|---|---|---|---|---|
+| quantization after trim | 72.6 | 72.6 | 72.6 | 72.6 | 72.6 |
+| td | 78.1 | 78.1 | 78.1 | 78.1 | 78.1 |
+| thermal noise | 64.3 | 67.2 | 67.2 | 67.2 | 66.4 |
+| DAC1 mismatch | 66.0 | 66.0 | 69.1 | 69.1 | 69.1 |
+| DAC2 and DAC3 mismatch | 70.4 | 70.4 | 76.0 | 76.0 | 76.0 |
+| gm1's HD3 | 75.6 | 75.3 | 75.3 | 73.4 | 75.5 |
+| transition charge and output slope | 80.3 | 80.3 | 80.3 | 80.3 | 80.3 |
+| ladder (direct path) | 79.5 | 79.5 | 79.5 | 79.5 | 79.5 |
+| comparator offsets | 79.4 | 79.4 | 79.4 | 79.4 | 79.4 |
+| tap buffers | under the runs' resolution | same | same | same | same |
+| sum of powers | 60.8 | 61.8 | 63.3 | 63.2 | 63.0 |
+| every error in one run | 60.6 | 62.0 | 63.3 | 63.4 | 63.0 |
+| supply estimate at tt | 4.95 mA | 5.92 mA | 5.92 mA | 5.49 mA | 5.44 mA |
+
+Thermal noise and DAC1 mismatch are the two large shares. The stage 1 options (`benches/stage1_options.py`) cut the noise with more current and with rppd degeneration under the PMOS loads and the NMOS tails, which lowers their noise at the same headroom. Option o37 keeps the present HD3 at 1 mA a side. Options o23 and o24 run 0.8 mA a side, o23 with a shorter degeneration resistor (less noise, HD3 of -70.1 dBc at ss_fastrc) and o24 with the present one (HD3 of -73.3 dBc there). Thermal noise alone wins 1.4 dB (o37). The rest must come from the DACs: DAC1 units at 0.07 % (2.04 times the gate area) and DAC2 and DAC3 units at 0.25 % (4 times).
+
+The SNDR row must hold at every corner, so the three variants with better-matched DACs were also run with 30 seeds at each corner:
+
+| stage 1 option, DACs matched better | tt | ss_hot | ff_cold | ss_fastrc |
 |---|---|---|---|---|
-| quantization after trim | 72.6 | 72.6 | 72.6 | 72.6 |
-| td | 78.1 | 78.1 | 78.1 | 78.1 |
-| thermal noise | 64.3 | 67.2 | 67.2 | 67.2 |
-| DAC1 mismatch | 66.0 | 66.0 | 69.1 | 69.1 |
-| DAC2 and DAC3 mismatch | 70.4 | 70.4 | 76.0 | 76.0 |
-| gm1's HD3 | 75.6 | 75.3 | 75.3 | 73.4 |
-| transition charge and output slope | 80.3 | 80.3 | 80.3 | 80.3 |
-| ladder (direct path) | 79.5 | 79.5 | 79.5 | 79.5 |
-| comparator offsets | 79.4 | 79.4 | 79.4 | 79.4 |
-| tap buffers | under the runs' resolution | same | same | same |
-| sum of powers | 60.8 | 61.8 | 63.3 | 63.2 |
-| every error in one run | 60.6 | 62.0 | 63.3 | 63.4 |
-| supply estimate at tt | 4.95 mA | 5.92 mA | 5.92 mA | 5.49 mA |
+| o37 | 64.1 | 63.3 | 64.4 | 63.5 |
+| o23 | 63.9 | 63.4 | 63.8 | 62.8 |
+| o24 | 63.8 | 63.0 | 64.1 | 63.1 |
 
-Thermal noise and DAC1 mismatch are the two large shares. The stage 1 options (`benches/stage1_options.py`) cut the noise with more current and with rppd degeneration under the PMOS loads and the NMOS tails, which lowers their noise at the same headroom. Option o37 keeps the present HD3 at 1 mA a side, and option o23 reaches the same noise at 0.8 mA with HD3 of -70.1 dBc at ss_fastrc, 0.1 dB inside the plan's -70 dBc. Thermal noise alone wins 1.4 dB. The rest must come from the DACs: DAC1 units at 0.07 % (2.04 times the gate area) and DAC2 and DAC3 units at 0.25 % (4 times).
+We take stage 1 option o24 with the better-matched DAC units. It reaches 63.0 dB in the worst sample at the worst corner (ss_hot), 2.4 dB over the present design there, with no margin over the 63 dB target. o23 falls to 62.8 dB at ss_fastrc through its HD3, and o37 gives 0.3 dB more for 0.48 mA more. The supply estimate takes stage 1 and the DACs from the design and the other blocks from the plan's budget lines (3.1 mA), and at ss_fastrc the plan adds about 0.5 mA for stages 2 and 3, so o24 sits at about 5.9 mA there against the 6 mA row and o37 at about 6.4 mA. The circuit values that change:
 
-We take stage 1 option o23 with the better-matched DAC units, at 63.4 dB in the worst sample at ss_hot (2.8 dB over the present design). It costs 0.54 mA over the present design at tt, against 0.97 mA for o37. The supply estimate takes stage 1 and the DACs from the design and the other blocks from the plan's budget lines (3.1 mA), and at ss_fastrc the plan adds about 0.5 mA for stages 2 and 3, so o23 sits at about 6.0 mA there against the 6 mA row and o37 at about 6.4 mA. The circuit values that change:
-
-| value | present | o23, DACs matched better |
+| value | present | o24, DACs matched better |
 |---|---|---|
 | stage 1 tail, a side | 0.6 mA | 0.8 mA |
-| pair W/L (µm) | 320/0.5 | 426.7/0.5, 53 fingers |
-| degeneration (rppd W/L, µm) | 2/9 | 2.667/7.65 |
-| PMOS loads | 480/2 | 5120/2 with rppd 26.67/12 at their sources (0.1 V drop) |
-| NMOS tails | 240/2 | 1920/2 with rppd 26.67/5 (0.04 V drop) |
-| Gm1 at tt | 1.271 mS | 1.942 mS |
-| input noise at ss_hot, with DAC1 | 18.57 nV/√Hz | 12.60 nV/√Hz |
-| DAC1 unit | 31.77 µA | 48.54 µA |
-| C1, floating | 7.26 pF | 11.09 pF |
-| R1 | 21.5 kOhm | 14.1 kOhm |
+| pair W/L (µm) | 320/0.5, 40 fingers | 426.7/0.5, 53 fingers |
+| degeneration (rppd W/L, µm) | 2/9 | 2.667/9 |
+| PMOS loads | 480/2 | 5120/2 with rppd 26.67/12 at their sources (about 0.1 V drop) |
+| NMOS tails | 240/2 | 1920/2 with rppd 26.67/5 (about 0.04 V drop) |
+| Gm1 at tt | 1.271 mS | 1.692 mS |
+| input noise at ss_hot, with DAC1 | 18.57 nV/√Hz | 14.12 nV/√Hz |
+| thermal SNR at ss_hot, with DAC1 | 64.6 dB | 67.0 dB |
+| DAC1 unit | 31.77 µA | 42.31 µA |
+| C1, floating | 7.26 pF | 9.66 pF |
+| R1 | 21.5 kOhm | 16.2 kOhm |
 | DAC1 unit sigma | 0.1 % | 0.07 % (2.04 times the gate area) |
 | DAC2 and DAC3 unit sigma | 0.5 % | 0.25 % (4 times the gate area) |
 
-The chosen design at every corner, 30 seeds each with every error on, is in `tables.md`. The stage 1 swing stays at 0.1 V differential peak. Halving it with twice C1 would give the DAC more headroom and the loads 25 mV more margin (option o25, 68.3 dB thermal at 0.8 mA) at 22 pF of C1, and the DAC1 redesign must weigh that against the bank's area.
+The stage 1 swing stays at 0.1 V differential peak. Halving it with twice C1 would give the DAC more headroom and the loads 25 mV more margin at about 19 pF of C1, and the DAC1 redesign must weigh that against the bank's area.
 
 ## Rc opens
 
@@ -257,11 +266,11 @@ Peaks at -3 dBFS after start-up, with each unit scaled by the corner's rppd:
 
 - The calibration metric. The specified ratio misses at 32 of 80 points of the calibration study, mostly at short delays with slow passives, and the balanced metric misses at none. The loop bench and looprun must apply the same search, so the plan must take one of them. Until then `calibration.search` defaults to the specified ratio.
 - The plan's transition-charge figures (42 dB at 10.5 %, 3 dB at 0.2 %) are not reproduced. ctmodel gives 46.9 dB and 0.8 dB, and both stay as listed misses.
-- The chosen stage 1 (option o23) holds HD3 at -70.1 dBc at ss_fastrc, 0.1 dB inside the plan's -70 dBc, from the gm1 bench with ideal tails. Its supply estimate is about 6.0 mA at ss_fastrc against the 6 mA row, with the other blocks still at the plan's budget lines. The DAC units at 0.07 % and 0.25 % cost about 2 and 4 times their gate area. The DAC1 redesign and the stage 1 cell must confirm all three.
+- The chosen design (stage 1 option o24, DAC units at 0.07 % and 0.25 %) reaches exactly 63.0 dB at ss_hot in the worst of 30 samples, with no margin. Its supply estimate is about 5.9 mA at ss_fastrc against the 6 mA row, with the other blocks still at the plan's budget lines, and the DAC units cost about 2 and 4 times their gate area. Its HD3 comes from the gm1 bench with ideal tails. The DAC1 redesign and the stage 1 cell must confirm all of these.
 - A working loop reads tone_gain of about 0.97, not 1, because of the stage leaks. The own row on looprun (0.9 to 1.1) keeps about 7 points of margin below.
 - The stage 3 node peaks at 0.20 to 0.29 V differential, taken at the samples and on both sides of each DAC edge. That is over the plan's 0.2 V. The quantizer's own full scale takes ±0.2 V and the direct path steps on top of it, so the stage 3 output must stay linear over about ±0.15 V a side at ss_hot, or the quantizer step must shrink. The stage 3 design must settle this.
-- The full scale ties DAC1's unit to Gm1 (8 units balance Gm1 times 0.2 V). The built ctdsm_dac1 has 17.25 µA units, sized for the plan's 0.69 mS, which counts Gm1 as half of (i_p - i_n) over the input. The present stage 1 needs 31.8 µA units and the chosen one 48.5 µA.
-- The thermal SNR misses the 68 dB stretch row with the present stage 1 (64.6 dB at ss_hot) and meets it with option o23 (68.0 dB with DAC1, from the stage 1 options bench).
-- The DAC currents (8 × 48.5, 8 × 10.3 and 8 × 39.6 µA with the chosen stage 1, 0.79 mA in all) are more than twice the plan's 0.3 mA line. DAC3 is set by Ceq, which the Rc self-capacitance bound fixes.
+- The full scale ties DAC1's unit to Gm1 (8 units balance Gm1 times 0.2 V). The built ctdsm_dac1 has 17.25 µA units, sized for the plan's 0.69 mS, which counts Gm1 as half of (i_p - i_n) over the input. The present stage 1 needs 31.8 µA units and the chosen one 42.3 µA.
+- The thermal SNR misses the 68 dB stretch row with the present stage 1 (64.6 dB at ss_hot) and with the chosen one (67.0 dB with DAC1). Options o23 and o37 reach 68.0 dB, at HD3 or current that the budget above weighs.
+- The DAC currents (8 × 42.3, 8 × 10.3 and 8 × 39.6 µA with the chosen stage 1, 0.74 mA in all) are more than twice the plan's 0.3 mA line. DAC3 is set by Ceq, which the Rc self-capacitance bound fixes.
 - td at each corner is assumed, and the comparators' measured resolution is not in these runs, because the quantizer is not built.
 - No Rc open fails sndr, so eld_rc_open has no planted patch.
