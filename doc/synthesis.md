@@ -193,7 +193,7 @@ The budget is a sum of powers at ss_hot for the worst of the 30 seeds with every
 | every error in one run | 60.6 | 62.0 | 63.3 | 63.4 | 63.0 |
 | supply estimate at tt | 4.95 mA | 5.92 mA | 5.92 mA | 5.49 mA | 5.44 mA |
 
-Thermal noise and DAC1 mismatch are the two large shares. The stage 1 options (`benches/stage1_options.py`) cut the noise with more current and with rppd degeneration under the PMOS loads and the NMOS tails, which lowers their noise at the same headroom. Option o37 keeps the present HD3 at 1 mA a side. Options o23 and o24 run 0.8 mA a side, o23 with a shorter degeneration resistor (less noise, HD3 of -70.1 dBc at ss_fastrc) and o24 with the present one (HD3 of -73.3 dBc there). Thermal noise alone wins 1.4 dB (o37). The rest must come from the DACs: DAC1 units at 0.07 % (2.04 times the gate area) and DAC2 and DAC3 units at 0.25 % (4 times).
+Thermal noise and DAC1 mismatch are the two large shares. The stage 1 options (`benches/stage1_options.py`) cut the noise with more current and with rppd degeneration under the PMOS loads and the NMOS tails, which lowers their noise at the same headroom. Its noise figures were compared once with hand figures from the same run (option o36 at ss_hot): the 686 Ohm degeneration gives 3.89 nV/√Hz from 4kTR against 4.14 from the bench, and a 107 Ohm load resistor 9.12 pA/√Hz at the drain against 9.18. The kit's PMOS loads give 1.4 to 1.5 times the density of 4kT(2/3)gm, which the bench takes from the models as they are. Option o37 keeps the present HD3 at 1 mA a side. Options o23 and o24 run 0.8 mA a side, o23 with a shorter degeneration resistor (less noise, HD3 of -70.1 dBc at ss_fastrc) and o24 with the present one (HD3 of -73.3 dBc there). Thermal noise alone wins 1.4 dB (o37). The rest must come from the DACs: DAC1 units at 0.07 % (2.04 times the gate area) and DAC2 and DAC3 units at 0.25 % (4 times).
 
 The SNDR row must hold at every corner, so the three variants with better-matched DACs were also run with 30 seeds at each corner:
 
