@@ -80,6 +80,17 @@ def read_data(folder, name):
         return estimates.read_columns(data.read())
 
 
+def provenance():
+    """The command line as run from the repository root, and the commit with -dirty for changed tracked files."""
+    interpreter = os.path.relpath(sys.executable, ROOT) if sys.executable.startswith(ROOT) else "python"
+    command = shlex.join([interpreter, os.path.relpath(os.path.abspath(sys.argv[0]), ROOT)] + sys.argv[1:])
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True, check=True).stdout.strip()
+    return command, head + ("-dirty" if dirty else "")
+
+
 # FIGURES
 
 def gm1_figures(figures, folder, parameters):
@@ -253,6 +264,7 @@ def main():
     parser.add_argument("--corners", nargs="+", choices=list(CORNERS), default=list(CORNERS))
     parser.add_argument("--out", default=OUTPUT)
     arguments = parser.parse_args()
+    command, revision = provenance()
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
 
     parameters = {}
@@ -284,15 +296,9 @@ def main():
         checks += corner_checks(corner, results[corner], tail_current)
         print(f"{corner}: done after {time.monotonic() - start:.0f} s", flush=True)
 
-    interpreter = os.path.relpath(sys.executable, ROOT) if sys.executable.startswith(ROOT) else "python"
-    command = shlex.join([interpreter, os.path.relpath(os.path.abspath(sys.argv[0]), ROOT)] + sys.argv[1:])
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True, check=True).stdout.strip()
     document = {
         "generated_by": f"benches/kit_estimates.py, as '{command}' from the repository root. Do not edit.",
-        "commit": head + ("-dirty" if dirty else ""),
+        "commit": revision,
         "corners": {corner: CORNERS[corner] for corner in arguments.corners},
         "devices": devices(parameters),
         "specification": {"full_scale_v": FULL_SCALE, "amplitude_v": amplitude, "snr_db": SNR_DB,

@@ -293,6 +293,7 @@ def main():
     arguments = parser.parse_args()
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     start = time.monotonic()
+    command, revision = kit.provenance()
 
     # run_deck reads its decks from DECKS and runs them under RUNS, so both move here.
     kit.DECKS = os.path.join(RUNS, "decks")
@@ -324,17 +325,11 @@ def main():
 
     best = {key: best_three(results, key) for key in ("meets", "meets_half_swing")}
 
-    interpreter = os.path.relpath(sys.executable, ROOT) if sys.executable.startswith(ROOT) else "python"
-    command = shlex.join([interpreter, os.path.relpath(os.path.abspath(sys.argv[0]), ROOT)] + sys.argv[1:])
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True, check=True).stdout.strip()
     with open(NOISE_DECK) as deck:
         noise_parameters = estimates.deck_parameters(deck.read())
     document = {
         "generated_by": f"benches/stage1_options.py, as '{command}' from the repository root. Do not edit.",
-        "commit": head + ("-dirty" if dirty else ""),
+        "commit": revision,
         "command": command,
         "seconds": round(time.monotonic() - start),
         "corners": {corner: kit.CORNERS[corner] for corner in CORNERS},

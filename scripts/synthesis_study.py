@@ -796,6 +796,16 @@ def budget_tables(study):
     return lines
 
 
+def finish(figure, axes, xlabel, ylabel, name, legend=True):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True)
+    if legend:
+        axes.legend()
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, name), dpi=90)
+
+
 def plot(study, spectrum, signal_bin):
     import matplotlib
     matplotlib.use("Agg")
@@ -805,23 +815,14 @@ def plot(study, spectrum, signal_bin):
     for h in (1.5, 1.7, 2.0, 2.5):
         points = sorted((a, s) for hh, a, s in study["amplitudes"] if hh == h)
         axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", label=f"h_inf {h}")
-    axes.set_xlabel("input (dBFS)")
-    axes.set_ylabel("SQNR (dB)")
-    axes.grid(True)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(os.path.join(OUT, "sqnr_vs_amplitude.png"), dpi=90)
+    finish(figure, axes, "input (dBFS)", "SQNR (dB)", "sqnr_vs_amplitude.png")
 
     figure, axes = pyplot.subplots(figsize=(6, 4))
     power = np.asarray(spectrum)
     frequency = np.arange(len(power)) / (2 * (len(power) - 1))
     axes.semilogx(frequency[1:] * FS / 1e6, 10 * np.log10(power[1:] / power[signal_bin - 1:signal_bin + 2].sum()), linewidth=0.6)
     axes.axvline(10, color="grey", linestyle="--")
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("dB relative to the tone")
-    axes.grid(True)
-    figure.tight_layout()
-    figure.savefig(os.path.join(OUT, "spectrum.png"), dpi=90)
+    finish(figure, axes, "frequency (MHz)", "dB relative to the tone", "spectrum.png", legend=False)
 
     figure, axes = pyplot.subplots(figsize=(6, 4))
     t = study["transition"]
@@ -830,12 +831,8 @@ def plot(study, spectrum, signal_bin):
         runs = [r for r in t["charges"] if r["kind"] == kind and abs(r["stage1_peak_v"] - peak) < 1e-9]
         axes.semilogx([r["percent"] for r in runs], [r["sndr_db"] if r["sndr_db"] is not None else np.nan for r in runs],
                       marker=marker, label=f"{kind}, stage 1 at {peak} V")
-    axes.set_xlabel("transition charge (% of a unit's period charge at 0.1 V)")
-    axes.set_ylabel("SQNR at -3 dBFS (dB)")
-    axes.grid(True)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(os.path.join(OUT, "transition.png"), dpi=90)
+    finish(figure, axes, "transition charge (% of a unit's period charge at 0.1 V)", "SQNR at -3 dBFS (dB)",
+           "transition.png")
 
     figure, axes = pyplot.subplots(figsize=(6, 4))
     alone = [r["dac1_alone"]["sndr_db"] for r in study["mismatch"]]
@@ -844,12 +841,7 @@ def plot(study, spectrum, signal_bin):
     axes.plot(seeds, alone, "o", label="DAC1 at 0.1 % alone, nominal")
     axes.plot(seeds, everything, "s", label="everything at ss_hot")
     axes.axhline(60, color="red", linestyle="--")
-    axes.set_xlabel("seed")
-    axes.set_ylabel("SNDR at -3 dBFS (dB)")
-    axes.grid(True)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(os.path.join(OUT, "mismatch.png"), dpi=90)
+    finish(figure, axes, "seed", "SNDR at -3 dBFS (dB)", "mismatch.png")
 
 
 if __name__ == "__main__":
