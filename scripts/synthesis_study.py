@@ -694,6 +694,15 @@ METRIC_TITLES = {"ratio": "ratio (fB to 4 fB over fs/8 to fs/2)",
                  "balanced": "balanced (ratio plus fB to 2 fB over 2 fB to 4 fB)"}
 
 
+def rc_td_grid(points, cell):
+    """A table of RC factor rows and td columns, each cell written by cell(point)."""
+    lines = ["| RC | " + " | ".join(f"td {td}" for td in CALIBRATION_TD) + " |", "|---|" + "---|" * len(CALIBRATION_TD)]
+    for rc in CALIBRATION_RC:
+        cells = [cell(next(x for x in points if x["rc"] == rc and x["td"] == td)) for td in CALIBRATION_TD]
+        lines.append(f"| {rc} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def calibration_tables(study):
     cal = study["calibration"]
     lines = ["", "## Calibration search on dout", "",
@@ -706,28 +715,14 @@ def calibration_tables(study):
              "(quantization only) at those picks. A miss is a pick more than one step from the matched code or an SQNR under 66 dB."]
     for metric in METRICS:
         points = calibration_picks(study, metric)
-        lines += ["", f"### {METRIC_TITLES[metric]}", "",
-                  "| RC | " + " | ".join(f"td {td}" for td in CALIBRATION_TD) + " |",
-                  "|---|" + "---|" * len(CALIBRATION_TD)]
-        for rc in CALIBRATION_RC:
-            cells = []
-            for td in CALIBRATION_TD:
-                p = next(x for x in points if x["rc"] == rc and x["td"] == td)
-                picks = ",".join("-" if c is None else str(c) for c in p["picks"])
-                cells.append(f"{p['matched']}: {picks}, {report.label(p['worst'])}{' MISS' if p['miss'] else ''}")
-            lines.append(f"| {rc} | " + " | ".join(cells) + " |")
+        lines += ["", f"### {METRIC_TITLES[metric]}", ""]
+        lines += rc_td_grid(points, lambda p: f"{p['matched']}: {','.join('-' if c is None else str(c) for c in p['picks'])}, "
+                                              f"{report.label(p['worst'])}{' MISS' if p['miss'] else ''}")
         misses = [p for p in points if p["miss"]]
         lines += ["", f"Misses: {len(misses)} of {len(points)}.", "",
-                  "Metric (dB) at the matched code, mean and spread (largest less least) over the seeds:", "",
-                  "| RC | " + " | ".join(f"td {td}" for td in CALIBRATION_TD) + " |",
-                  "|---|" + "---|" * len(CALIBRATION_TD)]
-        for rc in CALIBRATION_RC:
-            cells = []
-            for td in CALIBRATION_TD:
-                p = next(x for x in points if x["rc"] == rc and x["td"] == td)
-                r = p["ratios"]
-                cells.append(f"{np.mean(r):.2f} ({max(r) - min(r):.2f})" if r else "unstable")
-            lines.append(f"| {rc} | " + " | ".join(cells) + " |")
+                  "Metric (dB) at the matched code, mean and spread (largest less least) over the seeds:", ""]
+        lines += rc_td_grid(points, lambda p: f"{np.mean(p['ratios']):.2f} ({max(p['ratios']) - min(p['ratios']):.2f})"
+                            if p["ratios"] else "unstable")
 
     paths = study["direct_paths"]
     d0 = study["coefficients"]["d0"]
