@@ -165,7 +165,7 @@ A DAC1 unit whose steering node follows the output it connects to takes C·ΔV f
 
 ![SQNR against transition charge](synthesis/transition.png)
 
-The figures are SQNR at -3 dBFS on the nominal loop with no noise. The plan gives 41.7 dB at 10.5 % and a 3.0 dB cost at 0.2 % with stage 1 at 0.2 V differential peak. ctmodel gives 46.9 dB and 0.8 dB there (46.6 dB and 0.6 dB on the ideal-integrator loop of the tests), so both of the plan's figures miss by more than 2 dB and stay as listed misses in `tests/known_misses.md`. The plan's figures are met within 2 dB if each toggle's error is counted twice (40.9 dB and 1.3 dB), which the node charge does not give. Our stage 1 swings 0.1 V differential at -3 dBFS, so the 0.2 % row costs 0.3 dB here. An output slope of up to 3 % costs under 0.5 dB, because it only adds a small leak to stage 1.
+The figures are SQNR at -3 dBFS on the nominal loop with no noise. The plan gives 41.7 dB at 10.5 % and a 3.0 dB cost at 0.2 % with stage 1 at 0.2 V differential peak. ctmodel gives 46.9 dB and 0.8 dB there (46.6 dB and 0.6 dB on the ideal-integrator loop of the tests), so both of the plan's figures miss by more than 2 dB and stay as listed misses in `tests/known_misses.md`. We have not found the source of the difference. ctmodel counts each toggle's charge once, against the unit's period charge I Ts, and the hand-step test holds that. Our stage 1 swings 0.1 V differential at -3 dBFS, so the 0.2 % row costs 0.3 dB here. An output slope of up to 3 % costs under 0.5 dB, because it only adds a small leak to stage 1.
 
 ## Comparator deadline and tone gain
 

@@ -5,5 +5,5 @@ Test cases that fail and are kept, with their reasons. `tests/conftest.py` reads
 | test | reason |
 |---|---|
 | `tests/test_eld.py::test_ctdsm_ceq_at_least` | The plan and the design review give Ceq of at least 2.9 pF a side for Rc Cc of 10 Ts with Rc's own capacitance under a tenth of Cc. At exactly that bound (direct path 0.787, 25 mV step, 0.24 V taps, 0.18 fF per kOhm) the ladder equations give 2.893 pF, so the plan's figure is rounded up. The drawn ladder sits above the bound (see the synthesis note). |
-| `tests/test_ctmodel.py::test_plan_transition_charge_of_the_first_dac1` | The plan gives about 42 dB at -3 dBFS for an unsigned transition charge of 10.5 % of a unit's period charge at 0.1 V, with stage 1 at 0.2 V differential peak. ctmodel gives 46.6 dB on the ideal-integrator loop (46.9 dB on the designed loop). Each toggle moves x1 by the charge's share of one unit's period step, toward zero, and `test_one_unit_toggling_against_a_hand_step` holds that step to a hand calculation. The plan's figures are met when the error is counted twice (40.9 dB), which is not what the unit's node charge gives. See the synthesis note, Transition charge. |
+| `tests/test_ctmodel.py::test_plan_transition_charge_of_the_first_dac1` | The plan gives about 42 dB at -3 dBFS for an unsigned transition charge of 10.5 % of a unit's period charge at 0.1 V, with stage 1 at 0.2 V differential peak. ctmodel gives 46.6 dB on the ideal-integrator loop (46.9 dB on the designed loop). Each toggle moves x1 by the charge's share of one unit's period step, toward zero, and `test_one_unit_toggling_against_a_hand_step` holds that step to a hand calculation. The source of the difference is not found. See the synthesis note, section DAC1 transition charge. |
 | `tests/test_ctmodel.py::test_plan_cost_of_the_charge_row` | The plan gives a cost of about 3 dB for 0.2 % of unsigned transition charge at the same swing. ctmodel gives 0.6 dB on the ideal-integrator loop, for the reason in the row above. |
