@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.getcwd())
 
+from gabbro.characterise import tone_gain  # noqa: E402
 from gabbro.synthesis import calibration, ctmodel, design, eld, ntf, report, scaling, simulate, trim  # noqa: E402
 
 OUT = "doc/synthesis"
@@ -335,6 +336,35 @@ def task_calibrated(rc, td, code, factor, cc_factor=None):
     return {"rc": rc, "td": td, "code": code, "fixed_cc": cc_factor is not None, **measure(model)}
 
 
+# TONE GAIN
+TONE_FREQUENCY = 1 / 96        # near fB/3
+
+
+def task_tone_gain(input_gmr, periods):
+    """tone_gain of a short dout record at -3 dBFS, with the full scale of the corner and of the nominal cells.
+
+    Also the in-phase and quadrature parts of the fit with no latency, from
+    which the in-band STF's magnitude and phase follow.
+    """
+    model = ctmodel.corner(base_model(), input_gmr=input_gmr)
+    amplitude = 8 * 10 ** (-3 / 20)
+    samples = ctmodel.SETTLE + round(periods / TONE_FREQUENCY)
+    result = ctmodel.run(model, [(amplitude, TONE_FREQUENCY, 0.0)], samples)
+    codes = (result.v[ctmodel.SETTLE:] + 8) / 2
+    phase = 2 * math.pi * TONE_FREQUENCY * ctmodel.SETTLE
+    nominal_scale = 0.2
+    volts = amplitude / 8 * nominal_scale
+    figures = {"input_gmr": input_gmr, "periods": periods,
+               "corner_full_scale": tone_gain.tone_gain(codes, TONE_FREQUENCY, volts, nominal_scale / input_gmr, phase=phase),
+               "nominal_full_scale": tone_gain.tone_gain(codes, TONE_FREQUENCY, volts, nominal_scale, phase=phase)}
+    in_phase = tone_gain.tone_gain(codes, TONE_FREQUENCY, volts, nominal_scale / input_gmr, phase=phase, delay=0.0)
+    quadrature = tone_gain.tone_gain(codes, TONE_FREQUENCY, volts, nominal_scale / input_gmr, phase=phase,
+                                     delay=1 / (4 * TONE_FREQUENCY))
+    stf_phase = math.atan2(-quadrature, in_phase)
+    return {**figures, "stf_magnitude": math.hypot(in_phase, quadrature), "stf_phase_deg": math.degrees(stf_phase),
+            "latency_ts": -stf_phase / (2 * math.pi * TONE_FREQUENCY)}
+
+
 # TRANSITION CHARGE
 def task_charge(kind, percent, peak, volts):
     transition = (ctmodel.unsigned if kind == "unsigned" else ctmodel.signed)(percent, volts)
@@ -487,6 +517,7 @@ def main():
                                              for peak, volts in ((PLAN_STAGE1_PEAK, PLAN_STAGE1_PEAK / nominal_run["peaks"][0]),
                                                                  (levels.stage1_peak, stage1_volts))])
         slopes = pool.starmap(task_slope, [(percent, stage1_volts) for percent in SLOPE_PERCENT])
+        tone_gains = pool.starmap(task_tone_gain, [(gmr, periods) for gmr in (1.0, 0.89) for periods in (2, 4, 20)])
         budgets = {}
         for variant in variants(corners, stage1_volts, values):
             label, corner, volts, sigma = variant["label"], variant["corner"], variant["stage1_volts"], variant["dac_sigma"]
@@ -548,6 +579,7 @@ def main():
                         "calibrated": calibrated, "fixed_cc": fixed_cc},
         "direct_paths": direct_paths(bank, corners, ladder_values["cc"]),
         "transition": {"stage1_volts": stage1_volts, "charges": charges, "slopes": slopes},
+        "tone_gain": tone_gains,
         "budget": budgets,
         "every_corner": {"dac_sigma": BETTER_DAC_SIGMA, "runs": chosen},
     }
@@ -661,6 +693,14 @@ def write_tables(study):
         x = lad["cost"][key]
         lines.append(f"| {label} | {x['dac3_total_a'] * 1e6:.0f} uA | {x['gm3_s'] * 1e3:.2f} mS | {x['buffer_a'] * 1e3:.1f} mA | "
                      f"{x['cap_area_um2']:.0f} um2 |")
+    lines += ["", "## Tone gain", "",
+              f"Nominal loop at -3 dBFS, tone at {TONE_FREQUENCY:.5f} of fs, latency {tone_gain.LATENCY} Ts. The STF columns "
+              "come from the same fit with no latency.", "",
+              "| gm1 | periods | with the corner's full scale | with the nominal full scale | STF magnitude | STF phase | latency |",
+              "|---|---|---|---|---|---|---|"]
+    for r in study["tone_gain"]:
+        lines.append(f"| {r['input_gmr']} | {r['periods']} | {r['corner_full_scale']:.3f} | {r['nominal_full_scale']:.3f} | "
+                     f"{r['stf_magnitude']:.3f} | {r['stf_phase_deg']:.2f} deg | {r['latency_ts']:.2f} Ts |")
     lines += calibration_tables(study)
     lines += transition_tables(study)
     lines += budget_tables(study)
