@@ -21,7 +21,7 @@ the models hold only to L = 10 µm. The dac bench prints unit_sigma_pct for
 each of 30 samples into the dac_mismatch row (0.093 % mean at tt), and the
 fault dac_unit_doubled_mismatch (one unit doubled) fails spec:dac_mismatch.
 The CI time note holds measured times for these parts. The synthesis study
-(``python scripts/synthesis_study.py --workers 8`` at 57409bf, figures in the
+(``python scripts/synthesis_study.py --workers 8`` at db39eaa, figures in the
 synthesis note) models the loop with kit figures for single devices, and its tests run
 in ``make test``. Every other test or run named below is not built yet, and
 the row of the pending list that carries it is given in the covered-by column.
@@ -347,11 +347,12 @@ it is built.
        in the bench, and prints residual_lsb only when it does.
      - ``gabbro.characterise.tone_gain`` fits the tone in a short dout
        record and returns the in-phase amplitude over the one expected from
-       the corner's full scale (DAC1's full-scale current over Gm1). Its
-       tests in ``tests/test_tone_gain.py`` give 0.96 to 0.97 on a working
-       ctmodel loop (the designed loop's in-band STF is 0.966 at fB/3), about
-       -1 with the sign swapped and about 0 for a constant or railed record,
-       and fail a record shorter than two periods or garbled. The looprun
+       the corner's full scale (DAC1's full-scale current over Gm1). The
+       synthesis study gives 0.964 to 0.965 on the nominal ctmodel loop (its
+       in-band STF is 0.965 at fB/3), and the tests in
+       ``tests/test_tone_gain.py`` hold about -1 with the sign swapped and
+       about 0 for a constant or railed record, and fail a record shorter
+       than two periods or garbled. The looprun
        bench and its own row (``ctdsm:spec:loop_stability*``) are not built
        yet.
      - Function built, bench not built yet
@@ -497,9 +498,9 @@ yet.
      - False failure of an own row
      - The expected amplitude comes from the full scale measured at that
        corner.
-     - ``tone_gain`` takes the corner's full scale. Its test at gm1 times
-       0.89 gives 0.968 with the corner's full scale and 0.861 with the
-       nominal one. The designed loop's in-band STF is 0.966 at fB/3,
+     - ``tone_gain`` takes the corner's full scale. At gm1 times 0.89 the
+       synthesis study gives 0.966 with the corner's full scale and 0.859
+       with the nominal one. The designed loop's in-band STF is 0.965 at fB/3,
        because of the stage leaks, so a working loop reads about 0.97 and
        not 1.
      - Function built, bench not built yet

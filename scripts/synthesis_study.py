@@ -764,6 +764,22 @@ def calibration_tables(study):
         lines += rc_td_grid(points, lambda p: f"{np.mean(p['ratios']):.2f} ({max(p['ratios']) - min(p['ratios']):.2f})"
                             if p["ratios"] else "unstable")
 
+    lines += ["", "### Metric against the effective RC", "",
+              "RC factor times the code's bank factor, rounded to 0.05, at td 0.15 Ts, mean over seeds and every code that lands there.", "",
+              "| effective RC | " + " | ".join(METRICS) + " |", "|---|" + "---|" * len(METRICS)]
+    curves = {}
+    for metric in METRICS:
+        for r in cal["searches"]:
+            if r["td"] != 0.15:
+                continue
+            for code, value in r[metric]["values"].items():
+                if value is not None:
+                    effective = round(round(r["rc"] * cal["factors"][int(code)] / 0.05) * 0.05, 2)
+                    curves.setdefault(effective, {}).setdefault(metric, []).append(value)
+    for effective in sorted(curves):
+        lines.append(f"| {effective} | " + " | ".join(f"{np.mean(curves[effective][m]):.2f}" if m in curves[effective]
+                                                         else "unstable" for m in METRICS) + " |")
+
     paths = study["direct_paths"]
     d0 = study["coefficients"]["d0"]
     lines += ["", "## Direct path after trim", "",

@@ -4,7 +4,7 @@ ctdsm is a third-order continuous-time modulator in feedback form (CIFB) with a 
 
 Every figure below comes from one of two runs, unless a test is named:
 
-- `python scripts/synthesis_study.py --workers 8` at 57409bf (525 s on 8 workers, `make study` runs the same script). It writes `doc/synthesis/tables.md` (every table of the study), `doc/synthesis/study.json` and the plots.
+- `python scripts/synthesis_study.py --workers 8` at db39eaa (483 s on 8 workers, `make study` runs the same script). It writes `doc/synthesis/tables.md` (every table of the study), `doc/synthesis/study.json` and the plots.
 - `python benches/kit_estimates.py` at e9d6a09 (26 s, `make estimates`). It runs ngspice on the kit's models and writes `doc/synthesis/kit_estimates.json`.
 - `python benches/stage1_options.py` at 6492e78 (74 s, `make stage1-options`, with the study's own outputs of an earlier run uncommitted in the tree, hence the `-dirty` in its header). It sweeps stage 1 on the kit and writes `doc/synthesis/stage1_options.json` and `stage1_options.md`.
 
@@ -105,9 +105,9 @@ The loop is stable at every corner with the start-up code (the largest capacitan
 
 The chip shows no stage node, so the trim code is found from dout alone (`gabbro.synthesis.calibration`). A tone of -6 dBFS near fB/3 (bin 83 of 8,192, so that gm1's third harmonic stays below fB) is applied, each code runs for 8,192 samples, and the search takes the code whose metric is closest to the designed loop's. Codes whose loop diverges or whose dout holds no power above fs/8 are never chosen, a tie goes to the larger capacitance, and a record that is missing, short or not numbers fails the search. The designed loop's metric comes from ctmodel at the nominal cells (RC 1, tau 0.65 Ts, tt noise and HD3, four seeds).
 
-The specified metric is the ratio of dout's power between fB and 4 fB to its power between fs/8 and fs/2 (Hann window), -12.35 dB for the designed loop. `tests/test_calibration.py` holds one run of the nominal loop to the hand figure from the designed NTF's |NTF|² over the two bands (-13.1 dB) within 1.5 dB. The ratio rises with RC by about 0.8 dB for each 5 % below nominal, but it flattens above RC times 1.05 and it moves with the loop delay by about 4 dB between td = 0 and 0.35 Ts (-14.6 dB to -10.5 dB at the matched code). A short delay therefore looks like a large capacitance, and the search walks to the larger codes. Over RC times 0.8 to 1.25 and td 0 to 0.35 Ts, with ss_hot noise and HD3 and three seeds, it misses at 32 of 80 points. At each of them some seed's pick lies two or more steps from the matched code, and at 16 of them the loop at a pick gives under 66 dB (down to 58.7 dB at RC 1.25 and td 0.05 Ts). 23 of the misses lie at td of 0.1 Ts or less, and the rest at 0.15 to 0.3 Ts, where the seed spread (up to 1.6 dB) is larger than a step. The specification corners pair slow passives with slow devices, and the grid points nearest them land within one step with every seed (tt at RC 1.0 and td 0.15 Ts, ss_hot at 1.25 and 0.3, ff_cold at 0.8 and 0.05, ss_fastrc at 0.8 or 0.85 and 0.3). Most misses lie where fast devices meet slow passives, a crossing that the specification runs outside CI.
+The specified metric is the ratio of dout's power between fB and 4 fB to its power between fs/8 and fs/2 (Hann window), -12.35 dB for the designed loop. `tests/test_calibration.py` holds one run of the nominal loop to the hand figure from the designed NTF's |NTF|² over the two bands (-13.1 dB) within 1.5 dB. At td = 0.15 Ts the ratio rises with the effective RC by about 0.7 dB for each 5 % between 0.9 and 1.05, but it stays within 0.3 dB from 1.1 to 1.35 (the table of the metric against the effective RC in `tables.md`), and it moves with the loop delay by about 4 dB between td = 0 and 0.35 Ts (-14.6 dB to -10.5 dB at the matched code). A short delay therefore looks like a large capacitance, and the search walks to the larger codes. Over RC times 0.8 to 1.25 and td 0 to 0.35 Ts, with ss_hot noise and HD3 and three seeds, it misses at 32 of 80 points. At each of them some seed's pick lies two or more steps from the matched code, and at 16 of them the loop at a pick gives under 66 dB (down to 58.7 dB at RC 1.25 and td 0.05 Ts). 23 of the misses lie at td of 0.1 Ts or less, and the rest at 0.15 to 0.3 Ts, where the seed spread (up to 1.6 dB) is larger than a step. The specification corners pair slow passives with slow devices, and the grid points nearest them land within one step with every seed (tt at RC 1.0 and td 0.15 Ts, ss_hot at 1.25 and 0.3, ff_cold at 0.8 and 0.05, ss_fastrc at 0.8 or 0.85 and 0.3). Most misses lie where fast devices meet slow passives, a crossing that the specification runs outside CI.
 
-The ratio of the power between fB and 2 fB to that between 2 fB and 4 fB moves the other way with the delay and the same way with RC. Their sum (`calibration.balanced`, -35.6 dB for the designed loop) follows RC alone and moves about 2.2 dB for each 5 %. On the same records it picks within one step of the matched code at all 80 points, and the loop at the pick gives 69.2 to 72.4 dB. `tests/test_calibration.py` holds the slope ratio of the discrete-time modulator to the hand figure from the NTF (-20.2 dB) within 1 dB, and a run at RC times 1.25 and td = 0 where the specified ratio misses and the balanced one lands. The search takes the metric as an argument. The specified ratio stays the default until the plan takes a decision.
+The ratio of the power between fB and 2 fB to that between 2 fB and 4 fB moves the other way with the delay and the same way with RC. Their sum (`calibration.balanced`, -35.6 dB for the designed loop) follows RC alone and moves 1.5 to 2.6 dB for each 5 % over the whole range. On the same records it picks within one step of the matched code at all 80 points, and the loop at the pick gives 69.2 to 72.4 dB. `tests/test_calibration.py` holds the slope ratio of the discrete-time modulator to the hand figure from the NTF (-20.2 dB) within 1 dB, and a run at RC times 1.25 and td = 0 where the specified ratio misses and the balanced one lands. The search takes the metric as an argument. The specified ratio stays the default until the plan takes a decision.
 
 | metric | misses of 80 | least SQNR at a pick | spread over seeds at the matched code |
 |---|---|---|---|
@@ -171,7 +171,7 @@ The figures are SQNR at -3 dBFS on the nominal loop with no noise. The plan give
 
 ctmodel takes one comparator resolution model or eight (delay plus a regeneration constant times the log of the overdrive), and a comparison that has not resolved by the deadline keeps the previous decision. The tests run a slow comparator against one that always resolves and a single slow comparator among fast ones. The loop bench will feed it the comparators' measured resolution at ss, 1.08 V, -40 C and 125 C.
 
-`gabbro.characterise.tone_gain` serves looprun. It fits the input tone in a short dout record (at least two periods) and returns the in-phase amplitude over the expected one, where the expected amplitude comes from the full scale measured at that corner (DAC1's full-scale current over Gm1). It takes the tone against a latency of 1.2 Ts, the designed loop's in-band STF phase at fB/3. On a working ctmodel loop it gives 0.964 to 0.966 for records of 2 to 20 periods, because the stage leaks make the designed loop's in-band STF 0.966 at fB/3 rather than 1. With gm1 at 0.89 of nominal (the low resistor corner) it gives 0.968 with the corner's full scale and 0.861 with the nominal one. A swapped sign gives about -1, and a constant or railed record about 0.
+`gabbro.characterise.tone_gain` serves looprun. It fits the input tone in a short dout record (at least two periods) and returns the in-phase amplitude over the expected one, where the expected amplitude comes from the full scale measured at that corner (DAC1's full-scale current over Gm1). It takes the tone against a latency of 1.2 Ts, the designed loop's in-band STF phase at fB/3 (-4.4 degrees, 1.18 to 1.20 Ts in the study). On the nominal ctmodel loop at -3 dBFS it gives 0.964 to 0.965 for records of 2, 4 and 20 periods, because the stage leaks make the designed loop's in-band STF 0.965 at fB/3 rather than 1. With gm1 at 0.89 of nominal (the low resistor corner) it gives 0.966 with the corner's full scale and 0.859 with the nominal one. The tests hold a swapped sign to about -1 and a constant or railed record to about 0, and fail a record shorter than two periods or garbled.
 
 ## SNDR budget
 
