@@ -21,7 +21,7 @@ the models hold only to L = 10 µm. The dac bench prints unit_sigma_pct for
 each of 30 samples into the dac_mismatch row (0.093 % mean at tt), and the
 fault dac_unit_doubled_mismatch (one unit doubled) fails spec:dac_mismatch.
 The CI time note holds measured times for these parts. The synthesis study
-(``python scripts/synthesis_study.py --workers 8`` at db39eaa, figures in the
+(``python scripts/synthesis_study.py --workers 8`` at 39380e7, figures in the
 synthesis note) models the loop with kit figures for single devices, and its tests run
 in ``make test``. Every other test or run named below is not built yet, and
 the row of the pending list that carries it is given in the covered-by column.

@@ -26,4 +26,4 @@ Sign-off runs its checks in parallel, so the seconds of the checks add up to mor
 
 The loop bench, looprun, the comparator Monte Carlo and the delay bench are not built, so their parts of the budget (15, 30, 5 and 2 CPU minutes) hold no measurement. The layouts of the other cells are not built either. The fault runs are the largest part so far at 89 s for one fault, because each planted fault rebuilds the views of its copy and repeats the 30 samples of its row.
 
-The synthesis study (`make study`), the kit estimates (`make estimates`) and the stage 1 options (`make stage1-options`) stay outside CI. The study took 483 s on 8 workers at db39eaa (most of it the calibration searches, 240 searches of eight codes), the estimates 26 s at e9d6a09, and the stage 1 options 74 s at 6492e78.
+The synthesis study (`make study`), the kit estimates (`make estimates`) and the stage 1 options (`make stage1-options`) stay outside CI. The study took 460 s on 8 workers at 39380e7 (most of it the calibration searches, 240 searches of eight codes), the estimates 26 s at e9d6a09, and the stage 1 options 74 s at 6492e78.

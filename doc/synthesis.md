@@ -4,7 +4,7 @@ ctdsm is a third-order continuous-time modulator in feedback form (CIFB) with a 
 
 Every figure below comes from one of two runs, unless a test is named:
 
-- `python scripts/synthesis_study.py --workers 8` at db39eaa (483 s on 8 workers, `make study` runs the same script). It writes `doc/synthesis/tables.md` (every table of the study), `doc/synthesis/study.json` and the plots.
+- `python scripts/synthesis_study.py --workers 8` at 39380e7 (460 s on 8 workers, `make study` runs the same script). It writes `doc/synthesis/tables.md` (every table of the study), `doc/synthesis/study.json` and the plots.
 - `python benches/kit_estimates.py` at e9d6a09 (26 s, `make estimates`). It runs ngspice on the kit's models and writes `doc/synthesis/kit_estimates.json`.
 - `python benches/stage1_options.py` at 6492e78 (74 s, `make stage1-options`, with the study's own outputs of an earlier run uncommitted in the tree, hence the `-dirty` in its header). It sweeps stage 1 on the kit and writes `doc/synthesis/stage1_options.json` and `stage1_options.md`.
 
@@ -107,7 +107,7 @@ The chip shows no stage node, so the trim code is found from dout alone (`gabbro
 
 The specified metric is the ratio of dout's power between fB and 4 fB to its power between fs/8 and fs/2 (Hann window), -12.35 dB for the designed loop. `tests/test_calibration.py` holds one run of the nominal loop to the hand figure from the designed NTF's |NTF|² over the two bands (-13.1 dB) within 1.5 dB. At td = 0.15 Ts the ratio rises with the effective RC by about 0.7 dB for each 5 % between 0.9 and 1.05, but it stays within 0.3 dB from 1.1 to 1.35 (the table of the metric against the effective RC in `tables.md`), and it moves with the loop delay by about 4 dB between td = 0 and 0.35 Ts (-14.6 dB to -10.5 dB at the matched code). A short delay therefore looks like a large capacitance, and the search walks to the larger codes. Over RC times 0.8 to 1.25 and td 0 to 0.35 Ts, with ss_hot noise and HD3 and three seeds, it misses at 32 of 80 points. At each of them some seed's pick lies two or more steps from the matched code, and at 16 of them the loop at a pick gives under 66 dB (down to 58.7 dB at RC 1.25 and td 0.05 Ts). 23 of the misses lie at td of 0.1 Ts or less, and the rest at 0.15 to 0.3 Ts, where the seed spread (up to 1.6 dB) is larger than a step. The specification corners pair slow passives with slow devices, and the grid points nearest them land within one step with every seed (tt at RC 1.0 and td 0.15 Ts, ss_hot at 1.25 and 0.3, ff_cold at 0.8 and 0.05, ss_fastrc at 0.8 or 0.85 and 0.3). Most misses lie where fast devices meet slow passives, a crossing that the specification runs outside CI.
 
-The ratio of the power between fB and 2 fB to that between 2 fB and 4 fB moves the other way with the delay and the same way with RC. Their sum (`calibration.balanced`, -35.6 dB for the designed loop) follows RC alone and moves 1.5 to 2.6 dB for each 5 % over the whole range. On the same records it picks within one step of the matched code at all 80 points, and the loop at the pick gives 69.2 to 72.4 dB. `tests/test_calibration.py` holds the slope ratio of the discrete-time modulator to the hand figure from the NTF (-20.2 dB) within 1 dB, and a run at RC times 1.25 and td = 0 where the specified ratio misses and the balanced one lands. The search takes the metric as an argument. The specified ratio stays the default until the plan takes a decision.
+The ratio of the power between fB and 2 fB to that between 2 fB and 4 fB moves the other way with the delay and the same way with RC. Their sum (`calibration.balanced`, -35.6 dB for the designed loop) follows RC alone and moves 1.5 to 2.8 dB for each 5 % of effective RC between 0.8 and 1.25. On the same records it picks within one step of the matched code at all 80 points, and the loop at the pick gives 69.2 to 72.4 dB. `tests/test_calibration.py` holds the slope ratio of the discrete-time modulator to the hand figure from the NTF (-20.2 dB) within 1 dB, and a run at RC times 1.25 and td = 0 where the specified ratio misses and the balanced one lands. The search takes the metric as an argument. The specified ratio stays the default until the plan takes a decision.
 
 | metric | misses of 80 | least SQNR at a pick | spread over seeds at the matched code |
 |---|---|---|---|
