@@ -175,7 +175,10 @@ def draws(seed, dac_sigma=DAC_SIGMA):
     return {"dac": dac, "offsets": offsets, "capacitive": capacitive, "resistive": resistive}
 
 
-def apply(model, errors, parts=("dac1", "dac23", "offsets", "ladder")):
+MISMATCH_PARTS = ("dac1", "dac23", "offsets", "ladder")
+
+
+def apply(model, errors, parts=MISMATCH_PARTS):
     """The model with the named parts of a seed's errors."""
     dac = [np.asarray(d, dtype=float) for d in model.dac]
     if "dac1" in parts:
@@ -194,7 +197,7 @@ def apply(model, errors, parts=("dac1", "dac23", "offsets", "ladder")):
 
 
 def draw(model, seed, dac_only=False, dac_sigma=DAC_SIGMA):
-    return apply(model, draws(seed, dac_sigma), ("dac1",) if dac_only else ("dac1", "dac23", "offsets", "ladder"))
+    return apply(model, draws(seed, dac_sigma), ("dac1",) if dac_only else MISMATCH_PARTS)
 
 
 def task_mismatch(seed, corner, factor, tap_lag, stage1_volts, label="present", dac_sigma=DAC_SIGMA):
@@ -209,13 +212,11 @@ SHARES = ("td", "thermal", "dac1", "dac23", "hd3", "transition", "ladder", "offs
 
 def budget_model(corner, factor, tap_lag, stage1_volts, seed, share, dac_sigma=DAC_SIGMA):
     """The ss_hot loop at its trim code and the design delay, with one share of the errors, 'quantization' for none or 'all'."""
-    everything = share == "all"
     model = corner_model(corner, factor, tap_lag if share in ("tap_buffers", "all") else 0.0, stage1_volts,
                          noise=share in ("thermal", "all"), cubic=share in ("hd3", "all"),
                          transition=share in ("transition", "all"),
                          tau=corner["tau"] if share in ("td", "all") else design.CHOICE.tau)
-    parts = ("dac1", "dac23", "offsets", "ladder") if everything else tuple(p for p in (share,) if p in
-                                                                               ("dac1", "dac23", "offsets", "ladder"))
+    parts = tuple(part for part in MISMATCH_PARTS if share in (part, "all"))
     return apply(model, draws(seed, dac_sigma), parts)
 
 

@@ -76,6 +76,11 @@ def test_slope_ratio_against_the_ntf():
     assert hand == pytest.approx(-20.2, abs=0.2)
 
 
+def test_tone_bin_needs_enough_samples():
+    with pytest.raises(ValueError):
+        calibration.tone_bin(64)
+
+
 def test_tone_bin_keeps_the_third_harmonic_below_the_band():
     k = calibration.tone_bin()
     assert 3 * k <= SAMPLES // 32 - 3

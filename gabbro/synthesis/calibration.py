@@ -24,6 +24,8 @@ def tone_bin(samples=SAMPLES, osr=OSR):
     k = simulate.coherent_bin(samples, 1 / (6 * osr))
     while 3 * k > band - 3:
         k -= 2
+    if k < 1:
+        raise ValueError(f"{samples} samples leave no bin for the tone below fB/3")
     return k
 
 

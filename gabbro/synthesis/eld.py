@@ -105,7 +105,7 @@ def design(direct_path, lsb, swing, t3, c_per_ohm, n=8, fraction=0.1):
 
 
 # TRIM
-def trimmed(values, factor, cc_factor=None):
+def trimmed(values, factor, cc_factor=None, n=8):
     """Ladder after a trim code that scales C3 by factor and every Cc by cc_factor (factor by default).
 
     With the Cc banks at the same code and ratios as C3, Cc, C3 and Ceq
@@ -115,15 +115,15 @@ def trimmed(values, factor, cc_factor=None):
     """
     factor = _positive("factor", factor)
     cc_factor = factor if cc_factor is None else _positive("cc_factor", cc_factor)
+    n = _outputs(n)
     missing = [name for name in ("cc", "c3") if name not in values]
     if missing:
         raise ValueError(f"values must hold cc and c3, missing {', '.join(missing)}")
     result = dict(values)
-    outputs = result.get("n", 8)
     result["cc"] = values["cc"] * cc_factor
     result["c3"] = values["c3"] * factor
     if "ceq" in result:
-        result["ceq"] = outputs * result["cc"] + result["c3"]
+        result["ceq"] = n * result["cc"] + result["c3"]
     return result
 
 
