@@ -19,7 +19,7 @@ LAYOUT_SOURCES := $(wildcard gabbro/*.py gabbro/layout/*.py gabbro/blocks/*.py) 
 GDS := $(foreach cell,$(CTDSM_CELLS) $(PRIM_CELLS),build/gds/$(cell).gds)
 NETLISTS := $(foreach cell,$(SCHEMATICS),build/xschem/$(cell).spice)
 
-.PHONY: all install views signoff signoff-ctdsm signoff-primitives pending test mc estimates stage1-options study thesis-fixtures clean
+.PHONY: all install views signoff signoff-ctdsm signoff-primitives pending test mc estimates stage1-options dac1-sizing study thesis-fixtures clean
 
 # Each step reports its own wall time, so that CI's log holds the budget's figures.
 all:
@@ -72,8 +72,16 @@ pending:
 
 # TESTS
 # The models are small matrices, so BLAS threads only cost time.
-test: install
+# tests/test_mismatch.py reads the ctdsm sign-off report. A missing report is made first,
+# and an existing one is never remade here, because a whole run takes minutes and make has run it.
+CTDSM_REPORT := build/signoff/ctdsm/report.json
+
+test: install | $(CTDSM_REPORT)
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
+
+$(CTDSM_REPORT): | install
+	$(MAKE) --no-print-directory views
+	signoff run signoff/ctdsm.toml
 
 # MONTE CARLO, OUTSIDE CI
 mc: install views
@@ -88,6 +96,10 @@ estimates: install
 
 stage1-options: install
 	$(PYTHON) benches/stage1_options.py
+
+# dac1-sizing compares DAC1 unit options on the kit's models into doc/dac1/sizing.json and sizing.md.
+dac1-sizing: install
+	$(PYTHON) benches/dac1_sizing.py --workers 4
 
 study: install
 	$(PYTHON) -m pip install -q -e '.[study]'

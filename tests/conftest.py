@@ -19,7 +19,8 @@ def known_misses():
 
 
 # A listed miss must still fail (strict), so that one that starts to pass is
-# reported and taken off the list. A listed name that no longer exists in a
+# reported and taken off the list. Only a failed assertion counts as the miss,
+# so that a case that crashes or cannot run is reported as an error. A listed name that no longer exists in a
 # collected file is an error, so that a renamed case cannot drop out unseen.
 def pytest_collection_modifyitems(config, items):
     misses = known_misses()
@@ -27,7 +28,8 @@ def pytest_collection_modifyitems(config, items):
     files = {nodeid.split("::")[0] for nodeid in collected}
     for item in items:
         if item.nodeid in misses:
-            item.add_marker(pytest.mark.xfail(strict=True, reason="known miss: " + misses[item.nodeid]))
+            item.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError,
+                                               reason="known miss: " + misses[item.nodeid]))
     lost = [nodeid for nodeid in misses if nodeid.split("::")[0] in files and nodeid not in collected
             and not any(arg.count("::") for arg in config.args)]
     if lost:

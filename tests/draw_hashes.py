@@ -19,9 +19,11 @@ GENERATOR = "tests/draw_hashes.py, run as klayout -zz -r tests/draw_hashes.py -r
 MOS_SIZES = {"parallel": (4.0, 0.5, 2),    # w, l, fingers
              "series": (6.0, 1.0, 3),
              "pair": (4.0, 0.3, 2),
-             "tied": (2.0, 0.5, 2)}
+             "tied": (2.0, 0.5, 2),
+             "split": (4.0, 0.3, 4)}
 RING_INNER = box(0, 0, 5000, 3000)
 ARRAY_OUTPUTS = {"vb": 2, "o1": 2, "o2": 4}
+ARRAY_SWITCHES = {"o1": ("p1", "n1"), "o2": ("p2", "n2")}
 
 
 def cases(layout):
@@ -41,6 +43,9 @@ def cases(layout):
     yield (current_array, "current_array", "vb2_o12_o24_2x4",
            lambda: current_array.current_array(layout, ARRAY_OUTPUTS, 2, 4, 3.0, 2.0, 3, gate="vb",
                                                name="hash_current_array"))
+    yield (current_array, "current_array", "vb2_o12_o24_2x4_steered",
+           lambda: current_array.current_array(layout, ARRAY_OUTPUTS, 2, 4, 3.0, 3.0, 3, gate="vb",
+                                               name="hash_current_array_steered", switches=ARRAY_SWITCHES))
     yield dac, "ctdsm_dac", "DAC1", lambda: dac.ctdsm_dac(layout, "hash_ctdsm_dac1", **dac.DAC1)
 
 

@@ -36,13 +36,24 @@ def test_one_doubled_unit():
     assert unit_sigma_pct(currents) == pytest.approx(100 * math.sqrt(1 / 8) / (9 / 8), rel=1e-12)
 
 
-@pytest.mark.parametrize("currents", [[], [1e-6], [1e-6, -1e-6], [1e-6, float("nan")], [0.0, 1e-6]])
+def test_sigma_of_the_smallest_currents():
+    assert unit_sigma_pct([1e-300, 3e-300]) == pytest.approx(100 * math.sqrt(2) / 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("currents", [[], [1e-6], [1e-6, -1e-6], [1e-6, float("nan")], [0.0, 1e-6], [1e-6, -1e-300],
+                                      [1e-6, float("inf")], [float("inf"), 1e-6]])
 def test_sigma_refuses_bad_currents(currents):
     with pytest.raises(ValueError):
         unit_sigma_pct(currents)
 
 
 # LOG PARSING
+def test_read_at_the_limits():
+    currents = [1e-300] + [17e-6] * 7
+    assert read_unit_currents(log_of(currents)) == currents
+    assert read_unit_currents(log_of([17e-6] * 2), units=2) == [17e-6] * 2
+
+
 def test_read_in_unit_order():
     currents = [17.0e-6 + k * 1e-8 for k in range(8)]
     lines = log_of(currents).splitlines()
@@ -60,6 +71,11 @@ def test_read_in_unit_order():
     log_of([17e-6] * 8).replace("dac unit 2 current", "dac unit two current", 1),
     log_of([17e-6] * 8).replace("dac unit 5 current 1.700000E-05", "dac unit 5 current", 1),
     log_of([17e-6] * 8) + "dac unit 8 current 1.7E-05\n",    # a ninth unit
+    log_of([17e-6] * 8) + "dac unit -1 current 1.7E-05\n",   # an index below the first
+    log_of([17e-6] * 8).replace("current 1.700000E-05\n", "current 0\n", 1),
+    log_of([17e-6] * 8).replace("current 1.700000E-05\n", "current -1e-300\n", 1),
+    log_of([17e-6] * 8).replace("current 1.700000E-05\n", "current inf\n", 1),
+    log_of([17e-6] * 8).replace("dac unit 4 current 1.700000E-05", "dac unit 4.0 current 1.700000E-05", 1),
 ])
 def test_read_refuses_garbled_logs(broken):
     with pytest.raises(ValueError):
@@ -93,6 +109,12 @@ def test_post_fails_without_log(tmp_path):
 def test_post_fails_on_garbled_log(tmp_path):
     (tmp_path / "run.log").write_text(log_of([17e-6] * 7))
     result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "unit_sigma_pct" not in result.stdout
+
+
+def test_post_fails_on_a_missing_folder(tmp_path):
+    result = run_post(tmp_path / "missing")
     assert result.returncode != 0
     assert "unit_sigma_pct" not in result.stdout
 

@@ -103,6 +103,12 @@ def array(**changes):
     return lambda layout: current_array.current_array(layout, **args)
 
 
+def steered(**changes):
+    args = dict(switches={"o1": ("p1", "n1"), "o2": ("p2", "n2")}, l=3.0)
+    args.update(changes)
+    return array(**args)
+
+
 def ctdsm_dac(**changes):
     args = dict(dac.DAC1)
     args.update(changes)
@@ -145,9 +151,44 @@ BAD = {
     "array_dummy_gate": (array(gate="dummy"), r"\bgate\b"),
     "array_kind": (array(kind="pmos"), r"\bkind\b"),
     "array_pitch_off_grid": (array(pitch=0.502), r"\bpitch\b"),
+    "array_switch_w_under": (steered(switch_w=0.145), r"\bswitch_w must be at least 0.15 um\b"),
+    "array_switch_w_off_10nm": (steered(switch_w=0.155), r"\bswitch_w under 0.3 um\b"),
+    "array_switch_l_under": (steered(switch_l=0.125), r"\bswitch_l must be from 0.13\b"),
+    "array_switch_l_over": (steered(switch_l=10.005), r"\bswitch_l must be from 0.13 to 10.0 um\b"),
+    "array_steered_l_short": (steered(l=2.255), r"\bl must be at least 2.257 um\b"),
+    "array_switch_l_under_pitch": (steered(pitch=0.6, switch_l=0.215),
+                                   r"\bswitch_l must be at least 0.220 um for a channel pitch of 0.6 um\b"),
+    "array_keep_alive_w_under": (steered(keep_alive_w=0.145), r"\bkeep_alive_w must be at least 0.15 um\b"),
+    "array_keep_alive_w_off_10nm": (steered(keep_alive_w=0.155), r"\bkeep_alive_w under 0.3 um\b"),
+    "array_keep_alive_l_under": (steered(keep_alive_l=0.125), r"\bkeep_alive_l must be from 0.13\b"),
+    "array_keep_alive_l_over": (steered(keep_alive_l=10.005), r"\bkeep_alive_l must be from 0.13 to 10.0 um\b"),
+    "array_cascode_gate_output": (steered(cascode_gate="o1"), r"\bcascode_gate\b"),
+    "array_cascode_gate_array_gate": (steered(cascode_gate="vb"), r"\bcascode_gate\b"),
+    "array_cascode_gate_switch_output": (steered(cascode_gate="outp"), r"\bcascode_gate\b"),
+    "array_cascode_gate_empty": (steered(cascode_gate=""), r"\bcascode_gate\b"),
+    "array_cascode_gate_dummy": (steered(cascode_gate="dummy"), r"\bcascode_gate\b"),
+    "array_cascode_gate_switch_gate": (steered(cascode_gate="p1"), r"\bswitches: the gates of o1\b"),
+    "array_switches_not_mapping": (steered(switches=["o1"]), r"\bswitches\b"),
+    "array_switches_on_gate": (steered(switches={"vb": ("p1", "n1")}), r"\bswitches: 'vb'"),
+    "array_switches_unknown_net": (steered(switches={"o3": ("p1", "n1")}), r"\bswitches: 'o3'"),
+    "array_switch_gate_taken": (steered(switches={"o1": ("o2", "n1")}), r"\bswitches: the gates of o1\b"),
+    "array_switch_gate_shared": (steered(switches={"o1": ("p1", "n1"), "o2": ("p1", "n2")}),
+                                 r"\bswitches: the gates of o2\b"),
+    "array_switch_outputs_taken": (steered(switch_outputs=("o1", "outn")), r"\bswitch_outputs\b"),
+    "array_switch_outputs_one": (steered(switch_outputs=("outp",)), r"\bswitch_outputs\b"),
     "dac_units_0": (ctdsm_dac(units=0), r"\bunits\b"),
     "dac_unit_current_low": (ctdsm_dac(unit_current=0.99e-7), r"\bunit_current\b"),
     "dac_unit_current_high": (ctdsm_dac(unit_current=1.01e-3), r"\bunit_current\b"),
+    "dac_switch_w_under": (ctdsm_dac(switch_w=0.145), r"\bswitch_w\b"),
+    "dac_keep_alive_w_under": (ctdsm_dac(keep_alive_w=0.145), r"\bkeep_alive_w must be at least 0.15 um\b"),
+    "dac_keep_alive_w_off_10nm": (ctdsm_dac(keep_alive_w=0.155), r"\bkeep_alive_w under 0.3 um\b"),
+    "dac_keep_alive_l_under": (ctdsm_dac(keep_alive_l=0.125), r"\bkeep_alive_l must be from 0.13\b"),
+    "dac_keep_alive_l_over": (ctdsm_dac(keep_alive_l=10.005), r"\bkeep_alive_l must be from 0.13 to 10.0 um\b"),
+    "dac_driver_wp_under": (ctdsm_dac(driver_wp=0.145), r"\bdriver_wp must be at least 0.15 um\b"),
+    "dac_driver_wp_off_10nm": (ctdsm_dac(driver_wp=0.155), r"\bdriver_wp under 0.3 um\b"),
+    "dac_driver_wn_under": (ctdsm_dac(driver_wn=0.145), r"\bdriver_wn must be at least 0.15 um\b"),
+    "dac_driver_l_under": (ctdsm_dac(driver_l=0.125), r"\bdriver_l must be from 0.13\b"),
+    "dac_driver_l_over": (ctdsm_dac(driver_l=10.005), r"\bdriver_l must be from 0.13 to 10.0 um\b"),
 }
 
 
@@ -177,7 +218,10 @@ def test_ring_name_in_use_is_refused():
     ("nmos", 0.305, 0.5, 1, "parallel"),
     ("nmos", 0.6, 0.5, 2, "pair"),
     ("pmos", 0.3, 0.5, 2, "series"),
-], ids=["min_w_min_l", "max_l", "max_fingers", "finger_w_10nm", "finger_w_0p3_on_5nm", "pair_2", "series_2"])
+    ("nmos", 0.15, 0.13, 1, "split"),
+    ("nmos", 9.6, 0.3, 64, "split"),
+], ids=["min_w_min_l", "max_l", "max_fingers", "finger_w_10nm", "finger_w_0p3_on_5nm", "pair_2", "series_2",
+        "split_1", "split_64"])
 def test_mos_limits_pass_check(kind, w, l, fingers, strap):
     devices.check_mos(kind, w, l, fingers, strap)
 
@@ -190,7 +234,16 @@ INSIDE = {
     "cmim_max": lambda layout: devices.cmim(layout, 75.0, 75.0),
     "array_least": lambda layout: current_array.current_array(layout, {"o1": 2}, 1, 2, 0.15, 0.13, 2,
                                                               dummy_rows=1, dummy_columns=1),
+    "array_steered_least_l": steered(l=2.26),
+    "array_switch_least": steered(switch_w=0.15, switch_l=0.13),
+    "array_switch_l_max": steered(l=10.0, series=5, switch_l=10.0),
+    "array_switch_l_at_pitch": steered(pitch=0.6, switch_l=0.22),
+    "array_keep_alive_least": steered(keep_alive_w=0.15, keep_alive_l=0.13),
+    "array_keep_alive_l_max": steered(keep_alive_l=10.0),
     "dac_units_1_current_min": ctdsm_dac(units=1, unit_current=1e-7, rows=2, columns=2),
+    "dac_drivers_least": ctdsm_dac(driver_wp=0.15, driver_wn=0.15, driver_l=0.13),
+    "dac_driver_l_max": ctdsm_dac(driver_l=10.0),
+    "dac_keep_alive_least_w_max_l": ctdsm_dac(keep_alive_w=0.15, keep_alive_l=10.0),
     "dac_current_max": ctdsm_dac(unit_current=1e-3),
 }
 

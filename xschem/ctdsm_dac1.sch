@@ -11,49 +11,49 @@ T {dummy columns} -40 120 0 0 0.4 0.4 {}
 N -80 -430 -110 -430 {lab=d0}
 N -80 -410 -110 -410 {lab=db0}
 N -80 -390 -110 -390 {lab=ibias}
-N -80 -370 -110 -370 {lab=vss}
+N -80 -370 -110 -370 {lab=vh}
 N 80 -430 110 -430 {lab=outp}
 N 80 -410 110 -410 {lab=outn}
 N 280 -430 250 -430 {lab=d1}
 N 280 -410 250 -410 {lab=db1}
 N 280 -390 250 -390 {lab=ibias}
-N 280 -370 250 -370 {lab=vss}
+N 280 -370 250 -370 {lab=vh}
 N 440 -430 470 -430 {lab=outp}
 N 440 -410 470 -410 {lab=outn}
 N 640 -430 610 -430 {lab=d2}
 N 640 -410 610 -410 {lab=db2}
 N 640 -390 610 -390 {lab=ibias}
-N 640 -370 610 -370 {lab=vss}
+N 640 -370 610 -370 {lab=vh}
 N 800 -430 830 -430 {lab=outp}
 N 800 -410 830 -410 {lab=outn}
 N 1000 -430 970 -430 {lab=d3}
 N 1000 -410 970 -410 {lab=db3}
 N 1000 -390 970 -390 {lab=ibias}
-N 1000 -370 970 -370 {lab=vss}
+N 1000 -370 970 -370 {lab=vh}
 N 1160 -430 1190 -430 {lab=outp}
 N 1160 -410 1190 -410 {lab=outn}
 N 1360 -430 1330 -430 {lab=d4}
 N 1360 -410 1330 -410 {lab=db4}
 N 1360 -390 1330 -390 {lab=ibias}
-N 1360 -370 1330 -370 {lab=vss}
+N 1360 -370 1330 -370 {lab=vh}
 N 1520 -430 1550 -430 {lab=outp}
 N 1520 -410 1550 -410 {lab=outn}
 N 1720 -430 1690 -430 {lab=d5}
 N 1720 -410 1690 -410 {lab=db5}
 N 1720 -390 1690 -390 {lab=ibias}
-N 1720 -370 1690 -370 {lab=vss}
+N 1720 -370 1690 -370 {lab=vh}
 N 1880 -430 1910 -430 {lab=outp}
 N 1880 -410 1910 -410 {lab=outn}
 N 2080 -430 2050 -430 {lab=d6}
 N 2080 -410 2050 -410 {lab=db6}
 N 2080 -390 2050 -390 {lab=ibias}
-N 2080 -370 2050 -370 {lab=vss}
+N 2080 -370 2050 -370 {lab=vh}
 N 2240 -430 2270 -430 {lab=outp}
 N 2240 -410 2270 -410 {lab=outn}
 N 2440 -430 2410 -430 {lab=d7}
 N 2440 -410 2410 -410 {lab=db7}
 N 2440 -390 2410 -390 {lab=ibias}
-N 2440 -370 2410 -370 {lab=vss}
+N 2440 -370 2410 -370 {lab=vh}
 N 2600 -430 2630 -430 {lab=outp}
 N 2600 -410 2630 -410 {lab=outn}
 N 80 -180 80 -200 {lab=ibias}
@@ -280,76 +280,78 @@ C {ipin.sym} -200 -620 0 0 {name=p17 lab=db7}
 C {opin.sym} -140 -1100 0 0 {name=p18 lab=outp}
 C {opin.sym} -140 -1070 0 0 {name=p19 lab=outn}
 C {iopin.sym} -140 -1040 0 0 {name=p20 lab=vss}
+C {ipin.sym} -200 -590 0 0 {name=p80 lab=vh}
+C {ipin.sym} -200 -560 0 0 {name=p81 lab=vc}
 C {lab_pin.sym} -110 -430 0 0 {name=p21 sig_type=std_logic lab=d0}
 C {lab_pin.sym} -110 -410 0 0 {name=p22 sig_type=std_logic lab=db0}
 C {lab_pin.sym} -110 -390 0 0 {name=p23 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} -110 -370 0 0 {name=p24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -110 -370 0 0 {name=p24 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 110 -430 0 1 {name=p25 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 110 -410 0 1 {name=p26 sig_type=std_logic lab=outn}
 C {ctdsm_dac_unit.sym} 0 -400 0 0 {name=XU0}
 C {lab_pin.sym} 250 -430 0 0 {name=p27 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 250 -410 0 0 {name=p28 sig_type=std_logic lab=db1}
 C {lab_pin.sym} 250 -390 0 0 {name=p29 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 250 -370 0 0 {name=p30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 250 -370 0 0 {name=p30 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 470 -430 0 1 {name=p31 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 470 -410 0 1 {name=p32 sig_type=std_logic lab=outn}
 C {ctdsm_dac_unit.sym} 360 -400 0 0 {name=XU1}
 C {lab_pin.sym} 610 -430 0 0 {name=p33 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 610 -410 0 0 {name=p34 sig_type=std_logic lab=db2}
 C {lab_pin.sym} 610 -390 0 0 {name=p35 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 610 -370 0 0 {name=p36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 610 -370 0 0 {name=p36 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 830 -430 0 1 {name=p37 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 830 -410 0 1 {name=p38 sig_type=std_logic lab=outn}
 C {ctdsm_dac_unit.sym} 720 -400 0 0 {name=XU2}
 C {lab_pin.sym} 970 -430 0 0 {name=p39 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 970 -410 0 0 {name=p40 sig_type=std_logic lab=db3}
 C {lab_pin.sym} 970 -390 0 0 {name=p41 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 970 -370 0 0 {name=p42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 970 -370 0 0 {name=p42 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 1190 -430 0 1 {name=p43 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1190 -410 0 1 {name=p44 sig_type=std_logic lab=outn}
 C {ctdsm_dac_unit.sym} 1080 -400 0 0 {name=XU3}
 C {lab_pin.sym} 1330 -430 0 0 {name=p45 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 1330 -410 0 0 {name=p46 sig_type=std_logic lab=db4}
 C {lab_pin.sym} 1330 -390 0 0 {name=p47 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1330 -370 0 0 {name=p48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1330 -370 0 0 {name=p48 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 1550 -430 0 1 {name=p49 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1550 -410 0 1 {name=p50 sig_type=std_logic lab=outn}
 C {ctdsm_dac_unit.sym} 1440 -400 0 0 {name=XU4}
 C {lab_pin.sym} 1690 -430 0 0 {name=p51 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 1690 -410 0 0 {name=p52 sig_type=std_logic lab=db5}
 C {lab_pin.sym} 1690 -390 0 0 {name=p53 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1690 -370 0 0 {name=p54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1690 -370 0 0 {name=p54 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 1910 -430 0 1 {name=p55 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1910 -410 0 1 {name=p56 sig_type=std_logic lab=outn}
 C {ctdsm_dac_unit.sym} 1800 -400 0 0 {name=XU5}
 C {lab_pin.sym} 2050 -430 0 0 {name=p57 sig_type=std_logic lab=d6}
 C {lab_pin.sym} 2050 -410 0 0 {name=p58 sig_type=std_logic lab=db6}
 C {lab_pin.sym} 2050 -390 0 0 {name=p59 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 2050 -370 0 0 {name=p60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2050 -370 0 0 {name=p60 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 2270 -430 0 1 {name=p61 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2270 -410 0 1 {name=p62 sig_type=std_logic lab=outn}
 C {ctdsm_dac_unit.sym} 2160 -400 0 0 {name=XU6}
 C {lab_pin.sym} 2410 -430 0 0 {name=p63 sig_type=std_logic lab=d7}
 C {lab_pin.sym} 2410 -410 0 0 {name=p64 sig_type=std_logic lab=db7}
 C {lab_pin.sym} 2410 -390 0 0 {name=p65 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 2410 -370 0 0 {name=p66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2410 -370 0 0 {name=p66 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 2630 -430 0 1 {name=p67 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2630 -410 0 1 {name=p68 sig_type=std_logic lab=outn}
 C {ctdsm_dac_unit.sym} 2520 -400 0 0 {name=XU7}
-C {ctdsm_dac_segment.sym} 80 -100 0 0 {name=XR0 w=8u l=8u}
-C {ctdsm_dac_segment.sym} 360 -100 0 0 {name=XR1 w=8u l=8u}
+C {ctdsm_dac_segment.sym} 80 -100 0 0 {name=XR0 w=40u l=8u}
+C {ctdsm_dac_segment.sym} 360 -100 0 0 {name=XR1 w=40u l=8u}
 C {lab_pin.sym} -40 -200 0 0 {name=p69 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -40 0 0 0 {name=p70 sig_type=std_logic lab=vss}
-C {ctdsm_dac_dummy.sym} 840 -100 0 0 {name=XDR0 w=8u l=8u}
-C {ctdsm_dac_dummy.sym} 1120 -100 0 0 {name=XDR1 w=8u l=8u}
-C {ctdsm_dac_dummy.sym} 1400 -100 0 0 {name=XDR2 w=8u l=8u}
-C {ctdsm_dac_dummy.sym} 1680 -100 0 0 {name=XDR3 w=8u l=8u}
-C {ctdsm_dac_dummy.sym} 1960 -100 0 0 {name=XDR4 w=8u l=8u}
-C {ctdsm_dac_dummy.sym} 2240 -100 0 0 {name=XDR5 w=8u l=8u}
+C {ctdsm_dac_dummy.sym} 840 -100 0 0 {name=XDR0 w=40u l=8u}
+C {ctdsm_dac_dummy.sym} 1120 -100 0 0 {name=XDR1 w=40u l=8u}
+C {ctdsm_dac_dummy.sym} 1400 -100 0 0 {name=XDR2 w=40u l=8u}
+C {ctdsm_dac_dummy.sym} 1680 -100 0 0 {name=XDR3 w=40u l=8u}
+C {ctdsm_dac_dummy.sym} 1960 -100 0 0 {name=XDR4 w=40u l=8u}
+C {ctdsm_dac_dummy.sym} 2240 -100 0 0 {name=XDR5 w=40u l=8u}
 C {lab_pin.sym} 720 0 0 0 {name=p72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 260 0 0 {name=MD0
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -357,7 +359,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 260 0 0 {name=MD1
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -365,7 +367,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 260 0 0 {name=MD2
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -373,7 +375,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 260 0 0 {name=MD3
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -381,7 +383,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 260 0 0 {name=MD4
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -389,7 +391,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 260 0 0 {name=MD5
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -397,7 +399,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=MD6
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -405,7 +407,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 260 0 0 {name=MD7
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -415,7 +417,7 @@ C {lab_pin.sym} -40 200 0 0 {name=p73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -40 320 0 0 {name=p74 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 480 0 0 {name=MD8
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -423,7 +425,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 480 0 0 {name=MD9
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -431,7 +433,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 480 0 0 {name=MD10
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -439,7 +441,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 480 0 0 {name=MD11
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -447,7 +449,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 480 0 0 {name=MD12
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -455,7 +457,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 480 0 0 {name=MD13
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -463,7 +465,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 480 0 0 {name=MD14
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -471,7 +473,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 480 0 0 {name=MD15
 l=8u
-w=8u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -479,3 +481,35 @@ spiceprefix=X
 }
 C {lab_pin.sym} -40 420 0 0 {name=p75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -40 540 0 0 {name=p76 sig_type=std_logic lab=vss}
+N -80 -350 -110 -350 {lab=vc}
+C {lab_pin.sym} -110 -350 0 0 {name=p90 sig_type=std_logic lab=vc}
+N 280 -350 250 -350 {lab=vc}
+C {lab_pin.sym} 250 -350 0 0 {name=p91 sig_type=std_logic lab=vc}
+N 640 -350 610 -350 {lab=vc}
+C {lab_pin.sym} 610 -350 0 0 {name=p92 sig_type=std_logic lab=vc}
+N 1000 -350 970 -350 {lab=vc}
+C {lab_pin.sym} 970 -350 0 0 {name=p93 sig_type=std_logic lab=vc}
+N 1360 -350 1330 -350 {lab=vc}
+C {lab_pin.sym} 1330 -350 0 0 {name=p94 sig_type=std_logic lab=vc}
+N 1720 -350 1690 -350 {lab=vc}
+C {lab_pin.sym} 1690 -350 0 0 {name=p95 sig_type=std_logic lab=vc}
+N 2080 -350 2050 -350 {lab=vc}
+C {lab_pin.sym} 2050 -350 0 0 {name=p96 sig_type=std_logic lab=vc}
+N 2440 -350 2410 -350 {lab=vc}
+C {lab_pin.sym} 2410 -350 0 0 {name=p97 sig_type=std_logic lab=vc}
+N -80 -330 -110 -330 {lab=vss}
+C {lab_pin.sym} -110 -330 0 0 {name=p110 sig_type=std_logic lab=vss}
+N 280 -330 250 -330 {lab=vss}
+C {lab_pin.sym} 250 -330 0 0 {name=p111 sig_type=std_logic lab=vss}
+N 640 -330 610 -330 {lab=vss}
+C {lab_pin.sym} 610 -330 0 0 {name=p112 sig_type=std_logic lab=vss}
+N 1000 -330 970 -330 {lab=vss}
+C {lab_pin.sym} 970 -330 0 0 {name=p113 sig_type=std_logic lab=vss}
+N 1360 -330 1330 -330 {lab=vss}
+C {lab_pin.sym} 1330 -330 0 0 {name=p114 sig_type=std_logic lab=vss}
+N 1720 -330 1690 -330 {lab=vss}
+C {lab_pin.sym} 1690 -330 0 0 {name=p115 sig_type=std_logic lab=vss}
+N 2080 -330 2050 -330 {lab=vss}
+C {lab_pin.sym} 2050 -330 0 0 {name=p116 sig_type=std_logic lab=vss}
+N 2440 -330 2410 -330 {lab=vss}
+C {lab_pin.sym} 2410 -330 0 0 {name=p117 sig_type=std_logic lab=vss}

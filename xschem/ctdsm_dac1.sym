@@ -30,6 +30,8 @@ L 4 -100 120 -80 120 {}
 L 4 -100 140 -80 140 {}
 L 4 -100 160 -80 160 {}
 L 4 -100 180 -80 180 {}
+L 4 80 140 100 140 {}
+L 4 80 160 100 160 {}
 L 4 80 180 100 180 {}
 B 5 -102.5 -182.5 -97.5 -177.5 {name=ibias dir=in}
 B 5 97.5 -182.5 102.5 -177.5 {name=outp dir=out}
@@ -50,6 +52,8 @@ B 5 -102.5 117.5 -97.5 122.5 {name=db4 dir=in}
 B 5 -102.5 137.5 -97.5 142.5 {name=db5 dir=in}
 B 5 -102.5 157.5 -97.5 162.5 {name=db6 dir=in}
 B 5 -102.5 177.5 -97.5 182.5 {name=db7 dir=in}
+B 5 97.5 137.5 102.5 142.5 {name=vh dir=in}
+B 5 97.5 157.5 102.5 162.5 {name=vc dir=in}
 B 5 97.5 177.5 102.5 182.5 {name=vss dir=inout}
 T {ibias} -75 -186.25 0 0 0.2 0.2 {}
 T {outp} 75 -186.25 0 1 0.2 0.2 {}
@@ -70,6 +74,8 @@ T {db4} -75 113.75 0 0 0.2 0.2 {}
 T {db5} -75 133.75 0 0 0.2 0.2 {}
 T {db6} -75 153.75 0 0 0.2 0.2 {}
 T {db7} -75 173.75 0 0 0.2 0.2 {}
+T {vh} 75 133.75 0 1 0.2 0.2 {}
+T {vc} 75 153.75 0 1 0.2 0.2 {}
 T {vss} 75 173.75 0 1 0.2 0.2 {}
 T {@symname} -80 -225 0 0 0.25 0.25 {}
 T {@name} -80 205 0 0 0.25 0.25 {}

@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname w=@w l=@l"
-template="name=x1 w=8u l=8u"
+template="name=x1 w=40u l=8u"
 }
 V {}
 S {}
@@ -18,4 +18,4 @@ T {@symname} 35 -35 0 0 0.2 0.2 {}
 T {w=@w} 35 20 0 0 0.2 0.2 {layer=13}
 T {l=@l} 35 32.5 0 0 0.2 0.2 {layer=13}
 T {vss} 5 55 0 0 0.15 0.15 {layer=7}
-T {4x tied} -20 -10 0 0 0.2 0.2 {}
+T {2x tied} -20 -10 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname w=@w l=@l"
-template="name=x1 w=8u l=8u"
+template="name=x1 w=40u l=8u"
 }
 V {}
 S {}
@@ -27,4 +27,4 @@ T {d} 5 -65 0 0 0.15 0.15 {layer=7}
 T {g} -50 -12.5 0 0 0.15 0.15 {layer=7}
 T {s} 5 55 0 0 0.15 0.15 {layer=7}
 T {b} 45 -12.5 0 0 0.15 0.15 {layer=7}
-T {4x} -12.5 -10 0 0 0.25 0.25 {}
+T {2x} -12.5 -10 0 0 0.25 0.25 {}

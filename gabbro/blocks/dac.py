@@ -1,20 +1,33 @@
-"""Current-steering DACs of ctdsm: a common-centroid unit array with NMOS steering pairs."""
+"""Current-steering DACs of ctdsm: a common-centroid unit array with a cascoded steering head on every segment."""
 
 import klayout.db as db
 
 from gabbro.layout import current_array, devices, guard_ring, router, tech
 from gabbro.layout.tech import Drawn, box, layer, um
 
-VERSION = "0.1.0"
+VERSION = "0.3.0"
 
-# Input DAC: 17.25 uA a unit (0.2 V full scale times a Gm1 of 0.69 mS over 8
-# units), about 0.33 V overdrive at tt, 512 um2 of gate a unit for 0.1 % sigma.
-DAC1 = dict(units=8, unit_current=17.25e-6, w=8.0, l=8.0, series=4, segments=2,
-            rows=6, columns=3, switch_w=4.0, switch_l=0.5)
+# Input DAC: 42.3 uA a unit for the chosen stage 1 (doc/synthesis.md), two
+# segments a unit of two 40 x 8 um devices in series. Each segment's head
+# holds its steering pair and the output cascodes (gate vc) at 10 x 0.3 um,
+# and two 1 x 8 um keep-alive sinks hold current in the cascodes of the
+# side that is off. The switch drivers run from vh, so the pairs see a
+# reduced gate swing.
+DAC1 = dict(units=8, unit_current=42.3e-6, w=40.0, l=8.0, series=2, segments=2,
+            rows=6, columns=3, switch_w=10.0, switch_l=0.3, keep_alive_w=1.0, keep_alive_l=8.0,
+            driver_wp=4.0, driver_wn=0.3, driver_l=0.13)
 
 SPINE_GAP = 1500       # array edge to the first spine
-SWITCH_PITCH = 4000    # steering pair to steering pair
 RING_GAP = 1000        # contents to the guard ring
+
+# DRIVER ROW
+DRIVER_TOP = -400      # NMOS Activ top, below the array's bottom tap strip
+INPUT_INSET = 100      # input line centre left of the driver Activ
+DRIVER_SPACE = 620     # driver Activ right edge to the next driver's Activ
+WELL_RING_WIDTH = 0.5
+WELL_RING_SPACE = 600  # driver Activ to the ntap ring on the gate strap side
+WELL_RING_SIDE = 500   # driver Activ to the ntap ring elsewhere
+WELL_RING_RIGHT = 1000  # ntap ring to the array's right edge
 
 
 def unit_outputs(units, segments):
@@ -25,10 +38,22 @@ def unit_outputs(units, segments):
     return outputs
 
 
+def driver_nets(units):
+    """Each driver as (input, output): db_k drives gp_k on the outp side, d_k drives gn_k on the outn side."""
+    nets = []
+    for k in range(units):
+        nets.append((f"db{k}", f"gp{k}"))
+        nets.append((f"d{k}", f"gn{k}"))
+    return nets
+
+
 @tech.atomic
-def ctdsm_dac(layout, name="ctdsm_dac1", units=8, unit_current=17.25e-6, w=8.0, l=8.0, series=4, segments=2,
-              rows=6, columns=3, switch_w=4.0, switch_l=0.5, pitch=0.5):
-    """The DAC cell: units of segments x series devices, each steered to outp (d high) or outn (db high).
+def ctdsm_dac(layout, name="ctdsm_dac1", units=8, unit_current=42.3e-6, w=40.0, l=8.0, series=2, segments=2,
+              rows=6, columns=3, switch_w=10.0, switch_l=0.3, keep_alive_w=1.0, keep_alive_l=8.0,
+              driver_wp=2.0, driver_wn=1.0, driver_l=0.13, pitch=0.5):
+    """The DAC cell: units of segments x series devices, each segment steered to outp (d high) or outn (db high).
+
+    Each segment reaches its output through a cascode whose gate is the port vc.
 
     unit_current is the design current of a unit, which the bias cell
     delivers into ibias; it sets no geometry and is kept for the benches.
@@ -38,123 +63,159 @@ def ctdsm_dac(layout, name="ctdsm_dac1", units=8, unit_current=17.25e-6, w=8.0, 
     if not 1e-7 <= unit_current <= 1e-3:
         raise ValueError(f"unit_current must be from 0.1 uA to 1 mA, not {unit_current!r}")
     pitch_units = um(pitch, "pitch")
-    devices.check_mos("nmos", 2 * switch_w, switch_l, 2, "pair")
+    devices.check_size(driver_wp, driver_l, "driver_wp", "driver_l")
+    devices.check_size(driver_wn, driver_l, "driver_wn", "driver_l")
     current_array.assign(unit_outputs(units, segments), rows, columns)
-    for suffix in ("", "_array", "_switch", "_ring"):
+    for suffix in ("", "_array", "_pdriver", "_ndriver", "_well", "_ring"):
         if layout.cell(name + suffix) is not None:
             raise ValueError(f"name {name + suffix!r} is already a cell of the layout")
 
     cell = layout.create_cell(name)
     drawn = Drawn(cell)
+    switches = {f"u{k}": (f"gp{k}", f"gn{k}") for k in range(units)}
     array = current_array.current_array(layout, unit_outputs(units, segments), rows, columns, w, l, series,
-                                        gate="ibias", name=f"{name}_array")
+                                        gate="ibias", pitch=pitch, name=f"{name}_array", switches=switches,
+                                        switch_outputs=("outp", "outn"), switch_w=switch_w, switch_l=switch_l,
+                                        cascode_gate="vc", keep_alive_w=keep_alive_w, keep_alive_l=keep_alive_l)
     cell.insert(db.CellInstArray(array.cell.cell_index(), db.Trans()))
-    array_box = array.cell.bbox()
+
+    # PROBES
+    # The two segments of a unit are alike, so LVS cannot give their switched
+    # nodes the schematic's names. A label on each strap names them for the
+    # benches (unit k's segments are xuk_u0 and xuk_u1).
+    taken = {}
+    for net, _, _, strap in sorted(array.switched, key=lambda entry: entry[:3]):
+        index = taken.setdefault(net, 0)
+        taken[net] = index + 1
+        tech.label(cell, tech.METAL1, strap, f"x{net}_u{index}")
+    m1 = layer(layout, tech.METAL1)
     m2 = layer(layout, tech.METAL2)
-    m3 = layer(layout, tech.METAL3)
-
-    # STEERING PAIRS
-    pair = devices.mos(layout, "nmos", 2 * switch_w, switch_l, 2, "pair", name=f"{name}_switch")
-    switch_nets = {}
-    plan_top = []
-    for k in range(units):
-        switch_nets[k] = {"a": "outp", "g1": f"d{k}", "m": f"u{k}", "g2": f"db{k}", "b": "outn"}
-    pair_height = pair.activ.height()
-
-    # Switch channel below the pairs: each u net drops from its pair and runs right to its spine.
     x_left, x_right = array.x_left, array.x_right
-    pair_x = [x_left + 2000 + k * SWITCH_PITCH for k in range(units)]
-    if pair_x[-1] + SWITCH_PITCH > x_right:
-        raise ValueError(f"units ({units}) do not fit above an array {x_right - x_left} nm wide")
-    for k, x0 in enumerate(pair_x):
-        m_x = x0 + pair.pin("m").center().x - pair.activ.left
-        plan_top.append((m_x, f"u{k}"))
-    lower = router.plan_channel(plan_top, [], x_left, x_right, {f"u{k}": "right" for k in range(units)},
-                                pitch=pitch_units)
-    lower_bottom = array_box.top + 500
-    lower_top = lower_bottom + router.channel_height(lower)
-    lower_trunks = router.draw_channel(cell, lower, lower_bottom, lower_top)
+    drivers = driver_nets(units)
+    half = tech.MN_WIDTH // 2
 
-    pair_bottom = lower_top + 700
-    pair_top = pair_bottom + pair_height
-    upper_bottom = pair_top + 1100
+    # DRIVER PLACES
+    pdriver = devices.mos(layout, "pmos", driver_wp, driver_l, 1, "parallel", name=f"{name}_pdriver")
+    ndriver = devices.mos(layout, "nmos", driver_wn, driver_l, 1, "parallel", name=f"{name}_ndriver")
+    driver_width = max(pdriver.activ.width(), ndriver.activ.width())
+    driver_pitch = tech.snap(driver_width + DRIVER_SPACE + tech.GRID)
+    n_top = DRIVER_TOP
+    n_bottom = n_top - ndriver.activ.height()
+    well_ring_width = um(WELL_RING_WIDTH)
+    well_top = n_bottom - WELL_RING_SPACE
+    p_top = well_top - well_ring_width - WELL_RING_SPACE
+    p_bottom = p_top - pdriver.activ.height()
+    last_x = tech.snap(x_right - WELL_RING_RIGHT - well_ring_width - WELL_RING_SIDE - driver_width)
+    first_x = last_x - (len(drivers) - 1) * driver_pitch
+    channel_bottom = current_array.TAP_HEIGHT + current_array.TAP_GAP
+    if first_x - INPUT_INSET - WELL_RING_SIDE - well_ring_width < x_left:
+        raise ValueError(f"units ({units}) need {len(drivers)} drivers, which do not fit under an array "
+                         f"{x_right - x_left} nm wide")
 
-    # PAIRS AND THEIR RISERS
-    bottom_pins = []
-    gate_lines = []
-    for k, x0 in enumerate(pair_x):
-        trans = db.Trans(x0 - pair.activ.left, pair_bottom - pair.activ.bottom)
-        cell.insert(db.CellInstArray(pair.cell.cell_index(), trans))
-        pins = pair.moved(trans)
-        mid = pins["m"][0][1]
-        _, pad = tech.via1(cell, mid.center().x, pair_bottom + 200)
-        cell.shapes(m2).insert(box(pad.left, lower_top, pad.right, pad.top))
-        for key in ("a", "b"):
-            column = pins[key][0][1]
-            _, pad = tech.via1(cell, column.center().x, pair_top - 200)
-            cell.shapes(m2).insert(box(pad.left, pad.bottom, pad.right, upper_bottom))
-            bottom_pins.append((column.center().x, switch_nets[k][key]))
-        for key in ("g1", "g2"):
-            gate = pins[key][0][1]
-            _, pad = tech.via1(cell, gate.center().x, gate.center().y)
-            gate_lines.append((switch_nets[k][key], pad))
+    # DRIVERS
+    outputs_x = []
+    input_lines = []
+    for index, (net_in, net_out) in enumerate(drivers):
+        x0 = first_x + index * driver_pitch
+        p_trans = db.Trans(x0 - pdriver.activ.left, p_top - pdriver.activ.top)
+        n_trans = db.Trans(0, True, x0 - ndriver.activ.left, n_top + ndriver.activ.bottom)
+        cell.insert(db.CellInstArray(pdriver.cell.cell_index(), p_trans))
+        cell.insert(db.CellInstArray(ndriver.cell.cell_index(), n_trans))
+        p_pins = {key: shapes[0][1] for key, shapes in pdriver.moved(p_trans).items()}
+        n_pins = {key: shapes[0][1] for key, shapes in ndriver.moved(n_trans).items()}
 
-    # Output channel above the pairs: outp leaves left, outn right.
-    upper = router.plan_channel([], sorted(bottom_pins), x_left, x_right, {"outp": "left", "outn": "right"},
-                                pitch=pitch_units)
-    upper_top = upper_bottom + router.channel_height(upper)
-    upper_trunks = router.draw_channel(cell, upper, upper_bottom, upper_top)
+        # Gates reach the input line left of the Activ on their own Metal1 strap.
+        x_in = x0 - INPUT_INSET
+        for strap in (p_pins["g"], n_pins["g"]):
+            y = strap.center().y
+            tech.via1(cell, x_in, y, vertical=False)
+            cell.shapes(m1).insert(box(x_in, strap.bottom, strap.right, strap.top))
+        input_lines.append((net_in, x_in, n_pins["g"].center().y))
+
+        # Drains join on one Metal2 riser that goes up to the driver channel.
+        x_out = tech.snap(p_pins["d"].center().x)
+        cell.shapes(m2).insert(box(x_out - half, p_pins["d"].center().y - half, x_out + half, channel_bottom))
+        outputs_x.append((x_out, net_out))
+
+        # Sources: NMOS up to the array's bottom tap strip, PMOS down to the ntap ring.
+        rail = n_pins["s"]
+        cell.shapes(m1).insert(box(rail.left, rail.bottom, rail.right, 10))
+        rail = p_pins["s"]
+        cell.shapes(m1).insert(box(rail.left, p_bottom - WELL_RING_SIDE - 10, rail.right, rail.top))
+
+    # One pSD over the PMOS row, because the gaps between the drivers' own pSD are under pSD.b.
+    implant = db.Region(pdriver.cell.begin_shapes_rec(layer(layout, tech.PSD))).bbox()
+    p_first = implant.transformed(db.Trans(first_x - pdriver.activ.left, p_top - pdriver.activ.top))
+    p_last = implant.transformed(db.Trans(last_x - pdriver.activ.left, p_top - pdriver.activ.top))
+    cell.shapes(layer(layout, tech.PSD)).insert(p_first + p_last)
+
+    # WELL RING
+    inner = box(first_x - INPUT_INSET - WELL_RING_SIDE, p_bottom - WELL_RING_SIDE,
+                last_x + driver_width + WELL_RING_SIDE, well_top - well_ring_width)
+    well_ring = guard_ring.guard_ring(layout, "ntap", inner, WELL_RING_WIDTH, net="vh", name=f"{name}_well",
+                                      well_fill=True)
+    cell.insert(db.CellInstArray(well_ring.cell.cell_index(), db.Trans()))
 
     # SPINES
-    # Each unit net has one Metal2 spine right of the array, reached by its
-    # array trunks and its switch channel trunk through Via2.
-    spine_x = {}
-    for k in range(units):
-        spine_x[f"u{k}"] = x_right + SPINE_GAP + k * pitch_units
-    reach = tech.VIA_SIZE // 2 + tech.VIA_ENDCAP
-    for net, x in spine_x.items():
-        current_array.join_trunks(cell, [t for _, t in array.pins[net]] + [lower_trunks[net]], x)
+    # ibias, outp, outn and vc are joined left of the array and run up to the top
+    # edge, and every gate net is joined right of the array and runs down into
+    # the driver channel. Spines and the driver channel take twice the channel
+    # pitch, which halves the coupling between gate nets that switch together.
+    gate_pitch = 2 * pitch_units
+    left_nets = ("ibias", "outp", "outn", "vc")
+    left_x = {net: x_left - SPINE_GAP - index * gate_pitch for index, net in enumerate(left_nets)}
+    right_x = {net: x_right + SPINE_GAP + index * gate_pitch for index, (_, net) in enumerate(drivers)}
 
-    # Bias spine left of the array.
-    bias_x = x_left - SPINE_GAP
-    bias_spine = current_array.join_trunks(cell, [t for _, t in array.pins["ibias"]], bias_x)
+    # DRIVER CHANNEL
+    # It runs over the bottom dummy row, where the array has no Metal2 or Metal3.
+    channel_left = min(x for x, _ in outputs_x) - gate_pitch
+    channel_right = max(right_x.values()) + gate_pitch
+    plan = router.plan_channel(list((x, net) for net, x in right_x.items()), outputs_x, channel_left, channel_right,
+                               pitch=gate_pitch)
+    channel_top = channel_bottom + router.channel_height(plan)
+    if channel_top > array.row_pitch - current_array.TAP_GAP:
+        raise ValueError(f"units ({units}) need a driver channel taller than the bottom dummy row")
+    router.draw_channel(cell, plan, channel_bottom, channel_top)
+
+    spines = {}
+    for net, x in left_x.items():
+        spines[net] = current_array.join_trunks(cell, [t for _, t in array.pins[net]], x)
+    for net, x in right_x.items():
+        current_array.join_trunks(cell, [t for _, t in array.pins[net]], x, extra_y=[channel_top])
 
     # RING
     contents = cell.bbox()
-    top_edge = upper_top + RING_GAP
-    inner = box(tech.snap(min(contents.left, bias_x - reach) - RING_GAP), tech.snap(contents.bottom - RING_GAP),
-                tech.snap(max(contents.right, max(spine_x.values()) + reach) + RING_GAP), tech.snap(top_edge))
+    reach = tech.VIA_SIZE // 2 + tech.VIA_ENDCAP
+    inner = box(tech.snap(min(contents.left, min(left_x.values()) - reach) - RING_GAP),
+                tech.snap(contents.bottom - RING_GAP),
+                tech.snap(max(contents.right, max(right_x.values()) + reach) + RING_GAP),
+                tech.snap(contents.top + RING_GAP))
     ring = guard_ring.guard_ring(layout, "ptap", inner, 0.5, net="vss", name=f"{name}_ring")
     cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     outer = ring.outer
     guard_ring.tie_to_ring(cell, ring, [b for _, b in array.pins["vss"]])
 
     # PORTS
-    # Gate lines run up over the ring to the top edge, the bias spine to the
-    # top edge too, and the outputs leave on their trunks at the sides.
-    for net, pad in gate_lines:
-        line = box(pad.left, pad.bottom, pad.right, outer.top)
+    # ibias, outp, outn and vc leave at the top edge, the driver inputs at the
+    # bottom edge, vh on the ntap ring and vss on the ptap ring.
+    for net, spine in spines.items():
+        line = box(spine.left, spine.bottom, spine.right, outer.top)
         cell.shapes(m2).insert(line)
         tech.label(cell, tech.METAL2, box(line.left, outer.top - 400, line.right, outer.top), net)
         drawn.add_pin(net, tech.METAL2, line)
-    spine = box(bias_spine.left, bias_spine.bottom, bias_spine.right, outer.top)
-    cell.shapes(m2).insert(spine)
-    tech.label(cell, tech.METAL2, box(spine.left, outer.top - 400, spine.right, outer.top), "ibias")
-    drawn.add_pin("ibias", tech.METAL2, spine)
-    outp = upper_trunks["outp"]
-    outp = box(outer.left, outp.bottom, outp.right, outp.top)
-    cell.shapes(m3).insert(outp)
-    tech.label(cell, tech.METAL3, box(outp.left, outp.bottom, outp.left + 400, outp.top), "outp")
-    outn = upper_trunks["outn"]
-    outn = box(outn.left, outn.bottom, outer.right, outn.top)
-    cell.shapes(m3).insert(outn)
-    tech.label(cell, tech.METAL3, box(outn.right - 400, outn.bottom, outn.right, outn.top), "outn")
-    drawn.add_pin("outp", tech.METAL3, outp)
-    drawn.add_pin("outn", tech.METAL3, outn)
+    for net, x_in, y in input_lines:
+        line = box(x_in - half, outer.bottom, x_in + half, y + half)
+        cell.shapes(m2).insert(line)
+        tech.label(cell, tech.METAL2, box(line.left, outer.bottom, line.right, outer.bottom + 400), net)
+        drawn.add_pin(net, tech.METAL2, line)
+    vh_side = well_ring.pins["vh"][0][1]
+    tech.label(cell, tech.METAL1, vh_side, "vh")
+    drawn.add_pin("vh", tech.METAL1, vh_side)
     bottom_side = ring.pins["vss"][0][1]
     tech.label(cell, tech.METAL1, bottom_side, "vss")
     drawn.add_pin("vss", tech.METAL1, bottom_side)
 
     drawn.array = array
     drawn.ring = ring
+    drawn.well_ring = well_ring
     return drawn

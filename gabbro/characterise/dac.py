@@ -45,6 +45,7 @@ def unit_sigma_pct(currents):
         raise ValueError(f"at least two unit currents are needed, not {len(values)}")
     if not all(math.isfinite(v) and v > 0 for v in values):
         raise ValueError(f"unit currents must be positive numbers, not {values}")
+    # Deviations are taken relative to the mean, so that their squares cannot underflow for very small currents.
     mean = sum(values) / len(values)
-    variance = sum((v - mean) ** 2 for v in values) / (len(values) - 1)
-    return 100.0 * math.sqrt(variance) / mean
+    variance = sum((v / mean - 1) ** 2 for v in values) / (len(values) - 1)
+    return 100.0 * math.sqrt(variance)

@@ -6,7 +6,7 @@ from gabbro.layout import devices, router, tech
 from gabbro.layout.guard_ring import tap_strip
 from gabbro.layout.tech import Drawn, box, layer, um
 
-VERSION = "0.1.0"
+VERSION = "0.3.0"
 
 DUMMY = "dummy"
 TAP_HEIGHT = 500
@@ -14,6 +14,17 @@ TAP_GAP = 500          # tap strip to segment Activ
 SEGMENT_GAP = 1000     # Activ to Activ along a row
 CHANNEL_GAP = 600      # segment Activ top to channel, clears the gate strap and its vias
 PIN_DROP = 200         # drain via below the Activ top
+
+# STEERING HEAD
+LINK_BOTTOM = 620      # segment Activ top to the mp and mn links, clears the gate strap
+LINK_WIDTH = 200
+HEAD_GAP = LINK_BOTTOM + LINK_WIDTH + tech.M1_SPACE     # segment Activ top to head Activ
+SINK_SPACE = 500       # head Activ to keep-alive Activ
+
+# PCELL COLUMNS
+END_COLUMN = tech.CNT_ACT_ENCLOSURE + tech.CNT_SIZE + tech.CNT_GAT_SPACE     # Activ edge to the first gate
+MID_COLUMN = tech.CNT_SIZE + 2 * tech.CNT_GAT_SPACE                         # gate to gate
+DRAIN_INSET = tech.CNT_ACT_ENCLOSURE + tech.CNT_SIZE // 2                   # Activ edge to the outer column centre
 
 
 def assign(outputs, rows, columns):
@@ -64,7 +75,9 @@ def centroid(grid, net):
 
 @tech.atomic
 def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", kind="nmos",
-                  dummy_rows=1, dummy_columns=1, pitch=0.5, name="current_array"):
+                  dummy_rows=1, dummy_columns=1, pitch=0.5, name="current_array",
+                  switches=None, switch_outputs=("outp", "outn"), switch_w=3.0, switch_l=0.3,
+                  cascode_gate="vc", keep_alive_w=1.0, keep_alive_l=8.0):
     """Segments of series devices (w wide, series x l long) on a rows x columns grid.
 
     Each segment's source goes to the tap strip under its row (vss), its
@@ -74,8 +87,22 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
     to vss. Channels above the active rows carry the drains out on Metal3 to
     the right edge and the gate to the left edge.
 
-    Pins: each output net and the gate as Metal3 trunk ends at the array's
-    right and left edges, and vss as the Metal1 tap strips.
+    switches maps an output net to the two gate nets of its steering pairs.
+    Every segment of such a net gets its own head right above its drain: one
+    strip of four NMOS gates (switch_w by switch_l each), in the order
+    cascode, steering, steering, cascode, so that the columns read outp |
+    cascode_gate | mp | gate_a | u | gate_b | mn | cascode_gate | outn. The
+    segment drain (u) joins the middle column on a Metal1 strap of that one
+    segment. Two keep-alive NMOS (keep_alive_w by keep_alive_l, gate on gate)
+    stand beside the strip and sink mp and mn to vss. The head's outer
+    columns go to switch_outputs and its cascode gates to cascode_gate, which
+    leave at the left edge, and its steering gates to the two gate nets,
+    which leave at the right edge.
+
+    Pins: each output net (for a steered net, its switch outputs, the
+    cascode gate and the gate nets instead) and the gate as Metal3 trunk
+    ends at the array's right and left edges, and vss as the Metal1 tap
+    strips.
     """
     if kind != "nmos":
         raise ValueError(f"kind must be 'nmos', not {kind!r}")
@@ -87,7 +114,10 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
     grid = assign(outputs, rows, columns)
     pitch_units = um(pitch, "pitch")
     devices.check_mos(kind, w * series, l, series, "series")
-    for suffix in ("", "_segment", "_dummy_segment", "_dummy_column"):
+    switches = _check_switches(switches, switch_outputs, cascode_gate, outputs, gate)
+    if switches:
+        _check_head_room(l, series, switch_w, switch_l, keep_alive_w, keep_alive_l, pitch_units)
+    for suffix in ("", "_segment", "_dummy_segment", "_dummy_column", "_head", "_keep_alive"):
         if layout.cell(name + suffix) is not None:
             raise ValueError(f"name {name + suffix!r} is already a cell of the layout")
 
@@ -95,6 +125,13 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
     segment = devices.mos(layout, kind, w * series, l, series, "series", name=f"{name}_segment")
     dummy_segment = devices.mos(layout, kind, w * series, l, series, "tied", name=f"{name}_dummy_segment")
     dummy_column = devices.mos(layout, kind, w, l, 1, "tied", name=f"{name}_dummy_column")
+    head = sink = None
+    if switches:
+        head = devices.mos(layout, kind, 4 * switch_w, switch_l, 4, "split", name=f"{name}_head")
+        sink = devices.mos(layout, kind, keep_alive_w, keep_alive_l, 1, "split", name=f"{name}_keep_alive")
+    m1 = layer(layout, tech.METAL1)
+    m2 = layer(layout, tech.METAL2)
+    half = tech.MN_WIDTH // 2
 
     # COLUMN POSITIONS
     seg_width = segment.activ.width()
@@ -104,8 +141,10 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
     for _ in range(dummy_columns):
         xs.append(("column", x))
         x += col_width + SEGMENT_GAP
+    last_segment_x = None
     for c in range(columns):
         xs.append((c, x))
+        last_segment_x = x
         x += seg_width + SEGMENT_GAP
     for _ in range(dummy_columns):
         xs.append(("column", x))
@@ -113,6 +152,25 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
     array_right = x - SEGMENT_GAP
     x_left = -SEGMENT_GAP
     x_right = array_right + SEGMENT_GAP
+
+    # HEAD PINS
+    # The head's gates sit one channel pitch apart or more, and its outer
+    # columns and the keep-alive gates are moved out on Metal2 to a pitch
+    # beyond them. Columns count from the segment's Activ left edge.
+    if head is not None:
+        drain_x = segment.pin("d").center().x - segment.activ.left
+        head_dx = drain_x - head.pin("c2").center().x
+        gate_xs = [tech.snap(head.pin(f"g{index}").center().x + head_dx) for index in range(1, 5)]
+        outer_xs = (tech.snap(head.pin("c0").center().x + head_dx), tech.snap(head.pin("c4").center().x + head_dx))
+        head_span = (head.activ.left + head_dx, head.activ.right + head_dx)
+        sink_width = sink.activ.height()
+        head_columns = _head_columns(gate_xs, outer_xs, head_span, sink_width, pitch_units)
+        reach = head_columns["sink_n"] + devices.PAD_REACH - devices.PAD_CENTRE
+        x_right = max(x_right, _grid_up(last_segment_x + reach + SEGMENT_GAP))
+        head_nets = {}
+        for net, (gate_a, gate_b) in switches.items():
+            head_nets[net] = {"c0": switch_outputs[0], "g1": cascode_gate, "g2": gate_a, "g3": gate_b,
+                              "g4": cascode_gate, "c4": switch_outputs[1], "sink_p": gate, "sink_n": gate}
 
     # CHANNEL PLANS
     def pins_of(row_nets):
@@ -122,10 +180,18 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
                 continue
             net = row_nets[key]
             pins.append((x0 + segment.pin("g").center().x - segment.activ.left, gate))
-            pins.append((x0 + segment.pin("d").center().x - segment.activ.left, net))
+            if net in switches:
+                for pin, column in head_columns.items():
+                    pins.append((x0 + column, head_nets[net][pin]))
+            else:
+                pins.append((x0 + segment.pin("d").center().x - segment.activ.left, net))
         return sorted(pins)
 
-    exits = {net: "right" for net in outputs}
+    exits = {net: "right" for net in outputs if net not in switches}
+    for gate_a, gate_b in switches.values():
+        exits[gate_a] = exits[gate_b] = "right"
+    if switches:
+        exits[switch_outputs[0]] = exits[switch_outputs[1]] = exits[cascode_gate] = "left"
     exits[gate] = "left"
     plans = []
     for r in range(rows):
@@ -137,14 +203,21 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
 
     # ROW POSITIONS
     seg_height = segment.activ.height()
-    row_pitch = TAP_HEIGHT + TAP_GAP + seg_height + CHANNEL_GAP + channel
+    above = seg_height + CHANNEL_GAP
+    if head is not None:
+        head_top = head.cell.bbox().top - head.activ.bottom
+        sink_top = LINK_BOTTOM - tech.CNT_ACT_ENCLOSURE + sink.activ.width()
+        above = seg_height + max(HEAD_GAP + head_top, sink_top) + CHANNEL_GAP
+    row_pitch = TAP_HEIGHT + TAP_GAP + above + channel
     total_rows = rows + 2 * dummy_rows
     drawn = Drawn(cell)
     trunks = {}
     placed = []
+    switched = []
     for row in range(total_rows):
         y_tap = row * row_pitch
         y_activ = y_tap + TAP_HEIGHT + TAP_GAP
+        channel_bottom = y_activ + above
         active = dummy_rows <= row < dummy_rows + rows
         r = row - dummy_rows
         strip = box(x_left, y_tap, x_right, y_tap + TAP_HEIGHT)
@@ -163,23 +236,72 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
             pins = part.moved(trans)
             tails = [b for _, b in pins["s"]]
             for tail in tails:
-                cell.shapes(layer(layout, tech.METAL1)).insert(box(tail.left, strip.top - 10, tail.right, tail.bottom + 10))
+                cell.shapes(m1).insert(box(tail.left, strip.top - 10, tail.right, tail.bottom + 10))
             placed.append((row, key, net, x0, y_activ))
             if net == DUMMY:
                 continue
 
-            # DRAIN AND GATE RISERS
-            channel_bottom = y_activ + seg_height + CHANNEL_GAP
-            d = pins["d"][0][1]
-            _, m2 = tech.via1(cell, d.center().x, y_activ + seg_height - PIN_DROP)
-            cell.shapes(layer(layout, tech.METAL2)).insert(box(m2.left, m2.bottom, m2.right, channel_bottom))
+            # GATE RISER
             g = pins["g"][0][1]
-            _, m2 = tech.via1(cell, g.center().x, g.center().y, vertical=False)
-            cell.shapes(layer(layout, tech.METAL2)).insert(box(m2.left, m2.bottom, m2.right, channel_bottom))
+            _, pad = tech.via1(cell, g.center().x, g.center().y, vertical=False)
+            cell.shapes(m2).insert(box(pad.left, pad.bottom, pad.right, channel_bottom))
+
+            d = pins["d"][0][1]
+            if net not in switches:
+                _, pad = tech.via1(cell, d.center().x, y_activ + seg_height - PIN_DROP)
+                cell.shapes(m2).insert(box(pad.left, pad.bottom, pad.right, channel_bottom))
+                continue
+
+            # STEERING HEAD
+            segment_top = y_activ + seg_height
+            head_bottom = segment_top + HEAD_GAP
+            head_trans = db.Trans(x0 + head_dx, head_bottom - head.activ.bottom)
+            cell.insert(db.CellInstArray(head.cell.cell_index(), head_trans))
+            head_shapes = {pin: shapes[0][1] for pin, shapes in head.moved(head_trans).items()}
+            strap = box(d.left, d.top - 10, d.right, head_shapes["c2"].bottom + 10)
+            cell.shapes(m1).insert(strap)
+            switched.append((net, r, key, strap))
+            for pin in ("c0", "g1", "g2", "g3", "g4", "c4"):
+                shape = head_shapes[pin]
+                x_pin = tech.snap(shape.center().x)
+                y_pin = tech.snap(shape.center().y)
+                _, pad = tech.via1(cell, x_pin, y_pin)
+                x_column = x0 + head_columns[pin]
+                cell.shapes(m2).insert(box(min(x_pin, x_column) - half, pad.bottom,
+                                           max(x_pin, x_column) + half, pad.top))
+                cell.shapes(m2).insert(box(x_column - half, pad.bottom, x_column + half, channel_bottom))
+
+            # KEEP-ALIVE SINKS
+            # Both stand with their drain at the bottom, where a Metal1 link
+            # under the head's outer column reaches mp or mn, and their
+            # source at the top, strapped up through the channel to the next
+            # row's tap strip. Sink p has its gate pad on the left, sink n on
+            # the right.
+            link_bottom = segment_top + LINK_BOTTOM
+            link_top = link_bottom + LINK_WIDTH
+            sink_bottom = link_bottom - tech.CNT_ACT_ENCLOSURE
+            sides = ((db.Trans.M135, "c1", x0 + head_columns["sink_p"] + devices.PAD_CENTRE),
+                     (db.Trans.R270, "c3", x0 + head_columns["sink_n"] - devices.PAD_CENTRE - sink_width))
+            for turn, column, sink_left in sides:
+                turned = sink.activ.transformed(turn)
+                sink_trans = db.Trans(sink_left - turned.left, sink_bottom - turned.bottom) * turn
+                cell.insert(db.CellInstArray(sink.cell.cell_index(), sink_trans))
+                sink_shapes = {pin: shapes[0][1] for pin, shapes in sink.moved(sink_trans).items()}
+                drain = sink_shapes["c1"]
+                source = sink_shapes["c0"]
+                mid = head_shapes[column]
+                cell.shapes(m1).insert(box(mid.left, link_bottom, mid.right, mid.bottom + 10))
+                cell.shapes(m1).insert(box(min(drain.left, mid.left), link_bottom,
+                                           max(drain.right, mid.right), link_top))
+                cell.shapes(m1).insert(box(source.left, source.bottom, source.right, y_tap + row_pitch + 10))
+                gate_pad = sink_shapes["g1"]
+                x_pad = tech.snap(gate_pad.center().x)
+                y_pad = tech.snap(gate_pad.center().y)
+                _, pad = tech.via1(cell, x_pad, y_pad, vertical=False)
+                cell.shapes(m2).insert(box(x_pad - half, pad.bottom, x_pad + half, channel_bottom))
 
         if active:
             bottom, plan = plans[r]
-            channel_bottom = y_activ + seg_height + CHANNEL_GAP
             routed = router.draw_channel(cell, plan, channel_bottom, channel_bottom + channel)
             for net, trunk in routed.items():
                 trunks.setdefault(net, []).append(trunk)
@@ -189,11 +311,88 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
             drawn.add_pin(net, tech.METAL3, trunk)
     drawn.grid = grid
     drawn.placed = placed
+    drawn.switched = switched
     drawn.x_left = x_left
     drawn.x_right = x_right
     drawn.row_pitch = row_pitch
     drawn.segment = segment
     return drawn
+
+
+def _head_columns(gate_xs, outer_xs, head_span, sink_width, pitch):
+    """Channel columns of a steering head from the x of its gates, its outer columns and its Activ edges."""
+    g1, g2, g3, g4 = gate_xs
+    columns = {"g1": g1, "g2": g2, "g3": g3, "g4": g4,
+               "c0": _grid_down(min(outer_xs[0], g1 - pitch)),
+               "c4": _grid_up(max(outer_xs[1], g4 + pitch))}
+    columns["sink_p"] = _grid_down(min(head_span[0] - SINK_SPACE - sink_width - devices.PAD_CENTRE,
+                                       columns["c0"] - pitch))
+    columns["sink_n"] = _grid_up(max(head_span[1] + SINK_SPACE + sink_width + devices.PAD_CENTRE,
+                                     columns["c4"] + pitch))
+    return columns
+
+
+def _grid_up(value):
+    return -(-value // tech.GRID) * tech.GRID
+
+
+def _grid_down(value):
+    return value // tech.GRID * tech.GRID
+
+
+def _check_switches(switches, switch_outputs, cascode_gate, outputs, gate):
+    """The steered nets and their gate nets, checked against the array's other nets."""
+    if switches is None:
+        return {}
+    if not hasattr(switches, "items"):
+        raise ValueError("switches must map output nets to (gate, gate) pairs of net names")
+    switches = dict(switches)
+    if not switches:
+        return switches
+    if (isinstance(switch_outputs, str) or len(switch_outputs) != 2 or len(set(switch_outputs)) != 2
+            or any(not isinstance(net, str) or not net or net == DUMMY or net in outputs or net == gate
+                   for net in switch_outputs)):
+        raise ValueError(f"switch_outputs must be two different net names apart from the array's own, "
+                         f"not {switch_outputs!r}")
+    if (not isinstance(cascode_gate, str) or not cascode_gate or cascode_gate == DUMMY or cascode_gate in outputs
+            or cascode_gate == gate or cascode_gate in switch_outputs):
+        raise ValueError(f"cascode_gate must be a net name apart from the array's own and the switch outputs, "
+                         f"not {cascode_gate!r}")
+    taken = set(outputs) | {gate, cascode_gate} | set(switch_outputs)
+    gates = set()
+    for net, pair in switches.items():
+        if net not in outputs or net == gate:
+            raise ValueError(f"switches: {net!r} is not an output net of the array")
+        if isinstance(pair, str) or len(pair) != 2 or len(set(pair)) != 2 or any(
+                not isinstance(g, str) or not g or g == DUMMY or g in taken or g in gates for g in pair):
+            raise ValueError(f"switches: the gates of {net} must be two net names of their own, not {pair!r}")
+        gates.update(pair)
+    return switches
+
+
+def _check_head_room(l, series, switch_w, switch_l, keep_alive_w, keep_alive_l, pitch):
+    """Refuse a steering head whose gates sit closer than the channel pitch or whose pins meet the gate riser."""
+    devices.check_size(switch_w, switch_l, "switch_w", "switch_l")
+    devices.check_size(keep_alive_w, keep_alive_l, "keep_alive_w", "keep_alive_l")
+    gate_pitch = round(switch_l / tech.DBU) + MID_COLUMN
+    if gate_pitch < pitch:
+        least = (pitch - MID_COLUMN) * tech.DBU
+        raise ValueError(f"switch_l must be at least {least:.3f} um for a channel pitch of {pitch * tech.DBU:g} um, "
+                         f"not {switch_l:g}")
+
+    # Offsets from the middle column, which stands on the segment drain.
+    gate_xs = [tech.snap(step * gate_pitch / 2) for step in (-3, -1, 1, 3)]
+    outer = 2 * gate_pitch
+    span = outer + DRAIN_INSET
+    columns = _head_columns(gate_xs, (-outer, outer), (-span, span), round(keep_alive_w / tech.DBU), pitch)
+    length = round(l / tech.DBU)
+    activ_width = 2 * END_COLUMN + (series - 1) * MID_COLUMN + series * length
+    room = activ_width // 2 - DRAIN_INSET
+    need = pitch - columns["sink_p"]
+    if room < need:
+        least = (2 * (need + DRAIN_INSET) - 2 * END_COLUMN - (series - 1) * MID_COLUMN) / series * tech.DBU
+        raise ValueError(f"l x series leaves {room} nm from the gate riser to the drain, under the {need} nm "
+                         f"that the steering head's pins need; l must be at least {least:.3f} um here")
 
 
 def join_trunks(cell, trunks, x, extra_y=()):

@@ -5,14 +5,16 @@ import klayout.db as db
 from gabbro.layout import tech
 from gabbro.layout.tech import Drawn, box, layer, um
 
-VERSION = "0.1.0"
+VERSION = "0.2.0"
 
 KINDS = ("nmos", "pmos")
-STRAPS = ("parallel", "series", "pair", "tied")
+STRAPS = ("parallel", "series", "pair", "tied", "split")
 MIN_W = 0.15          # nmos_minW, pmos_minW per finger
 MIN_L = 0.13          # nmos_minL
 MAX_L = 10.0          # longest channel the PSP models are fitted to
 MAX_FINGERS = 64
+PAD_CENTRE = 445      # Activ top to the centre of a pair or split gate pad
+PAD_REACH = 670       # Activ top to the far edge of that pad
 
 
 def check_mos(kind, w, l, fingers, strap):
@@ -27,16 +29,20 @@ def check_mos(kind, w, l, fingers, strap):
         raise ValueError(f"fingers must be 2 for a pair strap, not {fingers}")
     if strap == "series" and fingers < 2:
         raise ValueError(f"fingers must be at least 2 for a series strap, not {fingers}")
-    finger_w = w / fingers
-    if finger_w < MIN_W - 1e-9:
-        raise ValueError(f"w per finger must be at least {MIN_W} um, not {finger_w:g}")
-    if finger_w < 0.3 and round(finger_w * 1000) % 10:
-        raise ValueError(f"w per finger under 0.3 um must be a multiple of 10 nm, not {finger_w:g}")
-    if not MIN_L - 1e-9 <= l <= MAX_L + 1e-9:
-        raise ValueError(f"l must be from {MIN_L} to {MAX_L} um, not {l:g}")
+    check_size(w / fingers, l, "w per finger", "l")
     um(w, "w")
-    um(l, "l")
-    um(finger_w, "w per finger")
+
+
+def check_size(w, l, w_name, l_name):
+    """Limits of one finger's w and l, raised under the caller's own parameter names."""
+    if w < MIN_W - 1e-9:
+        raise ValueError(f"{w_name} must be at least {MIN_W} um, not {w:g}")
+    if w < 0.3 and round(w * 1000) % 10:
+        raise ValueError(f"{w_name} under 0.3 um must be a multiple of 10 nm, not {w:g}")
+    if not MIN_L - 1e-9 <= l <= MAX_L + 1e-9:
+        raise ValueError(f"{l_name} must be from {MIN_L} to {MAX_L} um, not {l:g}")
+    um(l, l_name)
+    um(w, w_name)
 
 
 def _pcell(layout, kind, w, l, fingers):
@@ -59,6 +65,8 @@ def mos(layout, kind, w, l, fingers=1, strap="parallel", name=None):
               columns are the pins s and d
     pair      two devices sharing the middle column; gates apart (pins a, g1,
               m, g2, b, from left to right)
+    split     the fingers in a row along one strip; gates apart (pins g1 to
+              gN) and every column its own pin (c0 to cN, from left to right)
     tied      a dummy; gates joined to the first column, every column is a
               shape of the pin s for the caller to tie down
     """
@@ -89,13 +97,15 @@ def mos(layout, kind, w, l, fingers=1, strap="parallel", name=None):
     bar_bottom = top + 150
     bar_top = bar_bottom + 300
     contact_y = bar_bottom + 150
-    if strap == "pair":
+    if strap in ("pair", "split"):
         for index, gate in enumerate(gates):
             centre = gate.center().x
             half = max(gate.width(), tech.CNT_SIZE + 2 * tech.CNT_GAT_ENCLOSURE) // 2
-            cell.shapes(layer(layout, tech.GATPOLY)).insert(box(centre - half, gate.top - 10, centre + half, bar_top))
+            # The widened poly starts no higher than the bar, so that a gate under 0.3 um keeps Cnt.d round its contact.
+            bottom = min(gate.top, bar_bottom) - 10
+            cell.shapes(layer(layout, tech.GATPOLY)).insert(box(centre - half, bottom, centre + half, bar_top))
             _contact(cell, centre, contact_y)
-            pad = box(centre - 130, contact_y - 80, centre + 130, contact_y + 370)
+            pad = box(centre - 130, contact_y - 80, centre + 130, top + PAD_REACH)
             cell.shapes(m1).insert(pad)
             drawn.add_pin(f"g{index + 1}", tech.METAL1, pad)
     else:
@@ -130,6 +140,9 @@ def mos(layout, kind, w, l, fingers=1, strap="parallel", name=None):
     elif strap == "pair":
         for net, column in zip(("a", "m", "b"), columns):
             drawn.add_pin(net, tech.METAL1, column)
+    elif strap == "split":
+        for index, column in enumerate(columns):
+            drawn.add_pin(f"c{index}", tech.METAL1, column)
     else:
         sources, drains = columns[0::2], columns[1::2]
         rail = box(sources[0].left, activ.bottom - 200 - 200, sources[-1].right, activ.bottom - 200)

@@ -8,7 +8,7 @@ On a fresh machine, from the repository root:
 
 ```
 make        # installs the Python environment, draws every layout, netlists every schematic, runs sign-off
-make test   # runs the tests (after make, because one test reads the sign-off report)
+make test   # runs the tests, after running ctdsm's sign-off if its report is missing
 ```
 
 These targets stay outside CI:
@@ -18,6 +18,7 @@ These targets stay outside CI:
 | `make mc` | the dac bench with 300 Monte Carlo samples |
 | `make estimates` | ngspice on the kit's models for the synthesis study, into `doc/synthesis/kit_estimates.json` |
 | `make stage1-options` | ngspice sweep of stage 1 currents, loads and tails for the SNDR budget, into `doc/synthesis/stage1_options.json` |
+| `make dac1-sizing` | ngspice comparison of DAC1 unit options (mismatch, headroom, charge per transition), into `doc/dac1/sizing.md` |
 | `make study` | the synthesis study (`scripts/synthesis_study.py`), into `doc/synthesis/` |
 | `make thesis-fixtures THESIS=FILE` | the thesis numbers of `tests/fixtures/thesis.json`, from the plain-text thesis |
 
@@ -38,6 +39,18 @@ The build needs these on PATH, and the machine's image provides them:
 The kit is `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 and the packages in `pyproject.toml` are installed into `build/venv` by `make`.
 
 `make` runs `signoff run` on `signoff/primitives.toml` and on `signoff/ctdsm.toml`. The last line of each run is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make` prints at the end. Nothing on that list is signed off.
+
+## Blocks and primitives
+
+| cell | schematic | generator | benches | design note | sign-off |
+|---|---|---|---|---|---|
+| ctdsm_dac1 (input DAC) | `xschem/ctdsm_dac1.sch` | `gabbro.blocks.dac.ctdsm_dac` | `benches/dac.sp` (post `dac_sigma.py`), `benches/dac_charge.sp` (post `dac_charge.py`), sizing study `benches/dac1_sizing.py` | `doc/dac1.md` | `signoff/ctdsm.toml` |
+| prim_ptap_ring_small, prim_ptap_ring_wide, prim_ntap_ring_small, prim_ntap_ring_wide (guard rings) | `cells/prim_*_ring_*.spice` | `gabbro.layout.guard_ring.guard_ring` | none yet | none | `signoff/primitives.toml` |
+| prim_current_array_small, prim_current_array_mirror (current arrays) | `cells/prim_current_array_*.spice` | `gabbro.layout.current_array.current_array` | none yet (`primitives:spec:array_spread*`) | none | `signoff/primitives.toml` |
+| prim_mos_nmos, prim_mos_pmos (device straps) | `cells/prim_mos_*.spice` | `gabbro.layout.devices.mos` | none | none | `signoff/primitives.toml` |
+| prim_passives (rppd and cap_cmim) | `cells/prim_passives.spice` | `gabbro.layout.devices.rppd`, `gabbro.layout.devices.cmim` | none | none | `signoff/primitives.toml` |
+
+The other cells of ctdsm and the diff-pair, mirror, resistor-array and cap-array primitives are not built yet, and each stands on the pending list. The test cells of the primitives are drawn by `gabbro/blocks/cells.py`, and their netlists in `cells/` are written apart from the generators.
 
 ## Layout of the repository
 
