@@ -50,7 +50,7 @@ CASCODE = dict(w=8.0, l=0.3, vc=(0.7, 0.75, 0.8))
 # rise fast and fall slowly, so that both steering devices conduct at the
 # crossing and the source's drain hardly dips.
 OUTPUT = dict(switch=(10.0, 0.3), cascode=(10.0, 0.3), keep=(1.0, 8.0), vh=0.7, vc=0.85,
-              driver=((4.0, 0.13), (0.3, 0.13)))
+              driver=((6.0, 0.13), (0.6, 0.13)))
 OUTPUT_OPTIONS = {
     "wl4_a1024": dict(w=32.0, l=8.0, series=2),
     "wl5_a1280": dict(w=40.0, l=8.0, series=2),

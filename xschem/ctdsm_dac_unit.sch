@@ -170,7 +170,7 @@ C {lab_pin.sym} 1010 100 0 0 {name=p63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1070 20 0 1 {name=p64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -220 0 0 {name=M13
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1680 -220 0 1 {name=p67 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1720 -220 0 0 {name=p68 sig_type=std_logic lab=vh}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M14
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -194,7 +194,7 @@ C {lab_pin.sym} 1680 -100 0 1 {name=p71 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1720 -100 0 0 {name=p72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -220 0 0 {name=M15
 l=0.13u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -206,7 +206,7 @@ C {lab_pin.sym} 1880 -220 0 1 {name=p75 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1920 -220 0 0 {name=p76 sig_type=std_logic lab=vh}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -100 0 0 {name=M16
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos

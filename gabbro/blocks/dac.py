@@ -15,7 +15,7 @@ VERSION = "0.3.0"
 # reduced gate swing.
 DAC1 = dict(units=8, unit_current=42.3e-6, w=40.0, l=8.0, series=2, segments=2,
             rows=6, columns=3, switch_w=10.0, switch_l=0.3, keep_alive_w=1.0, keep_alive_l=8.0,
-            driver_wp=4.0, driver_wn=0.3, driver_l=0.13)
+            driver_wp=6.0, driver_wn=0.6, driver_l=0.13)
 
 SPINE_GAP = 1500       # array edge to the first spine
 RING_GAP = 1000        # contents to the guard ring
