@@ -19,7 +19,7 @@ LAYOUT_SOURCES := $(wildcard gabbro/*.py gabbro/layout/*.py gabbro/blocks/*.py) 
 GDS := $(foreach cell,$(CTDSM_CELLS) $(PRIM_CELLS),build/gds/$(cell).gds)
 NETLISTS := $(foreach cell,$(SCHEMATICS),build/xschem/$(cell).spice)
 
-.PHONY: all install views signoff signoff-ctdsm signoff-primitives pending test mc estimates stage1-options dac1-sizing study thesis-fixtures clean
+.PHONY: all install views signoff signoff-ctdsm signoff-primitives pending test mc estimates stage1-options dac1-sizing dac1-gate-probe study thesis-fixtures clean
 
 # Each step reports its own wall time, so that CI's log holds the budget's figures.
 all:
@@ -100,6 +100,10 @@ stage1-options: install
 # dac1-sizing compares DAC1 unit options on the kit's models into doc/dac1/sizing.json and sizing.md.
 dac1-sizing: install
 	$(PYTHON) benches/dac1_sizing.py --workers 4
+
+# dac1-gate-probe runs the signed-off dac_charge decks again with ibias held by a voltage source.
+dac1-gate-probe: install | $(CTDSM_REPORT)
+	$(PYTHON) benches/dac1_gate_probe.py --workers 4
 
 study: install
 	$(PYTHON) -m pip install -q -e '.[study]'

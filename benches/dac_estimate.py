@@ -8,7 +8,7 @@ sys.path.insert(0, os.getcwd())
 from gabbro.blocks.dac import DAC1  # noqa: E402
 from gabbro.characterise import mismatch  # noqa: E402
 
-DRAIN = 0.40    # segment drain under the saturated steering switch in the dac bench at tt, V
+DRAIN = 0.32      # unit drain (the steering devices' common source) in the dac bench at tt, V
 
 
 def estimate(dac=DAC1, drain=DRAIN, pdk_root=None):

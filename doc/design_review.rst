@@ -15,11 +15,14 @@ the covered-by column with the run that made them. Thesis citations refer to
 
 So far the project builds ctdsm_dac1, the input DAC, through layout, DRC, LVS
 and extraction in ``signoff run signoff/ctdsm.toml``. It holds 8 NMOS unit
-current sources with steering pairs, sized for 0.1 % unit sigma with 512 µm²
-of gate for 17.25 µA a unit. Each unit is built from series devices, because
-the models hold only to L = 10 µm. The dac bench prints unit_sigma_pct for
-each of 30 samples into the dac_mismatch row (0.093 % mean at tt), and the
-fault dac_unit_doubled_mismatch (one unit doubled) fails spec:dac_mismatch.
+current sources of 42.3 µA, each two segments of series devices (the models
+hold only to L = 10 µm) with a steering pair, output cascodes and keep-alive
+sinks at each segment and drivers from a reduced high level. The dac bench
+prints unit_sigma_pct for each of 30 samples into the dac_mismatch row
+(0.101 % mean at tt) and output_slope_pct into our own dac_output_slope row,
+the dac_charge bench prints charge_pct of every unit at three output places
+into our own dac_charge row, and the fault dac_unit_doubled_mismatch (one unit
+doubled) fails spec:dac_mismatch. The figures are in the DAC1 design note.
 The CI time note holds measured times for these parts. The synthesis study
 (``python scripts/synthesis_study.py --workers 8`` at 39380e7, figures in the
 synthesis note) models the loop with kit figures for single devices, and its tests run
@@ -410,22 +413,17 @@ it is built.
      - ctmodel uses the charge per period of each extracted DAC1 unit for
        all four pairs of old and new bits, at several loop-node voltages and
        with the real drivers.
-     - ctdsm_dac1 exists, and the dac_charge bench measures the charge per
-       transition of its extracted unit 0 with the outputs 0.1 V apart:
-       5.69 fC at tt and 7.23 fC at ff_cold, 10.5 % and 13.3 % of the unit's
-       charge per period, because the unit's common node steps by 72 to 93 mV
-       and carries 80 to 100 fF (``signoff sim signoff/ctdsm.toml dac_charge
-       --corner C``, figures in the DAC1 design note). The case holds, with a
-       larger error than it estimated. ctmodel now takes each unit's charge
-       for a rising and a falling bit, linear in stage 1's output difference,
-       and the units' output slope (``ctmodel.Transition``). One toggling unit
-       matches a hand calculation of the step in x1 to 1e-9. In ctmodel,
-       10.5 % unsigned takes the -3 dBFS SQNR to 46.6 dB with stage 1 at
-       0.2 V differential, and 0.2 % costs 0.6 dB, against the plan's
-       42 dB and 3 dB (two listed misses in ``tests/known_misses.md``). The
-       loop bench that feeds it measured charges (``ctdsm:spec:sndr*``) is
-       not built yet.
-     - Model built, bench not built yet (the case is confirmed by measurement)
+     - The own row dac_charge (at most ±0.2 % of a unit's period charge,
+       every unit, outputs 0.1 V apart at 0.6, 0.65 and 0.7 V, every corner)
+       on the redesigned ctdsm_dac1. ``signoff run signoff/ctdsm.toml`` at
+       2c69ec4 gives -0.34 to -0.46 % at tt, -0.62 to -0.89 % at ss_hot and
+       -0.21 to -0.30 % at ff_cold, against 10.5 to 18.4 % for the first
+       DAC1, so the row is not met (``ctdsm:spec:dac_charge*``). ctmodel
+       takes each unit's charge for a rising and a falling bit
+       (``ctmodel.Transition``), and in it 0.5 % of unsigned charge costs
+       1.2 dB of SQNR at the design's stage 1 swing. The loop bench that
+       feeds it measured charges (``ctdsm:spec:sndr*``) is not built yet.
+     - Row built and not met, loop bench not built yet
    * - S5
      - Cc not trimmed with Ceq
      - Just after a DAC edge the direct path is set by Cc/Ceq. The trim
@@ -452,10 +450,9 @@ it is built.
 Findings of the review of the second revision
 ---------------------------------------------
 
-An independent review of the revised plan found five faults, V1 to V5. The
-three below concern the synthesis. V2 (DAC unit headroom) belongs to the DAC1
-redesign and V4 (doglegs at pin columns) to the router, and neither is built
-yet.
+An independent review of the revised plan found five faults, V1 to V5. V1,
+V3 and V5 concern the synthesis and V2 the DAC1 redesign. V4 (doglegs at pin
+columns) belongs to the router and is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -490,6 +487,26 @@ yet.
        both results at RC 1.25 and td = 0).
      - Specified search misses, listed. The balanced metric is offered for
        the plan
+   * - V2
+     - DAC unit headroom
+     - The first DAC1's unit source needs about 0.53 V at ss and 125 C,
+       which leaves about 70 mV for a cascode and a switch at an output of
+       0.6 V. Over every cascode and switch bias the review's best charge
+       per transition at ss_hot was 1.19 % with 0.5 % of the current lost,
+       or 0.28 % with 9 % lost.
+     - Blocks the dac_charge row, risks dac_mismatch and sndr
+     - A unit with less saturation voltage, a smaller stage 1 swing, or
+       both, with the dac_charge row measured anywhere in 0.6 to 0.8 V.
+     - ``make dac1-sizing`` at 2c69ec4 (``doc/dac1/sizing.md``). A unit of
+       W/L 5 and 1,280 µm² saturates at 0.31 V at ss_hot and keeps 22 mV of
+       margin under steering devices and output cascodes of 0.13 V each at
+       0.6 V, with an equal-weight sigma estimate of 0.096 %. A cascode
+       between source and pair loses 1.7 to 4.4 % of the current at ss_hot,
+       as the review found. At unit level the design gives 0.13 to 0.14 %
+       at ss_hot. On the extracted cell the dac_charge row is not met (case
+       S4), and dac_output_slope is met at 0.016 to 0.042 %. dac_mismatch
+       holds at 0.101 %.
+     - Headroom met, charge row not met
    * - V3
      - Tone gain at the resistor corners
      - The full scale is DAC1's current over Gm1 and moves with rppd, so a
@@ -521,12 +538,140 @@ yet.
      - Budget met in the model with no margin, at a cost in current and
        area recorded in the synthesis note
 
+Findings at the first landing
+-----------------------------
+
+Four findings came from reviewing the first landed cells by measurement. R2
+and R4 concern the DAC1 repair and are covered here. R1 (the router refuses
+cyclic channels) and R3 (the primitive configuration has no electrical row)
+belong to the router and primitive issues.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 26 10 22 18 10
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R2
+     - dac_charge never ran in CI
+     - signoff runs only the benches that a row reads, and no row read
+       dac_charge, so the charge per transition of case S4 went unseen by
+       the gate.
+     - S4 unseen by CI
+     - Own rows on dac_charge.charge_pct and dac.output_slope_pct in
+       ``signoff/ctdsm.toml``.
+     - ``signoff run signoff/ctdsm.toml`` at 2c69ec4 runs the dac_charge
+       bench at every corner and judges 96 values a corner. The
+       dac_output_slope row is met, the dac_charge row is not and stands on
+       the pending list.
+     - Built
+   * - R4
+     - ``make test`` needs ``make`` first
+     - On a fresh machine ``make test`` failed, because a test reads the
+       sign-off report that only ``make`` writes.
+     - The README's test command does not stand alone
+     - The test target makes the ctdsm report when it is missing (an
+       order-only prerequisite that runs ``signoff run
+       signoff/ctdsm.toml``), and the hand checks read the same run's logs.
+     - ``make test`` as the first command on a fresh clone (closing note of
+       the DAC1 repair).
+     - Built
+
+Findings of the review of the first DAC1
+----------------------------------------
+
+The first ctdsm_dac1 was reviewed by re-running its benches and by ngspice runs
+on its schematic and extracted netlists at tt, ss_hot and ff_cold. The DAC1
+repair covers all five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 26 10 22 18 10
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - Steering switches in triode
+     - Driven from 0 to VDD, the switches sat in deep triode and the unit
+       node followed the output with a slope of 0.69 to 0.92.
+     - Blocks sndr through S4
+     - Reduced-swing drivers inside the cell from a new pin ``vh``, and
+       output cascodes on ``vc`` above the steering devices.
+     - The sizing study and the dac_charge row (DAC1 design note). The
+       switched nodes now step 0.3 to 1.2 mV for 0.1 V between the outputs
+       (dac_charge bench at 2c69ec4), against 72 to 93 mV before.
+     - Built
+   * - D2
+     - No headroom at ss_hot
+     - At ss_hot with an output at 0.6 V the unit source was out of
+       saturation, and no switch high level kept both saturated.
+     - Blocks dac_charge and the slope at ss_hot
+     - A unit of effective W/L 5 at 1,280 µm² of gate.
+     - The operating-point table of the DAC1 design note (``make
+       dac1-sizing`` at 2c69ec4), 22 to 133 mV of source margin at 0.6 V,
+       and output_slope_pct of 0.016 to 0.042 % on the extracted cell.
+     - Built, 22 mV of margin at ss_hot
+   * - D3
+     - Only unit 0 measured
+     - Units 1 to 6 carried 69 to 78 fF of unit-net wiring against 50 fF for
+       unit 0, so the documented charge was 26 to 38 % low.
+     - The documented figure understated the error
+     - A steering head at every segment, so that no unit net is long, and a
+       bench that measures every unit.
+     - The dac_charge bench prints charge_pct for all 8 units at 3 places.
+       Each switched node carries 5.4 fF of wiring at 2c69ec4, and the units
+       spread from -0.34 to -0.46 % at tt.
+     - Built
+   * - D4
+     - What the benches hid
+     - The benches fed the switches 0 to VDD from ideal sources, held the
+       outputs only 0.1 V apart at one place and ran at default tolerances
+       that left 0.25 fC of noise between equal periods.
+     - The measurement hid what decided the result
+     - The cell's own drivers take the logic inputs, the outputs sit at
+       three places from 0.6 to 0.8 V, and the deck runs at reltol 1e-5.
+     - The dac_charge bench. It prints the spread of periods with the same
+       two bits (history_pct), 0.21 to 1.62 % on the new cell, which is the
+       unit's memory and not noise (a unit with its steering pair alone
+       gives 0.005 to 0.022 % at the same tolerance in ``make
+       dac1-sizing``).
+     - Built, the history is open
+   * - D5
+     - Checks that could not fail
+     - The mismatch test passed an equal-weight model too, duplicate
+       sensitivity lines were kept silently and the charge deck printed
+       plausible zeros for a dead unit.
+     - Own checks that cannot fail where they should
+     - The estimate runs through spicelib and reads a raw file that must
+       hold every vector once, the test compares the bench with both
+       estimates, and the charge bench's post step fails a dead unit, a
+       missing node and an unparsed line.
+     - ``tests/test_mismatch.py`` and ``tests/test_dac_charge.py``. With 30
+       samples the bench cannot tell the weighted estimate from the
+       equal-weight one for the new unit (4.6 % apart against a 5 % standard
+       error), a listed miss.
+     - Built, one listed miss
+
 Open
 ----
 
 Findings 1 to 4, 7, 8, 10 to 12, 14 and 16, cases S1 to S5 and findings V1,
-V3 and V5 are covered in part by the dac_mismatch row on the built ctdsm_dac1
-and by the synthesis study and its tests. Everything else waits for a part:
+V3 and V5 are covered in part by the rows on the built ctdsm_dac1 and by the
+synthesis study and its tests. Findings R2, R4 and D1 to D5 are covered by the
+DAC1 repair, V2 as far as headroom goes. The dac_charge row of case S4 is not
+met (``ctdsm:spec:dac_charge*``): the next DAC1 must hold its array gate with a
+lower impedance and give its sources more drain voltage. Everything else waits
+for a part:
 
 - The loop bench (``ctdsm:spec:sndr*``) for findings 1 (the sndr_mismatch
   half), 2, 3, 5, 7, 11, 12, 13, 15 and 16, cases S2 and S4 and finding V5.

@@ -19,6 +19,7 @@ These targets stay outside CI:
 | `make estimates` | ngspice on the kit's models for the synthesis study, into `doc/synthesis/kit_estimates.json` |
 | `make stage1-options` | ngspice sweep of stage 1 currents, loads and tails for the SNDR budget, into `doc/synthesis/stage1_options.json` |
 | `make dac1-sizing` | ngspice comparison of DAC1 unit options (mismatch, headroom, charge per transition), into `doc/dac1/sizing.md` |
+| `make dac1-gate-probe` | the signed-off dac_charge decks again with the array gate held by a voltage source, into `doc/dac1/gate_probe.md` |
 | `make study` | the synthesis study (`scripts/synthesis_study.py`), into `doc/synthesis/` |
 | `make thesis-fixtures THESIS=FILE` | the thesis numbers of `tests/fixtures/thesis.json`, from the plain-text thesis |
 
@@ -44,7 +45,7 @@ The kit is `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 and 
 
 | cell | schematic | generator | benches | design note | sign-off |
 |---|---|---|---|---|---|
-| ctdsm_dac1 (input DAC) | `xschem/ctdsm_dac1.sch` | `gabbro.blocks.dac.ctdsm_dac` | `benches/dac.sp` (post `dac_sigma.py`), `benches/dac_charge.sp` (post `dac_charge.py`), sizing study `benches/dac1_sizing.py` | `doc/dac1.md` | `signoff/ctdsm.toml` |
+| ctdsm_dac1 (input DAC) | `xschem/ctdsm_dac1.sch` | `gabbro.blocks.dac.ctdsm_dac` | `benches/dac.sp` (post `dac_sigma.py`), `benches/dac_charge.sp` (post `dac_charge.py`), `benches/dac1_sizing.py`, `benches/dac1_gate_probe.py` | `doc/dac1.md` | `signoff/ctdsm.toml` |
 | prim_ptap_ring_small, prim_ptap_ring_wide, prim_ntap_ring_small, prim_ntap_ring_wide (guard rings) | `cells/prim_*_ring_*.spice` | `gabbro.layout.guard_ring.guard_ring` | none yet | none | `signoff/primitives.toml` |
 | prim_current_array_small, prim_current_array_mirror (current arrays) | `cells/prim_current_array_*.spice` | `gabbro.layout.current_array.current_array` | none yet (`primitives:spec:array_spread*`) | none | `signoff/primitives.toml` |
 | prim_mos_nmos, prim_mos_pmos (device straps) | `cells/prim_mos_*.spice` | `gabbro.layout.devices.mos` | none | none | `signoff/primitives.toml` |

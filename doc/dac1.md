@@ -1,62 +1,102 @@
 # ctdsm_dac1, the input DAC
 
-ctdsm_dac1 is the feedback DAC of stage 1. It holds eight NMOS unit current sources of 17.25 µA each (0.2 V full scale times a Gm1 near 0.69 mS, over eight units) and a diode-connected reference of the same size, which mirrors the current fed into `ibias`. Each unit is steered into `outp` while its `d` is high and into `outn` while its `db` is high.
+ctdsm_dac1 is the feedback DAC of stage 1. It holds eight NMOS unit current sources of 42.3 µA each, the unit that the chosen stage 1 of the synthesis note needs (option o24, 8 units balancing Gm1 times 0.2 V), and a diode-connected reference of the same size that mirrors the current fed into `ibias`. Unit k is steered into `outp` while `dk` is high and into `outn` while `dbk` is high.
 
-A unit is two segments in parallel, and a segment is four sg13_lv_nmos of W = 8 µm and L = 8 µm in series, because the kit's models hold to L = 10 µm. The unit therefore has 512 µm² of gate at an effective W/L of 0.5. At tt and 17.25 µA its gate sits at 0.62 V and its gm/Id is 4.55 /V. The steering pair is two sg13_lv_nmos of W = 4 µm and L = 0.5 µm that share their source.
+A unit is two segments, and a segment is two sg13_lv_nmos of W = 40 µm and L = 8 µm in series, because the kit's models hold to L = 10 µm. The unit has an effective W/L of 5 and 1,280 µm² of gate. Each segment has its own head right at its drain:
 
-The generator is `gabbro.blocks.dac.ctdsm_dac`, and its parameters for DAC1 are `DAC1` in the same module (unit current, device size, series count, segments per unit, grid, switch size). The schematic is `xschem/ctdsm_dac1.sch`.
+- a steering pair of 10 µm / 0.3 µm, whose common source is the segment's drain (the switched node),
+- an output cascode of 10 µm / 0.3 µm on each side, gate on `vc`, between the steering device and `outp` or `outn`,
+- a keep-alive sink of 1 µm / 8 µm on each side, gate on the array gate, that holds about 0.5 µA in the cascode of the side that is off.
+
+The steering gates are driven by two inverters a unit, supplied from `vh`: PMOS 6 µm / 0.13 µm and NMOS 0.6 µm / 0.13 µm, so that `gp` and `gn` swing from 0 to `vh`. The PMOS is the stronger device, so a gate rises fast and falls slowly and both steering devices conduct at the crossing, which keeps the switched node from dipping. `vh` (0.7 V), `vc` (0.85 V) and `ibias` will come from ctdsm_bias. Until it exists the benches feed `vh` and `vc` from voltage sources and `ibias` from a current source of 42.3 µA.
+
+The generator is `gabbro.blocks.dac.ctdsm_dac` with the parameters `DAC1` in the same module, drawn by `gabbro.layout.current_array` with its steering heads. The schematic is `xschem/ctdsm_dac1.sch` with `ctdsm_dac_unit.sch`, `ctdsm_dac_segment.sch` and `ctdsm_dac_dummy.sch`.
+
+## Sizing
+
+The unit must hold the source and everything above it saturated with an output at 0.6 V at ss_hot (1.08 V, 125 C), keep its charge per transition within the dac_charge row (at most 0.2 % of a unit's period charge with the outputs 0.1 V apart) and its current change from 0.6 to 0.8 V within the dac_output_slope row (0.3 %), and match to about 0.1 %. `make dac1-sizing` (`benches/dac1_sizing.py` at 2c69ec4, schematic level, into `doc/dac1/sizing.md`) compares the options on the kit's models. Its figures:
+
+- **Steering pair alone** (3 µm / 0.3 µm a segment, drivers from 0.9 V). The switched node moves 4 to 9 mV for each 0.1 V between the outputs (steps in `doc/dac1/sizing.json`), so the charge is C dV of that node. A unit of W/L 3 and 768 µm² holds 0.1 % (equal-weight estimate) and has a window of vh from 0.875 to 0.9 V at ss_hot, but gives 0.37 % at tt and 0.70 % at ss_hot at 0.6/0.7 V. W/L 2 has no vh window at ss_hot. More area at the same W/L raises the charge (0.92 % at ss_hot for 1,200 µm²), because the node grows with W.
+- **Cascode under the pair.** With 8 µm / 0.3 µm between the source and the pair, the charge at ss_hot is 0.8 to 1.2 % and 1.7 to 4.4 % of the unit current is lost, because the stack no longer fits under 0.6 V.
+- **Output cascodes.** A cascode between each steering device and its output divides the switched node's step by the cascode's gain. Without keep-alive sinks the side that is off drifts and the charge is -0.47 % at tt. With them, W/L 5 at 1,280 µm² gives 0.05 to 0.06 % at tt, 0.13 to 0.14 % at ss_hot and 0.04 % at ff_cold over the three places, with an equal-weight sigma estimate of 0.096 %. W/L 4 reaches 0.21 % at ss_hot, and W/L 6 costs 20 % more gate area.
+
+We took the output cascodes with W/L 5. A unit at 0.07 % (the synthesis study's SNDR budget) would need about twice this gate area, about 90,000 µm² of DAC1 at the present overhead, which the 120,000 µm² area row for the whole modulator cannot carry, so the unit stays at the plan's 0.1 %. A smaller stage 1 swing at a higher common mode was not taken. It would move the plan's signal levels and the PMOS loads' headroom, and the dac_charge row still measures down to 0.6 V.
+
+Operating point of one segment with its output at 0.6 V, from the same run. The source counts as saturated where (1/I) dI/dVds falls to 0.3 /V.
+
+| corner | source drain | source saturation | source margin | steering Vds | cascode Vds | slope 0.6 to 0.8 V |
+|---|---|---|---|---|---|---|
+| tt | 0.324 V | 0.240 V | 84 mV | 0.135 V | 0.141 V | 0.021 % |
+| ss_hot | 0.332 V | 0.310 V | 22 mV | 0.133 V | 0.135 V | 0.042 % |
+| ff_cold | 0.333 V | 0.200 V | 133 mV | 0.135 V | 0.132 V | 0.016 % |
+
+Over ±50 mV of vh and vc (grid in the sizing table) the charge at 0.6/0.7 V at ss_hot runs from 0.13 % at the chosen point to 0.35 % at vh 0.75 V and vc 0.8 V.
 
 ## Layout
 
-The segments sit on a grid of six rows and three columns, drawn by `current_array`. The reference takes the two cells nearest the centre and each unit takes a pair of cells that are point-symmetric about the centre, so every unit's centroid is the centre of the grid. A dummy row lies above and below the grid, and a dummy device at each end of every row. Every dummy has all its terminals on `vss`. A ptap strip runs under each row and is strapped to the ptap ring at both ends.
-
-The channel router wires each row. The drains leave on Metal3 to the right, where each unit has one Metal2 spine, and the gates leave to the left, onto the `ibias` spine. The steering pairs sit in a row above the array, with their own channel for the unit nets below them and a channel for `outp` and `outn` above them.
+The segments sit on a grid of six rows and three columns, drawn by `current_array`. The reference takes the two cells nearest the centre and each unit a pair of cells that are point-symmetric about the centre. A dummy row lies above and below the grid and a dummy device at each end of every row, all tied to `vss`. Each segment's head stands 0.85 µm above its drain as one diffusion strip with four gates (outp, vc, mp, gp, u, gn, mn, vc, outn), and the switched node `u` is a Metal1 strap of about 1 µm to the middle column. The keep-alive sinks stand on their side next to the strip. The channel above each row carries `outp`, `outn`, `vc`, the unit's gate nets and the array gate, which leave on spines left and right of the array. The 16 inverters sit in a row under the array, the PMOS in an ntap ring on `vh`, and the whole cell in its ptap ring. Each switched node carries a label with its schematic name (`xuk_u0`, `xuk_u1`), because the two segments of a unit are alike and LVS cannot name them otherwise.
 
 | quantity | value |
 |---|---|
-| bounding box | 134.67 µm × 107.39 µm, 14,462 µm² |
-| array without spines, pairs and ring | 11,455 µm² |
-| extracted wiring capacitance | 982 fF |
+| bounding box | 45,825 µm² (about 99 µm × 463 µm) |
+| extracted wiring capacitance (ctdsm_dac1.wiring_fF) | 2,479 fF |
+| switched node `u`, wiring | 5.4 fF, of which 1.7 fF to the array gate and none to another segment's node |
+
+The area is 3.8 times the plan's 12,000 µm² line for DAC1. The two dummy rows take about a quarter of it, and a thinner dummy row is the first saving to look at.
 
 ## Ports
 
 | port | direction | function |
 |---|---|---|
-| ibias | input | 17.25 µA into the diode reference, from the bias cell |
-| outp, outn | output | sum of the units steered to each side, held near 0.7 V by stage 1 |
+| ibias | input | 42.3 µA into the diode reference, from the bias cell |
+| outp, outn | output | sum of the units steered to each side, plus about 9 µA of keep-alive current on each, held near 0.7 V by stage 1 |
 | d0 … d7 | input | 0 and VDD, unit k into outp while dk is high |
 | db0 … db7 | input | complement of dk |
+| vh | input | high level of the switch drivers, 0.7 V, also the drivers' n-well |
+| vc | input | gate of the output cascodes, 0.85 V |
 | vss | supply | ground, sources and substrate |
 
 ## Results
 
-Figures of `signoff run signoff/ctdsm.toml` and `signoff sim signoff/ctdsm.toml BENCH --corner C` at commit e747b5a, on the Magic extraction. The dac bench holds both outputs at 0.7 V and measures each unit alone into `outp`, then all units together with both outputs at 0.6 V and at 0.8 V. The rows without mismatch come from `--samples 0`, and ss_fastrc repeats ss_hot for the DAC, whose devices see no passive skew.
+Figures of `signoff run signoff/ctdsm.toml` at 2c69ec4, on the Magic extraction with parasitic capacitance. DRC, LVS and extraction pass. The dac bench holds both outputs at 0.7 V and measures each unit alone into `outp`, then all units together into `outp` at 0.6 V and 0.8 V. The dac_charge bench plays 0 0 1 1 0 0 1 0 1 1 0 0 on each unit in turn, with the outputs 0.1 V apart at three places and reltol 1e-5, and integrates the differential output current over each period. ss_fastrc repeats ss_hot for the DAC, whose devices see no passive skew.
 
-| figure | tt | ss_hot | ff_cold | ss_fastrc |
+| figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| unit_sigma_pct, mean of 30 samples (dac_mismatch, at most 0.5 %) | 0.093 % | 0.071 % | 0.116 % | 0.071 % |
-| unit_sigma_pct, largest of 30 samples | 0.142 % | 0.102 % | 0.180 % | 0.102 % |
-| unit current, range of the 30 sample means | 17.22 to 17.29 µA | 17.10 to 17.15 µA | 17.30 to 17.39 µA | 17.10 to 17.15 µA |
-| ibias pin voltage | 0.622 V | 0.736 V | 0.543 V | 0.736 V |
-| all eight units into outp, outputs at 0.6 V (no mismatch) | 137.52 µA | 136.20 µA | 138.09 µA | 136.20 µA |
-| the same, outputs at 0.8 V | 138.36 µA | 137.11 µA | 139.26 µA | 137.11 µA |
-| rise of the full-scale current from 0.6 V to 0.8 V | 0.61 % | 0.66 % | 0.85 % | 0.66 % |
-| charge error per transition, outputs 0.1 V apart | 5.69 fC (10.5 %) | 3.33 fC (6.2 %) | 7.23 fC (13.3 %) | 3.33 fC (6.2 %) |
-| step of the unit's common node at a transition | 72 mV | 34 mV | 93 mV | 34 mV |
+| unit_sigma_pct, mean of 30 samples | 0.101 % | | | dac_mismatch, at most 0.5 %, met |
+| unit current, no mismatch | 42.08 µA | 41.97 µA | 42.30 µA | |
+| ibias pin voltage | 0.356 V | 0.384 V | 0.329 V | |
+| switched nodes with every unit on outp at 0.6 V | 0.324 V | 0.332 V | 0.333 V | |
+| output_slope_pct, full scale from 0.6 to 0.8 V | 0.021 % | 0.042 % | 0.016 % | dac_output_slope, within ±0.3 %, met |
+| full-scale sensitivity to vh | 11.4 %/V | 14.4 %/V | 12.9 %/V | |
+| full-scale sensitivity to vc | 1.3 %/V | 2.1 %/V | 1.3 %/V | |
+| charge_pct, every unit and place | -0.34 to -0.46 % | -0.62 to -0.89 % | -0.21 to -0.30 % | dac_charge, within ±0.2 %, not met |
+| history_pct, spread of periods with the same two bits | 0.40 to 0.80 % | 0.89 to 1.62 % | 0.21 to 0.40 % | |
 
-Sign-off judges the dac_mismatch row at tt, where it passes. The other corners come from `signoff sim` and are not a sign-off. The planted fault dac_unit_doubled_mismatch draws unit 3 with four segments in the schematic and the generator, and the same run catches it at 31.35 %.
+The 30 samples of unit_sigma_pct lie from 0.038 % to 0.140 %. The planted fault dac_unit_doubled_mismatch (unit 3 with four segments in the schematic and the generator) fails the same run's dac_mismatch row at 31.4 %.
 
-### Hand estimate of the mismatch
+`vh` moves the full scale by about 0.14 % for 10 mV at ss_hot, so it must be a quiet reference: 1 mV of noise on it is 0.014 % of full scale, a seventh of the unit sigma. `vc` matters seven times less.
 
-`benches/dac_estimate.py` reads the kit's Pelgrom parameters from `sg13g2_moslv_mismatch.lib` (3.9 mV·µm for the threshold, 0.5 %·µm for the mobility, 4 nm and 2 nm for width and length) and simulates the sensitivity of a unit's current to a gate offset on each of its eight devices. The device at the drain end of each segment counts for 1.06 /V and the one at the source end for 0.32 /V, which sum to the unit's gm/Id of 4.55 /V. The weighted sum gives 0.094 % for a unit, and 0.091 % for the mean sample sigma of eight units (times c4(8) = 0.965). The dac bench's 0.093 % lies within 2 % of it. An equal weighting of the eight devices would have given 0.079 %, so the series devices near the drain matter more than their share of the area. `tests/test_mismatch.py` repeats this comparison against every sign-off report and fails outside 0.8 to 1.25.
+### Hand checks
+
+- The output slope agrees with the output conductance at 0.7 V from an AC run of the same deck, times 0.2 V over the full scale (0.020, 0.040 and 0.016 %, against 0.021, 0.042 and 0.016 %). `tests/test_dac_hand_checks.py` holds the two within a factor of 2 at every corner.
+- Unit 0's charge per transition does not follow C dV of its switched nodes. Their capacitance at 100 MHz (56 to 98 fF) times their step between the outputs (0.3 to 1.2 mV) gives 0.04 to 0.23 fC, while the charge is -0.3 to -0.9 fC with the opposite sign. The test holds the factor of 2, and its four cases are listed misses in `tests/known_misses.md`. The output cascodes have taken away the C dV that this check was written for, and what is left is the memory below.
 
 ### Charge per transition
 
-The dac_charge bench toggles unit 0 through every pair of old and new bits, with `outp` at 0.75 V and `outn` at 0.65 V, and integrates the differential output current over each clock period. A pure delay cancels in (q01 + q10 - q00 - q11)/2, so that figure is the charge that each transition adds or loses. It is large, because the steering pair works in triode at these output voltages and the unit's common node follows whichever output is connected. The node steps by 72 mV at tt, and the charge over the step puts 80 to 100 fF on the node at the four corners. On that node sit the drain ends of the two segments, the steering pair's sources and the unit net's routing from the array to the pair. A cascode device at the steering pair would hide the segments and the routing behind it and is the first candidate fix, which we have not drawn or simulated.
+The dac_charge row is not met. The charge is negative at every corner and hardly depends on where the outputs sit (at tt -0.47 fC for unit 0 at each of the three places), so it is no longer the C dV that the first DAC1 showed. It comes with a large spread between periods that have the same old and new bit (history_pct): a unit that has been off for several periods delivers less in its first periods on. The unit-level sizing study shows 0.03 to 0.12 % of this spread with the same devices, so most of it comes with the whole cell. Two parts are known:
+
+- The unit remembers earlier bits through the internal node of its series source, whose time constant is longer than a period. The spread grows as vh falls and the source's drain comes down (sizing study, and the drivers above were chosen to keep the dip at the crossing small).
+- Each transition kicks the array gate, which all 18 segments and the 32 keep-alive sinks share and which the diode reference holds with the gm of two segments. `make dac1-gate-probe` (`benches/dac1_gate_probe.py`, table in `doc/dac1/gate_probe.md`) runs the signed-off decks again with `ibias` held by a voltage source at its own voltage.
+
+The loop model does not carry memory beyond the last bit (`ctmodel.Transition` takes one charge per old and new bit). At the design's stage 1 swing the synthesis study costs 0.5 % of unsigned charge 1.2 dB of SQNR on the nominal loop. The next DAC1 must hold the array gate with a lower impedance (a larger reference or a buffer in ctdsm_bias) and give the source more drain voltage.
+
+## Mismatch estimate
+
+`benches/dac_estimate.py` reads the kit's Pelgrom parameters from `sg13g2_moslv_mismatch.lib` and simulates, through spicelib, the sensitivity of a unit's current to a 1 mV gate offset on each of its four devices, with the unit's drain at 0.32 V as in the dac bench at tt. The drain-end device of each segment counts for 2.86 /V and the source-end one for 1.51 /V (gm/Id 8.75 /V). The weighted sum gives 0.102 % for a unit and 0.098 % for the mean sample sigma of eight (times c4(8)), and an equal weighting gives 0.094 %. The bench's 0.101 % lies 3 % from the weighted estimate and 8 % from the equal-weight one. With 30 samples the bench's own standard error is 5 %, so it cannot tell the two apart (a listed miss in `tests/known_misses.md`).
 
 ## Open
 
-- The charge per transition is measured on unit 0 only. The unit nets run to their spines and steering pairs over different lengths, so the other units can differ, and the measurement is not used yet. The loop bench must measure every unit and feed the charges to ctmodel per unit, per pair of bits and per output voltage (second review, case S4), and that decides whether DAC1 needs a cascode at the steering pair.
-- A unit gives 0.6 to 0.85 % more current into an output at 0.8 V than at 0.6 V. With the outputs apart, a unit's current then depends on the side it is steered to, which is a signal-dependent error like the charge per transition. The loop bench must carry it too.
-- The quantizer-to-DAC delay (eld_delay row) needs the quantizer and its drivers, which are not built.
-- `ibias` will come from ctdsm_bias, which is not built. The benches feed it from an ideal current source.
+- The dac_charge row stands on the pending list with its figures above.
+- The loop bench must measure every unit's charge per old and new bit and its history, and feed them to ctmodel (second review, case S4).
+- The quantizer-to-DAC delay (eld_delay row) needs the quantizer and its drivers.
+- `ibias`, `vh` and `vc` will come from ctdsm_bias. The benches feed them from ideal sources.

@@ -221,7 +221,7 @@ We take stage 1 option o24 with the better-matched DAC units. It reaches 63.0 dB
 | DAC1 unit sigma | 0.1 % | 0.07 % (2.04 times the gate area) |
 | DAC2 and DAC3 unit sigma | 0.5 % | 0.25 % (4 times the gate area) |
 
-The stage 1 swing stays at 0.1 V differential peak. Halving it with twice C1 would give the DAC more headroom and the loads 25 mV more margin at about 19 pF of C1, and the DAC1 redesign must weigh that against the bank's area.
+The stage 1 swing stays at 0.1 V differential peak. Halving it with twice C1 would give the DAC more headroom and the loads 25 mV more margin at about 19 pF of C1. The DAC1 redesign kept the swing and found its headroom in a unit of lower saturation voltage (DAC1 design note).
 
 ## Rc opens
 
@@ -269,7 +269,7 @@ Peaks at -3 dBFS after start-up, with each unit scaled by the corner's rppd:
 - The chosen design (stage 1 option o24, DAC units at 0.07 % and 0.25 %) reaches exactly 63.0 dB at ss_hot in the worst of 30 samples, with no margin. Its supply estimate is about 5.9 mA at ss_fastrc against the 6 mA row, with the other blocks still at the plan's budget lines, and the DAC units cost about 2 and 4 times their gate area. Its HD3 comes from the gm1 bench with ideal tails. The DAC1 redesign and the stage 1 cell must confirm all of these.
 - A working loop reads tone_gain of about 0.97, not 1, because of the stage leaks. The own row on looprun (0.9 to 1.1) keeps about 7 points of margin below.
 - The stage 3 node peaks at 0.20 to 0.29 V differential, taken at the samples and on both sides of each DAC edge. That is over the plan's 0.2 V. The quantizer's own full scale takes ±0.2 V and the direct path steps on top of it, so the stage 3 output must stay linear over about ±0.15 V a side at ss_hot, or the quantizer step must shrink. The stage 3 design must settle this.
-- The full scale ties DAC1's unit to Gm1 (8 units balance Gm1 times 0.2 V). The built ctdsm_dac1 has 17.25 µA units, sized for the plan's 0.69 mS, which counts Gm1 as half of (i_p - i_n) over the input. The present stage 1 needs 31.8 µA units and the chosen one 42.3 µA.
+- The full scale ties DAC1's unit to Gm1 (8 units balance Gm1 times 0.2 V). The present stage 1 needs 31.8 µA units and the chosen one 42.3 µA. ctdsm_dac1 is now built with 42.3 µA units at 0.1 % unit sigma, not 0.07 %, because twice its gate area does not fit the area row (DAC1 design note). Its DAC1 mismatch share is then the present design's 66.0 dB, not 69.1 dB, and the o24 column's shares of the SNDR budget, summed again with 66.0 dB for DAC1, give 62.0 dB instead of 63.0 dB (a hand sum of the table, not a run of the study), under the 63 dB target and over the 60 dB row.
 - The thermal SNR misses the 68 dB stretch row with the present stage 1 (64.6 dB at ss_hot) and with the chosen one (67.0 dB with DAC1). Options o23 and o37 reach 68.0 dB, at HD3 or current that the budget above weighs.
 - The DAC currents (8 × 42.3, 8 × 10.3 and 8 × 39.6 µA with the chosen stage 1, 0.74 mA in all) are more than twice the plan's 0.3 mA line. DAC3 is set by Ceq, which the Rc self-capacitance bound fixes.
 - td at each corner is assumed, and the comparators' measured resolution is not in these runs, because the quantizer is not built.
