@@ -21,7 +21,7 @@ def statuses(report):
     try:
         with open(report) as handle:
             checks = json.load(handle)["checks"]
-        return {name: checks[name] for name in CHECKS}
+        return {name: checks[name]["status"] for name in CHECKS}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise RuntimeError(f"{report} gives no result for {CHECKS}: {error!r}") from None
 
