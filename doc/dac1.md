@@ -86,7 +86,7 @@ The 30 samples of unit_sigma_pct lie from 0.038 % to 0.140 %. The planted fault 
 The dac_charge row is not met. The charge is negative at every corner and hardly depends on where the outputs sit (at tt -0.47 fC for unit 0 at each of the three places), so it is no longer the C dV that the first DAC1 showed. It comes with a large spread between periods that have the same old and new bit (history_pct): a unit that has been off for several periods delivers less in its first periods on. The unit-level sizing study shows 0.03 to 0.12 % of this spread with the same devices, so most of it comes with the whole cell. Two parts are known:
 
 - The unit remembers earlier bits through the internal node of its series source, whose time constant is longer than a period. The spread grows as vh falls and the source's drain comes down (sizing study, and the drivers above were chosen to keep the dip at the crossing small).
-- Each transition kicks the array gate, which all 18 segments and the 32 keep-alive sinks share and which the diode reference holds with the gm of two segments. `make dac1-gate-probe` (`benches/dac1_gate_probe.py`, table in `doc/dac1/gate_probe.md`) runs the signed-off decks again with `ibias` held by a voltage source at its own voltage.
+- Each transition kicks the array gate, which all 18 segments and the 32 keep-alive sinks share and which the diode reference holds with the gm of two segments. Each switched node couples 1.7 fF of wiring to it, besides the devices' own overlap. `make dac1-gate-probe` at 2d41430 (`benches/dac1_gate_probe.py`, table in `doc/dac1/gate_probe.md`) runs the signed-off decks again with `ibias` held by a voltage source at its own voltage. The charge then falls to -0.15 to -0.20 % at tt, -0.15 to -0.30 % at ss_hot and -0.12 to -0.16 % at ff_cold, and the history to 0.16 to 0.98 %. The gate takes half or more of the error, and the rest is the unit's own memory.
 
 The loop model does not carry memory beyond the last bit (`ctmodel.Transition` takes one charge per old and new bit). At the design's stage 1 swing the synthesis study costs 0.5 % of unsigned charge 1.2 dB of SQNR on the nominal loop. The next DAC1 must hold the array gate with a lower impedance (a larger reference or a buffer in ctdsm_bias) and give the source more drain voltage.
 
