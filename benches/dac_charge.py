@@ -6,17 +6,14 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from gabbro.characterise.dac_charge import evaluate, read_log  # noqa: E402
+from gabbro.characterise.post import run_log  # noqa: E402
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("dac_charge: SIGNOFF_DIR is not set")
-    path = os.path.join(folder, "run.log")
+    path, text = run_log("dac_charge")
     try:
-        with open(path) as log:
-            rows, checks = evaluate(read_log(log.read()))
-    except (OSError, ValueError) as error:
+        rows, checks = evaluate(read_log(text))
+    except ValueError as error:
         sys.exit(f"dac_charge: {path}: {error}")
     for row in rows:
         print(f"unit {row['unit']} outputs {row['place']:.2f}/{row['place'] + 0.1:.2f} V: "

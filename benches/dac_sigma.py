@@ -6,17 +6,14 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from gabbro.characterise.dac import read_unit_currents, unit_sigma_pct  # noqa: E402
+from gabbro.characterise.post import run_log  # noqa: E402
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("dac_sigma: SIGNOFF_DIR is not set")
-    path = os.path.join(folder, "run.log")
+    path, text = run_log("dac_sigma")
     try:
-        with open(path) as log:
-            currents = read_unit_currents(log.read())
-    except (OSError, ValueError) as error:
+        currents = read_unit_currents(text)
+    except ValueError as error:
         sys.exit(f"dac_sigma: {path}: {error}")
     mean = sum(currents) / len(currents)
     print(f"unit_mean_ua = {mean * 1e6:.6g}")

@@ -585,9 +585,9 @@ belong to the router and primitive issues.
 Findings of the review of the first DAC1
 ----------------------------------------
 
-The first ctdsm_dac1 was reviewed by re-running its benches and by ngspice runs
-on its schematic and extracted netlists at tt, ss_hot and ff_cold. The DAC1
-repair covers all five findings.
+The plan's review of the first ctdsm_dac1 worked from its benches and from
+ngspice runs on its schematic and extracted netlists at tt, ss_hot and ff_cold.
+Its figures are its own. The DAC1 repair covers all five findings.
 
 .. list-table::
    :header-rows: 1
