@@ -578,8 +578,9 @@ belong to the router and primitive issues.
      - The test target makes the ctdsm report when it is missing (an
        order-only prerequisite that runs ``signoff run
        signoff/ctdsm.toml``), and the hand checks read the same run's logs.
-     - ``make test`` as the first command on a fresh clone (closing note of
-       the DAC1 repair).
+     - ``make test`` as the first command on a fresh clone at 7136e1f made
+       the views, ran ``signoff run signoff/ctdsm.toml`` (SIGNOFF OPEN) and
+       passed 926 tests with 10 listed misses.
      - Built
 
 Findings of the review of the first DAC1
