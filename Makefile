@@ -72,16 +72,21 @@ pending:
 
 # TESTS
 # The models are small matrices, so BLAS threads only cost time.
-# tests/test_mismatch.py reads the ctdsm sign-off report. A missing report is made first,
+# tests/test_mismatch.py and the hand checks read the sign-off reports. A missing report is made first,
 # and an existing one is never remade here, because a whole run takes minutes and make has run it.
 CTDSM_REPORT := build/signoff/ctdsm/report.json
+PRIMITIVES_REPORT := build/signoff/primitives/report.json
 
-test: install | $(CTDSM_REPORT)
+test: install | $(CTDSM_REPORT) $(PRIMITIVES_REPORT)
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
 $(CTDSM_REPORT): | install
 	$(MAKE) --no-print-directory views
 	signoff run signoff/ctdsm.toml
+
+$(PRIMITIVES_REPORT): | install
+	$(MAKE) --no-print-directory views
+	signoff run signoff/primitives.toml
 
 # MONTE CARLO, OUTSIDE CI
 mc: install views

@@ -1,4 +1,5 @@
 import os
+import sys
 import re
 
 import pytest
@@ -34,3 +35,19 @@ def pytest_collection_modifyitems(config, items):
             and not any(arg.count("::") for arg in config.args)]
     if lost:
         raise pytest.UsageError("known_misses.md lists tests that do not exist: " + ", ".join(sorted(lost)))
+
+
+# The router's random channels are figures as well as cases, so make test prints them.
+def pytest_terminal_summary(terminalreporter):
+    router_tests = sys.modules.get("test_router")
+    figures = getattr(router_tests, "RANDOM_FIGURES", None)
+    if not figures:
+        return
+    ratios = {index: tracks / density for index, (tracks, density, _) in figures.items()}
+    grown = sum(1 for _, _, added in figures.values() if added)
+    over = [f"{index} ({figures[index][0]} tracks for {figures[index][1]})"
+            for index, ratio in sorted(ratios.items()) if ratio > router_tests.RATIO_LIMIT]
+    terminalreporter.write_line(
+        f"router: {len(figures)} of {router_tests.RANDOM_COUNT} random channels routed "
+        f"({grown} with an added column), tracks over density mean {sum(ratios.values()) / len(ratios):.3f}, "
+        f"largest {max(ratios.values()):.3f}, over {router_tests.RATIO_LIMIT}: {', '.join(over) or 'none'}")

@@ -11,7 +11,6 @@ import klayout.db as db
 
 from gabbro.blocks import dac
 from gabbro.layout import current_array, devices, guard_ring, tech
-from gabbro.layout.tech import box
 
 GENERATOR = "tests/draw_hashes.py, run as klayout -zz -r tests/draw_hashes.py -rd out=tests/cases/geometry_hashes.json"
 
@@ -21,7 +20,7 @@ MOS_SIZES = {"parallel": (4.0, 0.5, 2),    # w, l, fingers
              "pair": (4.0, 0.3, 2),
              "tied": (2.0, 0.5, 2),
              "split": (4.0, 0.3, 4)}
-RING_INNER = box(0, 0, 5000, 3000)
+RING_INNER = db.DBox(0, 0, 5.0, 3.0)    # um
 ARRAY_OUTPUTS = {"vb": 2, "o1": 2, "o2": 4}
 ARRAY_SWITCHES = {"o1": ("p1", "n1"), "o2": ("p2", "n2")}
 

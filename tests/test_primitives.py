@@ -20,7 +20,7 @@ HASH_SCRIPT = "tests/draw_hashes.py"
 RECORDED = ROOT / "tests" / "cases" / "geometry_hashes.json"
 FAULTS = ROOT / "tests" / "faults"
 HASH_TIMEOUT = 300     # seconds
-RING_INNER = box(0, 0, 5000, 3000)
+RING_INNER = db.DBox(0, 0, 5.0, 3.0)     # um
 
 
 def new_layout():
@@ -137,9 +137,10 @@ BAD = {
     "cmim_l_over": (lambda layout: devices.cmim(layout, 6.0, 75.005), r"\bl\b"),
     "ring_kind": (ring(kind="ntub"), r"\bkind\b"),
     "ring_width": (ring(width=0.355), r"\bwidth\b"),
-    "ring_inner_off_grid": (ring(inner=box(0, 0, 5002, 3000)), r"\binner\b"),
-    "ring_inner_empty": (ring(inner=db.Box()), r"\binner\b"),
-    "ring_inner_flat": (ring(inner=box(0, 0, 5000, 0)), r"\binner\b"),
+    "ring_inner_off_grid": (ring(inner=db.DBox(0, 0, 5.002, 3.0)), r"\binner\b"),
+    "ring_inner_empty": (ring(inner=db.DBox()), r"\binner\b"),
+    "ring_inner_flat": (ring(inner=db.DBox(0, 0, 5.0, 0)), r"\binner\b"),
+    "ring_inner_database_units": (ring(inner=box(0, 0, 5000, 3000)), r"\binner must be a non-empty db.DBox in um\b"),
     "ring_well_fill_ptap": (ring(well_fill=True), r"\bwell_fill\b"),
     "array_odd_segments": (array(outputs={"vb": 3, "o1": 1, "o2": 4}), r"\bsegments of vb\b"),
     "array_short_of_grid": (array(outputs={"vb": 2, "o1": 2}), r"\bsegments \(4\) must fill the grid\b"),
@@ -149,7 +150,6 @@ BAD = {
     "array_dummy_rows_0": (array(dummy_rows=0), r"\bdummy_rows\b"),
     "array_dummy_columns_0": (array(dummy_columns=0), r"\bdummy_columns\b"),
     "array_dummy_gate": (array(gate="dummy"), r"\bgate\b"),
-    "array_kind": (array(kind="pmos"), r"\bkind\b"),
     "array_pitch_off_grid": (array(pitch=0.502), r"\bpitch\b"),
     "array_switch_w_under": (steered(switch_w=0.145), r"\bswitch_w must be at least 0.15 um\b"),
     "array_switch_w_off_10nm": (steered(switch_w=0.155), r"\bswitch_w under 0.3 um\b"),
@@ -200,12 +200,33 @@ def test_bad_parameter_is_refused(call, pattern):
     assert [c for c in layout.each_cell()] == []
 
 
-def test_ring_name_in_use_is_refused():
+def test_array_takes_no_kind():
     layout = new_layout()
-    layout.create_cell("taken")
-    with pytest.raises(ValueError, match=r"\bname\b"):
-        guard_ring.guard_ring(layout, "ptap", RING_INNER, 0.5, name="taken")
-    assert cell_names(layout) == ["taken"]
+    with pytest.raises(TypeError, match=r"\bkind\b"):
+        array(kind="nmos")(layout)
+    assert cell_names(layout) == []
+
+
+# A name that the layout holds is refused before any cell is made, so these
+# run without the kit.
+TAKEN = {
+    "ring": ("taken", lambda layout: guard_ring.guard_ring(layout, "ptap", RING_INNER, 0.5, name="taken")),
+    "mos": ("taken", mos(name="taken")),
+    "rppd": ("taken", lambda layout: devices.rppd(layout, 1.0, 5.0, name="taken")),
+    "cmim": ("taken", lambda layout: devices.cmim(layout, 6.0, 5.0, name="taken")),
+    "array": ("current_array", array()),
+    "array_part": ("taken_keep_alive", array(name="taken")),
+    "dac_part": ("ctdsm_dac1_well", ctdsm_dac()),
+}
+
+
+@pytest.mark.parametrize("taken, call", list(TAKEN.values()), ids=list(TAKEN))
+def test_name_in_use_is_refused(taken, call):
+    layout = new_layout()
+    layout.create_cell(taken)
+    with pytest.raises(ValueError, match=rf"\bname '{taken}' is already a cell of the layout"):
+        call(layout)
+    assert cell_names(layout) == [taken]
 
 
 # JUST INSIDE THE LIMITS
@@ -260,7 +281,57 @@ def test_ring_least_width_draws():
     layout = new_layout()
     drawn = guard_ring.guard_ring(layout, "ntap", RING_INNER, 0.36, name="least")
     assert cell_names(layout) == ["least"]
-    assert drawn.outer == RING_INNER.enlarged(360, 360)
+    assert drawn.inner == box(0, 0, 5000, 3000)
+    assert drawn.outer == box(-360, -360, 5360, 3360)
+
+
+# TAPS AND SPINES
+
+def test_tap_strip_takes_um():
+    layout = new_layout()
+    cell = layout.create_cell("top")
+    strip = guard_ring.tap_strip(cell, "ptap", db.DBox(0, 0, 5.0, 0.5))
+    assert strip == box(0, 0, 5000, 500)
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*tech.METAL1)))
+    assert metal.bbox() == strip
+
+
+@pytest.mark.parametrize("strip, end_margin, pattern", [
+    (db.DBox(0, 0, 5.002, 0.5), 0.0, r"\bstrip\b"),
+    (db.DBox(0, 0, 5.0, 0.5), 0.112, r"\bend_margin\b"),
+])
+def test_tap_strip_refuses_off_grid(strip, end_margin, pattern):
+    layout = new_layout()
+    cell = layout.create_cell("top")
+    with pytest.raises(ValueError, match=pattern):
+        guard_ring.tap_strip(cell, "ptap", strip, end_margin)
+    assert cell.is_empty()
+
+
+TRUNKS = [box(0, 0, 1000, 200), box(0, 1000, 1000, 1200)]
+
+
+def test_join_trunks_takes_um():
+    layout = new_layout()
+    cell = layout.create_cell("top")
+    reach = tech.VIA_SIZE // 2 + tech.VIA_ENDCAP
+    spine = current_array.join_trunks(cell, TRUNKS, 2.0, extra_y=[2.5])
+    assert spine == box(2000 - tech.MN_WIDTH // 2, 100 - reach, 2000 + tech.MN_WIDTH // 2, 2500 + reach)
+    spine = current_array.join_trunks(cell, TRUNKS, -1.5)
+    assert spine == box(-1500 - tech.MN_WIDTH // 2, 100 - reach, -1500 + tech.MN_WIDTH // 2, 1100 + reach)
+
+
+@pytest.mark.parametrize("trunks, x, extra_y, pattern", [
+    (TRUNKS, 2.002, (), r"\bx = 2.002 um is off the 5 nm grid\b"),
+    (TRUNKS, 2.0, (2.502,), r"\bextra_y = 2.502 um is off the 5 nm grid\b"),
+    (TRUNKS, 0.5, (), r"\bspine x = 0.5 um lies inside trunk\b"),
+    ([], 2.0, (), r"\btrunks\b"),
+])
+def test_join_trunks_refuses(trunks, x, extra_y, pattern):
+    layout = new_layout()
+    cell = layout.create_cell("top")
+    with pytest.raises(ValueError, match=pattern):
+        current_array.join_trunks(cell, trunks, x, extra_y)
 
 
 # COMMON-CENTROID ASSIGNMENT
@@ -384,6 +455,32 @@ def test_contact_row_fits(size, space):
                 assert centre % tech.GRID == 0, where
             for left, right in zip(centres, centres[1:]):
                 assert right - left - size >= space, where
+
+
+def test_um_box_and_microns():
+    assert tech.um_box(db.DBox(-0.005, 0.13, 17.325, 75.0)) == box(-5, 130, 17325, 75000)
+    with pytest.raises(ValueError, match=r"\binner = 0.502 um\b"):
+        tech.um_box(db.DBox(0, 0, 0.502, 1.0), "inner")
+    for units in (-1005, 0, 5, 130, 17325, 1234565):
+        assert tech.um(tech.microns(units)) == units
+
+
+def test_check_new_names():
+    layout = new_layout()
+    layout.create_cell("taken")
+    tech.check_new_names(layout)
+    tech.check_new_names(layout, "free", "other")
+    with pytest.raises(ValueError, match=r"\bname 'taken' is already a cell of the layout"):
+        tech.check_new_names(layout, "free", "taken")
+    assert cell_names(layout) == ["taken"]
+
+
+def test_kit_cell_without_the_library():
+    assert db.Library.library_by_name("SG13_dev") is None, "plain Python has the SG13_dev library registered"
+    layout = new_layout()
+    with pytest.raises(RuntimeError, match=r"\bSG13_dev library is not registered\b"):
+        tech.kit_cell(layout, "nmos", {"w": "1u", "l": "0.13u", "ng": 1})
+    assert cell_names(layout) == []
 
 
 def test_contact_row_empty_span():

@@ -1,24 +1,39 @@
-"""Every cell that make builds, by name, and a writer for klayout -zz -r."""
-
 import klayout.db as db
 
 from gabbro.blocks import dac
 from gabbro.layout import current_array, devices, guard_ring, tech
 from gabbro.layout.tech import box
 
+# PLACEMENT
+ARRAY_RING_GAP = 1000     # array and spines to the guard ring
+DEVICE_RING_GAP = 1500    # devices to the guard ring
+PORT_RISE = 1000          # array top to the spine ports
+PORT_LENGTH = 400         # pin shape at the top of a spine
+SPINE_GAP = 1500          # array edge to the first spine
+SPINE_PITCH = 500
+DEVICE_GAP = 2000         # between the straps of the device primitive
+CAPACITOR_X = 4000        # cmim to the right of the rppd
 
-def ctdsm_dac1(layout):
+
+def ctdsm_dac1(layout: db.Layout) -> tech.Drawn:
     return dac.ctdsm_dac(layout, "ctdsm_dac1", **dac.DAC1)
 
 
 # PRIMITIVE TEST CELLS
+
+def _ring_inner(cell, gap):
+    """The cell's bounding box grown by gap and snapped to the grid, in um for guard_ring."""
+    grown = cell.bbox().enlarged(gap, gap)
+    snapped = box(tech.snap(grown.left), tech.snap(grown.bottom), tech.snap(grown.right), tech.snap(grown.top))
+    return snapped.to_dtype(tech.DBU)
+
 
 def _ring(layout, name, kind, inner, width):
     """A ring around one device whose body it is, so that LVS has a device to hold the ring to."""
     top = layout.create_cell(name)
     device_kind = "nmos" if kind == "ptap" else "pmos"
     device = devices.mos(layout, device_kind, 2.0, 0.5, 2, "parallel", name=f"{name}_{device_kind}")
-    centre = inner.center()
+    centre = tech.um_box(inner, "inner").center()
     trans = db.Trans(tech.snap(centre.x - device.cell.bbox().center().x), tech.snap(centre.y - device.cell.bbox().center().y))
     top.insert(db.CellInstArray(device.cell.cell_index(), trans))
     ring = guard_ring.guard_ring(layout, kind, inner, width, name=f"{name}_ring", well_fill=kind == "ntap")
@@ -31,20 +46,20 @@ def _ring(layout, name, kind, inner, width):
     return top
 
 
-def prim_ptap_ring_small(layout):
-    return _ring(layout, "prim_ptap_ring_small", "ptap", box(0, 0, 5000, 3000), 0.36)
+def prim_ptap_ring_small(layout: db.Layout) -> db.Cell:
+    return _ring(layout, "prim_ptap_ring_small", "ptap", db.DBox(0, 0, 5.0, 3.0), 0.36)
 
 
-def prim_ptap_ring_wide(layout):
-    return _ring(layout, "prim_ptap_ring_wide", "ptap", box(0, 0, 40000, 25000), 1.0)
+def prim_ptap_ring_wide(layout: db.Layout) -> db.Cell:
+    return _ring(layout, "prim_ptap_ring_wide", "ptap", db.DBox(0, 0, 40.0, 25.0), 1.0)
 
 
-def prim_ntap_ring_small(layout):
-    return _ring(layout, "prim_ntap_ring_small", "ntap", box(0, 0, 5000, 3000), 0.36)
+def prim_ntap_ring_small(layout: db.Layout) -> db.Cell:
+    return _ring(layout, "prim_ntap_ring_small", "ntap", db.DBox(0, 0, 5.0, 3.0), 0.36)
 
 
-def prim_ntap_ring_wide(layout):
-    return _ring(layout, "prim_ntap_ring_wide", "ntap", box(0, 0, 40000, 25000), 1.0)
+def prim_ntap_ring_wide(layout: db.Layout) -> db.Cell:
+    return _ring(layout, "prim_ntap_ring_wide", "ntap", db.DBox(0, 0, 40.0, 25.0), 1.0)
 
 
 def _array(layout, name, outputs, rows, columns, w, l, series):
@@ -56,30 +71,29 @@ def _array(layout, name, outputs, rows, columns, w, l, series):
     # Outputs are joined right of the array and the gate left of it, each
     # spine running up to a port above the array.
     nets = [net for net in outputs if net != "vb"]
-    port_y = array.cell.bbox().top + 1000
+    port_y = tech.microns(array.cell.bbox().top + PORT_RISE)
     spines = {}
     for index, net in enumerate(nets):
-        x = array.x_right + 1500 + index * 500
-        spines[net] = current_array.join_trunks(top, [b for _, b in array.pins[net]], x, extra_y=[port_y])
-    spines["vb"] = current_array.join_trunks(top, [b for _, b in array.pins["vb"]], array.x_left - 1500,
-                                              extra_y=[port_y])
+        x = array.x_right + SPINE_GAP + index * SPINE_PITCH
+        spines[net] = current_array.join_trunks(top, [b for _, b in array.pins[net]], tech.microns(x),
+                                                extra_y=[port_y])
+    spines["vb"] = current_array.join_trunks(top, [b for _, b in array.pins["vb"]],
+                                             tech.microns(array.x_left - SPINE_GAP), extra_y=[port_y])
 
-    inner = top.bbox().enlarged(1000, 1000)
-    inner = box(tech.snap(inner.left), tech.snap(inner.bottom), tech.snap(inner.right), tech.snap(inner.top))
-    ring = guard_ring.guard_ring(layout, "ptap", inner, 0.5, name=f"{name}_ring")
+    ring = guard_ring.guard_ring(layout, "ptap", _ring_inner(top, ARRAY_RING_GAP), 0.5, name=f"{name}_ring")
     top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     guard_ring.tie_to_ring(top, ring, [b for _, b in array.pins["vss"]])
     for net, spine in spines.items():
-        tech.label(top, tech.METAL2, box(spine.left, spine.top - 400, spine.right, spine.top), net)
+        tech.label(top, tech.METAL2, box(spine.left, spine.top - PORT_LENGTH, spine.right, spine.top), net)
     tech.label(top, tech.METAL1, ring.pins["vss"][0][1], "vss")
     return top
 
 
-def prim_current_array_small(layout):
+def prim_current_array_small(layout: db.Layout) -> db.Cell:
     return _array(layout, "prim_current_array_small", {"o1": 2, "o2": 2}, 2, 2, 2.0, 1.0, 2)
 
 
-def prim_current_array_mirror(layout):
+def prim_current_array_mirror(layout: db.Layout) -> db.Cell:
     return _array(layout, "prim_current_array_mirror", {"vb": 2, "o1": 2, "o2": 4}, 2, 4, 3.0, 2.0, 3)
 
 
@@ -96,11 +110,10 @@ def _mos_cell(layout, name, kind):
         trans = db.Trans(x - part.activ.left, -part.activ.bottom)
         top.insert(db.CellInstArray(part.cell.cell_index(), trans))
         placed.append((prefix, part, trans))
-        x += part.cell.bbox().width() + 2000
-    inner = top.bbox().enlarged(1500, 1500)
-    inner = box(tech.snap(inner.left), tech.snap(inner.bottom), tech.snap(inner.right), tech.snap(inner.top))
+        x += part.cell.bbox().width() + DEVICE_GAP
     ring_kind = "ptap" if kind == "nmos" else "ntap"
-    ring = guard_ring.guard_ring(layout, ring_kind, inner, 0.5, name=f"{name}_ring", well_fill=kind == "pmos")
+    ring = guard_ring.guard_ring(layout, ring_kind, _ring_inner(top, DEVICE_RING_GAP), 0.5, name=f"{name}_ring",
+                                 well_fill=kind == "pmos")
     top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     for prefix, part, trans in placed:
         for net, shapes in part.moved(trans).items():
@@ -111,24 +124,22 @@ def _mos_cell(layout, name, kind):
     return top
 
 
-def prim_mos_nmos(layout):
+def prim_mos_nmos(layout: db.Layout) -> db.Cell:
     return _mos_cell(layout, "prim_mos_nmos", "nmos")
 
 
-def prim_mos_pmos(layout):
+def prim_mos_pmos(layout: db.Layout) -> db.Cell:
     return _mos_cell(layout, "prim_mos_pmos", "pmos")
 
 
-def prim_passives(layout):
+def prim_passives(layout: db.Layout) -> db.Cell:
     top = layout.create_cell("prim_passives")
     resistor = devices.rppd(layout, 1.0, 5.0, name="prim_passives_rppd")
     capacitor = devices.cmim(layout, 6.0, 5.0, name="prim_passives_cmim")
     top.insert(db.CellInstArray(resistor.cell.cell_index(), db.Trans()))
-    cap_trans = db.Trans(4000, 0)
+    cap_trans = db.Trans(CAPACITOR_X, 0)
     top.insert(db.CellInstArray(capacitor.cell.cell_index(), cap_trans))
-    inner = top.bbox().enlarged(1500, 1500)
-    inner = box(tech.snap(inner.left), tech.snap(inner.bottom), tech.snap(inner.right), tech.snap(inner.top))
-    ring = guard_ring.guard_ring(layout, "ptap", inner, 0.5, name="prim_passives_ring")
+    ring = guard_ring.guard_ring(layout, "ptap", _ring_inner(top, DEVICE_RING_GAP), 0.5, name="prim_passives_ring")
     top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     for net in ("a", "b"):
         spec, shape = resistor.pins[net][0]
@@ -145,7 +156,7 @@ CELLS = {f.__name__: f for f in (ctdsm_dac1, prim_ptap_ring_small, prim_ptap_rin
                                  prim_mos_nmos, prim_mos_pmos, prim_passives)}
 
 
-def write(name, path):
+def write(name: str, path: str) -> None:
     """Draw one cell into a fresh sg13g2 layout and write it as GDS."""
     if name not in CELLS:
         raise ValueError(f"cell must be one of {sorted(CELLS)}, not {name!r}")

@@ -1,11 +1,9 @@
-"""Current-steering DACs of ctdsm: a common-centroid unit array with a cascoded steering head on every segment."""
-
 import klayout.db as db
 
 from gabbro.layout import current_array, devices, guard_ring, router, tech
 from gabbro.layout.tech import Drawn, box, layer, um
 
-VERSION = "0.3.0"
+VERSION = "0.4.0"
 
 # Input DAC: 42.3 uA a unit for the chosen stage 1 (doc/synthesis.md), two
 # segments a unit of two 40 x 8 um devices in series. Each segment's head
@@ -19,6 +17,7 @@ DAC1 = dict(units=8, unit_current=42.3e-6, w=40.0, l=8.0, series=2, segments=2,
 
 SPINE_GAP = 1500       # array edge to the first spine
 RING_GAP = 1000        # contents to the guard ring
+PARTS = ("", "_array", "_pdriver", "_ndriver", "_well", "_ring")    # cell name suffixes
 
 # DRIVER ROW
 DRIVER_TOP = -400      # NMOS Activ top, below the array's bottom tap strip
@@ -66,9 +65,7 @@ def ctdsm_dac(layout, name="ctdsm_dac1", units=8, unit_current=42.3e-6, w=40.0, 
     devices.check_size(driver_wp, driver_l, "driver_wp", "driver_l")
     devices.check_size(driver_wn, driver_l, "driver_wn", "driver_l")
     current_array.assign(unit_outputs(units, segments), rows, columns)
-    for suffix in ("", "_array", "_pdriver", "_ndriver", "_well", "_ring"):
-        if layout.cell(name + suffix) is not None:
-            raise ValueError(f"name {name + suffix!r} is already a cell of the layout")
+    tech.check_new_names(layout, *(name + suffix for suffix in PARTS))
 
     cell = layout.create_cell(name)
     drawn = Drawn(cell)
@@ -139,9 +136,9 @@ def ctdsm_dac(layout, name="ctdsm_dac1", units=8, unit_current=42.3e-6, w=40.0, 
 
         # Sources: NMOS up to the array's bottom tap strip, PMOS down to the ntap ring.
         rail = n_pins["s"]
-        cell.shapes(m1).insert(box(rail.left, rail.bottom, rail.right, 10))
+        cell.shapes(m1).insert(box(rail.left, rail.bottom, rail.right, tech.OVERLAP))
         rail = p_pins["s"]
-        cell.shapes(m1).insert(box(rail.left, p_bottom - WELL_RING_SIDE - 10, rail.right, rail.top))
+        cell.shapes(m1).insert(box(rail.left, p_bottom - WELL_RING_SIDE - tech.OVERLAP, rail.right, rail.top))
 
     # One pSD over the PMOS row, because the gaps between the drivers' own pSD are under pSD.b.
     implant = db.Region(pdriver.cell.begin_shapes_rec(layer(layout, tech.PSD))).bbox()
@@ -152,8 +149,8 @@ def ctdsm_dac(layout, name="ctdsm_dac1", units=8, unit_current=42.3e-6, w=40.0, 
     # WELL RING
     inner = box(first_x - INPUT_INSET - WELL_RING_SIDE, p_bottom - WELL_RING_SIDE,
                 last_x + driver_width + WELL_RING_SIDE, well_top - well_ring_width)
-    well_ring = guard_ring.guard_ring(layout, "ntap", inner, WELL_RING_WIDTH, net="vh", name=f"{name}_well",
-                                      well_fill=True)
+    well_ring = guard_ring.guard_ring(layout, "ntap", inner.to_dtype(tech.DBU), WELL_RING_WIDTH, net="vh",
+                                      name=f"{name}_well", well_fill=True)
     cell.insert(db.CellInstArray(well_ring.cell.cell_index(), db.Trans()))
 
     # SPINES
@@ -170,18 +167,20 @@ def ctdsm_dac(layout, name="ctdsm_dac1", units=8, unit_current=42.3e-6, w=40.0, 
     # It runs over the bottom dummy row, where the array has no Metal2 or Metal3.
     channel_left = min(x for x, _ in outputs_x) - gate_pitch
     channel_right = max(right_x.values()) + gate_pitch
-    plan = router.plan_channel(list((x, net) for net, x in right_x.items()), outputs_x, channel_left, channel_right,
-                               pitch=gate_pitch)
-    channel_top = channel_bottom + router.channel_height(plan)
+    plan = router.plan_channel([(tech.microns(x), net) for net, x in right_x.items()],
+                               [(tech.microns(x), net) for x, net in outputs_x],
+                               tech.microns(channel_left), tech.microns(channel_right), pitch=tech.microns(gate_pitch))
+    channel_top = channel_bottom + um(router.channel_height(plan), "channel height")
     if channel_top > array.row_pitch - current_array.TAP_GAP:
         raise ValueError(f"units ({units}) need a driver channel taller than the bottom dummy row")
-    router.draw_channel(cell, plan, channel_bottom, channel_top)
+    router.draw_channel(cell, plan, tech.microns(channel_bottom), tech.microns(channel_top))
 
     spines = {}
     for net, x in left_x.items():
-        spines[net] = current_array.join_trunks(cell, [t for _, t in array.pins[net]], x)
+        spines[net] = current_array.join_trunks(cell, [t for _, t in array.pins[net]], tech.microns(x))
     for net, x in right_x.items():
-        current_array.join_trunks(cell, [t for _, t in array.pins[net]], x, extra_y=[channel_top])
+        current_array.join_trunks(cell, [t for _, t in array.pins[net]], tech.microns(x),
+                                  extra_y=[tech.microns(channel_top)])
 
     # RING
     contents = cell.bbox()
@@ -190,7 +189,7 @@ def ctdsm_dac(layout, name="ctdsm_dac1", units=8, unit_current=42.3e-6, w=40.0, 
                 tech.snap(contents.bottom - RING_GAP),
                 tech.snap(max(contents.right, max(right_x.values()) + reach) + RING_GAP),
                 tech.snap(contents.top + RING_GAP))
-    ring = guard_ring.guard_ring(layout, "ptap", inner, 0.5, net="vss", name=f"{name}_ring")
+    ring = guard_ring.guard_ring(layout, "ptap", inner.to_dtype(tech.DBU), 0.5, net="vss", name=f"{name}_ring")
     cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     outer = ring.outer
     guard_ring.tie_to_ring(cell, ring, [b for _, b in array.pins["vss"]])

@@ -1,14 +1,15 @@
-"""Matched current source segments on a grid, assigned common-centroid and wired by the channel router."""
+from collections.abc import Iterable, Mapping, Sequence
 
 import klayout.db as db
 
-from gabbro.layout import devices, router, tech
-from gabbro.layout.guard_ring import tap_strip
+from gabbro.layout import devices, guard_ring, router, tech
 from gabbro.layout.tech import Drawn, box, layer, um
 
-VERSION = "0.3.0"
+VERSION = "0.4.0"
 
+DEVICE = "nmos"        # segments, heads and keep-alive sinks
 DUMMY = "dummy"
+PARTS = ("", "_segment", "_dummy_segment", "_dummy_column", "_head", "_keep_alive")    # cell name suffixes
 TAP_HEIGHT = 500
 TAP_GAP = 500          # tap strip to segment Activ
 SEGMENT_GAP = 1000     # Activ to Activ along a row
@@ -27,7 +28,7 @@ MID_COLUMN = tech.CNT_SIZE + 2 * tech.CNT_GAT_SPACE                         # ga
 DRAIN_INSET = tech.CNT_ACT_ENCLOSURE + tech.CNT_SIZE // 2                   # Activ edge to the outer column centre
 
 
-def assign(outputs, rows, columns):
+def assign(outputs: Mapping[str, int], rows: int, columns: int) -> list[list[str]]:
     """Grid of net names, common-centroid by point symmetry.
 
     outputs maps each net to its number of segments, in priority order: the
@@ -68,17 +69,13 @@ def assign(outputs, rows, columns):
     return grid
 
 
-def centroid(grid, net):
-    cells = [(r, c) for r, row in enumerate(grid) for c, value in enumerate(row) if value == net]
-    return (sum(r for r, _ in cells) / len(cells), sum(c for _, c in cells) / len(cells))
-
-
 @tech.atomic
-def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", kind="nmos",
-                  dummy_rows=1, dummy_columns=1, pitch=0.5, name="current_array",
-                  switches=None, switch_outputs=("outp", "outn"), switch_w=3.0, switch_l=0.3,
-                  cascode_gate="vc", keep_alive_w=1.0, keep_alive_l=8.0):
-    """Segments of series devices (w wide, series x l long) on a rows x columns grid.
+def current_array(layout: db.Layout, outputs: Mapping[str, int], rows: int, columns: int, w: float, l: float,
+                  series: int, gate: str = "vbias", dummy_rows: int = 1, dummy_columns: int = 1, pitch: float = 0.5,
+                  name: str = "current_array", switches: Mapping[str, tuple[str, str]] | None = None,
+                  switch_outputs: tuple[str, str] = ("outp", "outn"), switch_w: float = 3.0, switch_l: float = 0.3,
+                  cascode_gate: str = "vc", keep_alive_w: float = 1.0, keep_alive_l: float = 8.0) -> Drawn:
+    """Segments of series NMOS (w wide, series x l long) on a rows x columns grid, lengths in um.
 
     Each segment's source goes to the tap strip under its row (vss), its
     drain to the output net that assign() gives it, and its gates to gate. A
@@ -104,8 +101,6 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
     ends at the array's right and left edges, and vss as the Metal1 tap
     strips.
     """
-    if kind != "nmos":
-        raise ValueError(f"kind must be 'nmos', not {kind!r}")
     for label_, value, low in (("dummy_rows", dummy_rows, 1), ("dummy_columns", dummy_columns, 1)):
         if not isinstance(value, int) or value < low:
             raise ValueError(f"{label_} must be an integer of at least {low}, not {value!r}")
@@ -113,22 +108,20 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
         raise ValueError(f"gate net name {gate!r} is empty or reserved")
     grid = assign(outputs, rows, columns)
     pitch_units = um(pitch, "pitch")
-    devices.check_mos(kind, w * series, l, series, "series")
+    devices.check_mos(DEVICE, w * series, l, series, "series")
     switches = _check_switches(switches, switch_outputs, cascode_gate, outputs, gate)
     if switches:
         _check_head_room(l, series, switch_w, switch_l, keep_alive_w, keep_alive_l, pitch_units)
-    for suffix in ("", "_segment", "_dummy_segment", "_dummy_column", "_head", "_keep_alive"):
-        if layout.cell(name + suffix) is not None:
-            raise ValueError(f"name {name + suffix!r} is already a cell of the layout")
+    tech.check_new_names(layout, *(name + suffix for suffix in PARTS))
 
     cell = layout.create_cell(name)
-    segment = devices.mos(layout, kind, w * series, l, series, "series", name=f"{name}_segment")
-    dummy_segment = devices.mos(layout, kind, w * series, l, series, "tied", name=f"{name}_dummy_segment")
-    dummy_column = devices.mos(layout, kind, w, l, 1, "tied", name=f"{name}_dummy_column")
+    segment = devices.mos(layout, DEVICE, w * series, l, series, "series", name=f"{name}_segment")
+    dummy_segment = devices.mos(layout, DEVICE, w * series, l, series, "tied", name=f"{name}_dummy_segment")
+    dummy_column = devices.mos(layout, DEVICE, w, l, 1, "tied", name=f"{name}_dummy_column")
     head = sink = None
     if switches:
-        head = devices.mos(layout, kind, 4 * switch_w, switch_l, 4, "split", name=f"{name}_head")
-        sink = devices.mos(layout, kind, keep_alive_w, keep_alive_l, 1, "split", name=f"{name}_keep_alive")
+        head = devices.mos(layout, DEVICE, 4 * switch_w, switch_l, 4, "split", name=f"{name}_head")
+        sink = devices.mos(layout, DEVICE, keep_alive_w, keep_alive_l, 1, "split", name=f"{name}_keep_alive")
     m1 = layer(layout, tech.METAL1)
     m2 = layer(layout, tech.METAL2)
     half = tech.MN_WIDTH // 2
@@ -198,8 +191,10 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
         bottom = pins_of(grid[r])
         nets = {net for _, net in bottom}
         row_exits = {n: e for n, e in exits.items() if n in nets}
-        plans.append((bottom, router.plan_channel([], bottom, x_left, x_right, row_exits, pitch=pitch_units)))
-    channel = max(router.channel_height(plan) for _, plan in plans)
+        pins = [(tech.microns(x), net) for x, net in bottom]
+        plans.append((bottom, router.plan_channel([], pins, tech.microns(x_left), tech.microns(x_right), row_exits,
+                                                  pitch=pitch)))
+    channel = um(max(router.channel_height(plan) for _, plan in plans), "channel height")
 
     # ROW POSITIONS
     seg_height = segment.activ.height()
@@ -212,7 +207,6 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
     total_rows = rows + 2 * dummy_rows
     drawn = Drawn(cell)
     trunks = {}
-    placed = []
     switched = []
     for row in range(total_rows):
         y_tap = row * row_pitch
@@ -220,8 +214,7 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
         channel_bottom = y_activ + above
         active = dummy_rows <= row < dummy_rows + rows
         r = row - dummy_rows
-        strip = box(x_left, y_tap, x_right, y_tap + TAP_HEIGHT)
-        tap_strip(cell, "ptap", strip)
+        strip = guard_ring.tap_strip(cell, "ptap", box(x_left, y_tap, x_right, y_tap + TAP_HEIGHT).to_dtype(tech.DBU))
         drawn.add_pin("vss", tech.METAL1, strip)
 
         for key, x0 in xs:
@@ -236,8 +229,7 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
             pins = part.moved(trans)
             tails = [b for _, b in pins["s"]]
             for tail in tails:
-                cell.shapes(m1).insert(box(tail.left, strip.top - 10, tail.right, tail.bottom + 10))
-            placed.append((row, key, net, x0, y_activ))
+                cell.shapes(m1).insert(box(tail.left, strip.top - tech.OVERLAP, tail.right, tail.bottom + tech.OVERLAP))
             if net == DUMMY:
                 continue
 
@@ -258,7 +250,7 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
             head_trans = db.Trans(x0 + head_dx, head_bottom - head.activ.bottom)
             cell.insert(db.CellInstArray(head.cell.cell_index(), head_trans))
             head_shapes = {pin: shapes[0][1] for pin, shapes in head.moved(head_trans).items()}
-            strap = box(d.left, d.top - 10, d.right, head_shapes["c2"].bottom + 10)
+            strap = box(d.left, d.top - tech.OVERLAP, d.right, head_shapes["c2"].bottom + tech.OVERLAP)
             cell.shapes(m1).insert(strap)
             switched.append((net, r, key, strap))
             for pin in ("c0", "g1", "g2", "g3", "g4", "c4"):
@@ -290,10 +282,10 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
                 drain = sink_shapes["c1"]
                 source = sink_shapes["c0"]
                 mid = head_shapes[column]
-                cell.shapes(m1).insert(box(mid.left, link_bottom, mid.right, mid.bottom + 10))
+                cell.shapes(m1).insert(box(mid.left, link_bottom, mid.right, mid.bottom + tech.OVERLAP))
                 cell.shapes(m1).insert(box(min(drain.left, mid.left), link_bottom,
                                            max(drain.right, mid.right), link_top))
-                cell.shapes(m1).insert(box(source.left, source.bottom, source.right, y_tap + row_pitch + 10))
+                cell.shapes(m1).insert(box(source.left, source.bottom, source.right, y_tap + row_pitch + tech.OVERLAP))
                 gate_pad = sink_shapes["g1"]
                 x_pad = tech.snap(gate_pad.center().x)
                 y_pad = tech.snap(gate_pad.center().y)
@@ -302,20 +294,18 @@ def current_array(layout, outputs, rows, columns, w, l, series, gate="vbias", ki
 
         if active:
             bottom, plan = plans[r]
-            routed = router.draw_channel(cell, plan, channel_bottom, channel_bottom + channel)
-            for net, trunk in routed.items():
-                trunks.setdefault(net, []).append(trunk)
+            routed = router.draw_channel(cell, plan, tech.microns(channel_bottom), tech.microns(channel_bottom + channel))
+            for net, pieces in routed.items():
+                trunks.setdefault(net, []).extend(pieces)
 
     for net, boxes in trunks.items():
         for trunk in boxes:
             drawn.add_pin(net, tech.METAL3, trunk)
     drawn.grid = grid
-    drawn.placed = placed
     drawn.switched = switched
     drawn.x_left = x_left
     drawn.x_right = x_right
     drawn.row_pitch = row_pitch
-    drawn.segment = segment
     return drawn
 
 
@@ -374,7 +364,7 @@ def _check_head_room(l, series, switch_w, switch_l, keep_alive_w, keep_alive_l, 
     """Refuse a steering head whose gates sit closer than the channel pitch or whose pins meet the gate riser."""
     devices.check_size(switch_w, switch_l, "switch_w", "switch_l")
     devices.check_size(keep_alive_w, keep_alive_l, "keep_alive_w", "keep_alive_l")
-    gate_pitch = round(switch_l / tech.DBU) + MID_COLUMN
+    gate_pitch = um(switch_l, "switch_l") + MID_COLUMN
     if gate_pitch < pitch:
         least = (pitch - MID_COLUMN) * tech.DBU
         raise ValueError(f"switch_l must be at least {least:.3f} um for a channel pitch of {pitch * tech.DBU:g} um, "
@@ -384,8 +374,8 @@ def _check_head_room(l, series, switch_w, switch_l, keep_alive_w, keep_alive_l, 
     gate_xs = [tech.snap(step * gate_pitch / 2) for step in (-3, -1, 1, 3)]
     outer = 2 * gate_pitch
     span = outer + DRAIN_INSET
-    columns = _head_columns(gate_xs, (-outer, outer), (-span, span), round(keep_alive_w / tech.DBU), pitch)
-    length = round(l / tech.DBU)
+    columns = _head_columns(gate_xs, (-outer, outer), (-span, span), um(keep_alive_w, "keep_alive_w"), pitch)
+    length = um(l, "l")
     activ_width = 2 * END_COLUMN + (series - 1) * MID_COLUMN + series * length
     room = activ_width // 2 - DRAIN_INSET
     need = pitch - columns["sink_p"]
@@ -395,32 +385,34 @@ def _check_head_room(l, series, switch_w, switch_l, keep_alive_w, keep_alive_l, 
                          f"that the steering head's pins need; l must be at least {least:.3f} um here")
 
 
-def join_trunks(cell, trunks, x, extra_y=()):
-    """One Metal2 spine at x that every Metal3 trunk reaches through a Via2.
+def join_trunks(cell: db.Cell, trunks: Sequence[db.Box], x: float, extra_y: Iterable[float] = ()) -> db.Box:
+    """One Metal2 spine at x (um) that every Metal3 trunk reaches through a Via2.
 
-    Each trunk is drawn on to the spine, so trunks of other nets that it
-    crosses on the way must be on Metal3 too. extra_y lengthens the spine
-    to further points (a pin, say). Returns the spine box.
+    The trunks are pin boxes in the database units of cell. Each trunk is
+    drawn on to the spine, so trunks of other nets that it crosses on the
+    way must be on Metal3 too. extra_y (um) lengthens the spine to further
+    points (a pin, say). Returns the spine box in database units.
     """
     if not trunks:
         raise ValueError("trunks must hold at least one Metal3 box")
+    spine_x = um(x, "x")
+    ys = [um(y, "extra_y") for y in extra_y]
     layout = cell.layout()
     m2 = layer(layout, tech.METAL2)
     m3 = layer(layout, tech.METAL3)
     via2 = layer(layout, tech.VIA2)
     reach = tech.VIA_SIZE // 2 + tech.VIA_ENDCAP
     half = tech.VIA_SIZE // 2
-    ys = list(extra_y)
     for trunk in trunks:
         y = trunk.center().y
-        if x >= trunk.right:
-            cell.shapes(m3).insert(box(trunk.right - 10, trunk.bottom, x + reach, trunk.top))
-        elif x <= trunk.left:
-            cell.shapes(m3).insert(box(x - reach, trunk.bottom, trunk.left + 10, trunk.top))
+        if spine_x >= trunk.right:
+            cell.shapes(m3).insert(box(trunk.right - tech.OVERLAP, trunk.bottom, spine_x + reach, trunk.top))
+        elif spine_x <= trunk.left:
+            cell.shapes(m3).insert(box(spine_x - reach, trunk.bottom, trunk.left + tech.OVERLAP, trunk.top))
         else:
-            raise ValueError(f"spine x {x} lies inside trunk {trunk}")
-        cell.shapes(via2).insert(box(x - half, y - half, x + half, y + half))
+            raise ValueError(f"spine x = {x} um lies inside trunk {trunk}")
+        cell.shapes(via2).insert(box(spine_x - half, y - half, spine_x + half, y + half))
         ys.append(y)
-    spine = box(x - tech.MN_WIDTH // 2, min(ys) - reach, x + tech.MN_WIDTH // 2, max(ys) + reach)
+    spine = box(spine_x - tech.MN_WIDTH // 2, min(ys) - reach, spine_x + tech.MN_WIDTH // 2, max(ys) + reach)
     cell.shapes(m2).insert(spine)
     return spine

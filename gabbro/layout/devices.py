@@ -1,5 +1,3 @@
-"""Kit PCells with gabbro's gate and terminal straps. Runs where the SG13_dev library is registered."""
-
 import klayout.db as db
 
 from gabbro.layout import tech
@@ -10,14 +8,25 @@ VERSION = "0.2.0"
 KINDS = ("nmos", "pmos")
 STRAPS = ("parallel", "series", "pair", "tied", "split")
 MIN_W = 0.15          # nmos_minW, pmos_minW per finger
+NARROW_W = 0.3        # finger widths under this go in 10 nm steps
+NARROW_W_STEP = 10    # nm
 MIN_L = 0.13          # nmos_minL
 MAX_L = 10.0          # longest channel the PSP models are fitted to
 MAX_FINGERS = 64
 PAD_CENTRE = 445      # Activ top to the centre of a pair or split gate pad
 PAD_REACH = 670       # Activ top to the far edge of that pad
 
+# STRAP GEOMETRY
+GATE_BAR_GAP = 150    # Activ top to the poly bar that joins or widens the gates
+GATE_BAR_HEIGHT = 300
+GATE_STRAP_WIDTH = 200    # Metal1 over the gate bar's contacts
+CONTACT_HALF = tech.CNT_SIZE // 2
+M1_CONTACT_REACH = CONTACT_HALF + tech.M1_CNT_ENDCAP    # contact centre to the end of its Metal1, M1.c1
+SOURCE_RAIL_GAP = 200     # Activ bottom to the Metal1 source rail
+SOURCE_RAIL_WIDTH = 200
 
-def check_mos(kind, w, l, fingers, strap):
+
+def check_mos(kind: str, w: float, l: float, fingers: int, strap: str) -> None:
     """Raise ValueError naming the first parameter of mos() that breaks its limit."""
     if kind not in KINDS:
         raise ValueError(f"kind must be one of {KINDS}, not {kind!r}")
@@ -33,28 +42,21 @@ def check_mos(kind, w, l, fingers, strap):
     um(w, "w")
 
 
-def check_size(w, l, w_name, l_name):
+def check_size(w: float, l: float, w_name: str, l_name: str) -> None:
     """Limits of one finger's w and l, raised under the caller's own parameter names."""
     if w < MIN_W - 1e-9:
         raise ValueError(f"{w_name} must be at least {MIN_W} um, not {w:g}")
-    if w < 0.3 and round(w * 1000) % 10:
-        raise ValueError(f"{w_name} under 0.3 um must be a multiple of 10 nm, not {w:g}")
+    if w < NARROW_W and round(w / tech.DBU) % NARROW_W_STEP:
+        raise ValueError(f"{w_name} under {NARROW_W} um must be a multiple of {NARROW_W_STEP} nm, not {w:g}")
     if not MIN_L - 1e-9 <= l <= MAX_L + 1e-9:
         raise ValueError(f"{l_name} must be from {MIN_L} to {MAX_L} um, not {l:g}")
     um(l, l_name)
     um(w, w_name)
 
 
-def _pcell(layout, kind, w, l, fingers):
-    params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": fingers}
-    cell = layout.create_cell(kind, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError("the SG13_dev library is not registered; run under klayout -zz with KLAYOUT_PATH set")
-    return cell
-
-
 @tech.atomic
-def mos(layout, kind, w, l, fingers=1, strap="parallel", name=None):
+def mos(layout: db.Layout, kind: str, w: float, l: float, fingers: int = 1, strap: str = "parallel",
+        name: str | None = None) -> Drawn:
     """A MOS device from the kit's PCell with its straps.
 
     w is the total width in um, split over the fingers. strap chooses how the
@@ -72,12 +74,10 @@ def mos(layout, kind, w, l, fingers=1, strap="parallel", name=None):
     """
     check_mos(kind, w, l, fingers, strap)
     name = name or f"{kind}_w{w:g}_l{l:g}_f{fingers}_{strap}".replace(".", "p")
-    existing = layout.cell(name)
-    if existing is not None:
-        raise ValueError(f"name {name!r} is already a cell of the layout")
+    tech.check_new_names(layout, name)
 
     cell = layout.create_cell(name)
-    device = _pcell(layout, kind, w, l, fingers)
+    device = tech.kit_cell(layout, kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": fingers})
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
 
     # READ PCELL GEOMETRY
@@ -94,18 +94,18 @@ def mos(layout, kind, w, l, fingers=1, strap="parallel", name=None):
     top = activ.top
 
     # GATE STRAPS
-    bar_bottom = top + 150
-    bar_top = bar_bottom + 300
-    contact_y = bar_bottom + 150
+    bar_bottom = top + GATE_BAR_GAP
+    bar_top = bar_bottom + GATE_BAR_HEIGHT
+    contact_y = bar_bottom + GATE_BAR_HEIGHT // 2
     if strap in ("pair", "split"):
         for index, gate in enumerate(gates):
             centre = gate.center().x
             half = max(gate.width(), tech.CNT_SIZE + 2 * tech.CNT_GAT_ENCLOSURE) // 2
             # The widened poly starts no higher than the bar, so that a gate under 0.3 um keeps Cnt.d round its contact.
-            bottom = min(gate.top, bar_bottom) - 10
+            bottom = min(gate.top, bar_bottom) - tech.OVERLAP
             cell.shapes(layer(layout, tech.GATPOLY)).insert(box(centre - half, bottom, centre + half, bar_top))
             _contact(cell, centre, contact_y)
-            pad = box(centre - 130, contact_y - 80, centre + 130, top + PAD_REACH)
+            pad = box(centre - M1_CONTACT_REACH, contact_y - CONTACT_HALF, centre + M1_CONTACT_REACH, top + PAD_REACH)
             cell.shapes(m1).insert(pad)
             drawn.add_pin(f"g{index + 1}", tech.METAL1, pad)
     else:
@@ -118,20 +118,20 @@ def mos(layout, kind, w, l, fingers=1, strap="parallel", name=None):
         xs = tech.contact_row(left + tech.CNT_GAT_ENCLOSURE, right - tech.CNT_GAT_ENCLOSURE)
         for x in xs:
             _contact(cell, x, contact_y)
-        strap_left, strap_right = xs[0] - 80 - tech.M1_CNT_ENDCAP, xs[-1] + 80 + tech.M1_CNT_ENDCAP
-        shortfall = tech.M1_MIN_AREA // 200 - (strap_right - strap_left)
+        strap_left, strap_right = xs[0] - M1_CONTACT_REACH, xs[-1] + M1_CONTACT_REACH
+        shortfall = tech.M1_MIN_AREA // GATE_STRAP_WIDTH - (strap_right - strap_left)
         if shortfall > 0:
             pad = tech.snap(shortfall // 2 + tech.GRID)
             strap_left, strap_right = strap_left - pad, strap_right + pad
-        strap_box = box(strap_left, contact_y - 100, strap_right, contact_y + 100)
+        strap_box = box(strap_left, contact_y - GATE_STRAP_WIDTH // 2, strap_right, contact_y + GATE_STRAP_WIDTH // 2)
         cell.shapes(m1).insert(strap_box)
         drawn.add_pin("g", tech.METAL1, strap_box)
 
     # TERMINAL STRAPS
     if strap == "tied":
         first = columns[0]
-        cell.shapes(m1).insert(box(first.left, first.top - 10, first.right, strap_box.top))
-        cell.shapes(m1).insert(box(first.left, strap_box.bottom, strap_box.left + 10, strap_box.top))
+        cell.shapes(m1).insert(box(first.left, first.top - tech.OVERLAP, first.right, strap_box.top))
+        cell.shapes(m1).insert(box(first.left, strap_box.bottom, strap_box.left + tech.OVERLAP, strap_box.top))
         for column in columns:
             drawn.add_pin("s", tech.METAL1, column)
     elif strap == "series":
@@ -145,7 +145,8 @@ def mos(layout, kind, w, l, fingers=1, strap="parallel", name=None):
             drawn.add_pin(f"c{index}", tech.METAL1, column)
     else:
         sources, drains = columns[0::2], columns[1::2]
-        rail = box(sources[0].left, activ.bottom - 200 - 200, sources[-1].right, activ.bottom - 200)
+        rail_top = activ.bottom - SOURCE_RAIL_GAP
+        rail = box(sources[0].left, rail_top - SOURCE_RAIL_WIDTH, sources[-1].right, rail_top)
         for column in sources:
             cell.shapes(m1).insert(box(column.left, rail.bottom, column.right, column.bottom))
         cell.shapes(m1).insert(rail)
@@ -167,8 +168,8 @@ def mos(layout, kind, w, l, fingers=1, strap="parallel", name=None):
 
 
 def _contact(cell, x, y):
-    half = tech.CNT_SIZE // 2
-    cell.shapes(layer(cell.layout(), tech.CONT)).insert(box(x - half, y - half, x + half, y + half))
+    cell.shapes(layer(cell.layout(), tech.CONT)).insert(box(x - CONTACT_HALF, y - CONTACT_HALF,
+                                                            x + CONTACT_HALF, y + CONTACT_HALF))
 
 
 # PASSIVES
@@ -179,7 +180,7 @@ CMIM_MAX = 75.0
 
 
 @tech.atomic
-def rppd(layout, w, l, name=None):
+def rppd(layout: db.Layout, w: float, l: float, name: str | None = None) -> Drawn:
     """A straight rppd resistor from the kit's PCell (no bends), pins a and b at its Metal1 heads."""
     if w < RPPD_MIN_W - 1e-9:
         raise ValueError(f"w must be at least {RPPD_MIN_W} um, not {w:g}")
@@ -188,12 +189,9 @@ def rppd(layout, w, l, name=None):
     um(w, "w")
     um(l, "l")
     name = name or f"rppd_w{w:g}_l{l:g}".replace(".", "p")
-    if layout.cell(name) is not None:
-        raise ValueError(f"name {name!r} is already a cell of the layout")
+    tech.check_new_names(layout, name)
     cell = layout.create_cell(name)
-    device = layout.create_cell("rppd", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0})
-    if device is None:
-        raise RuntimeError("the SG13_dev library is not registered; run under klayout -zz with KLAYOUT_PATH set")
+    device = tech.kit_cell(layout, "rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0})
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
     heads = sorted((p.bbox() for p in db.Region(device.begin_shapes_rec(layer(layout, tech.METAL1))).merged().each()),
                    key=lambda b: b.bottom)
@@ -206,19 +204,16 @@ def rppd(layout, w, l, name=None):
 
 
 @tech.atomic
-def cmim(layout, w, l, name=None):
+def cmim(layout: db.Layout, w: float, l: float, name: str | None = None) -> Drawn:
     """A MIM capacitor from the kit's PCell, pins top (TopMetal1) and bottom (Metal5)."""
     for label_, value in (("w", w), ("l", l)):
         if not CMIM_MIN - 1e-9 <= value <= CMIM_MAX + 1e-9:
             raise ValueError(f"{label_} must be from {CMIM_MIN} to {CMIM_MAX} um, not {value:g}")
         um(value, label_)
     name = name or f"cmim_w{w:g}_l{l:g}".replace(".", "p")
-    if layout.cell(name) is not None:
-        raise ValueError(f"name {name!r} is already a cell of the layout")
+    tech.check_new_names(layout, name)
     cell = layout.create_cell(name)
-    device = layout.create_cell("cmim", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u"})
-    if device is None:
-        raise RuntimeError("the SG13_dev library is not registered; run under klayout -zz with KLAYOUT_PATH set")
+    device = tech.kit_cell(layout, "cmim", {"w": f"{w:g}u", "l": f"{l:g}u"})
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
     drawn = Drawn(cell)
     top = db.Region(device.begin_shapes_rec(layer(layout, tech.TOPMETAL1))).bbox()

@@ -1,8 +1,9 @@
-"""SG13G2 layers and the design rules that gabbro draws to, in database units (1 nm)."""
-
+from collections.abc import Callable, Iterator
 from contextlib import contextmanager
 from functools import wraps
 from dataclasses import dataclass, field
+
+from numbers import Real
 
 import klayout.db as db
 
@@ -34,13 +35,16 @@ TOPMETAL1 = (126, 0)
 TOPMETAL1_PIN = (126, 2)
 TOPMETAL1_TEXT = (126, 25)
 
+LayerSpec = tuple[int, int]
+Pins = dict[str, list[tuple[LayerSpec, db.Box]]]
+
 PIN_LAYERS = {METAL1: (METAL1_PIN, METAL1_TEXT),
               METAL2: (METAL2_PIN, METAL2_TEXT),
               METAL3: (METAL3_PIN, METAL3_TEXT),
               METAL5: (METAL5_PIN, METAL5_TEXT),
               TOPMETAL1: (TOPMETAL1_PIN, TOPMETAL1_TEXT)}
 
-# RULES
+# RULES, IN DATABASE UNITS
 ACT_WIDTH = 150            # Act.a
 ACT_SPACE = 210            # Act.b
 GAT_WIDTH = 130            # Gat.a
@@ -73,46 +77,87 @@ NW_TAP_ENCLOSURE = 240     # NW.e
 NW_NACT_SPACE = 310        # NW.d
 LATCHUP_TAP_DISTANCE = 20000   # LU.b
 
+# DRAWING
+OVERLAP = 10               # shapes that join overlap by this much rather than abut
 
-def um(value, name="value"):
+
+# UNITS
+
+def um(value: float, name: str = "value") -> int:
     """Micrometres to database units, refusing values off the 5 nm grid (name is the parameter, for the message)."""
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise ValueError(f"{name} = {value!r} must be a length in um")
     units = round(value / DBU)
     if abs(units * DBU - value) > 1e-9 or units % GRID:
         raise ValueError(f"{name} = {value} um is off the {GRID} nm grid")
     return units
 
 
-def snap(units):
+def um_box(value: db.DBox, name: str = "box") -> db.Box:
+    """A box in micrometres as a box in database units, every edge on the 5 nm grid."""
+    return db.Box(um(value.left, name), um(value.bottom, name), um(value.right, name), um(value.top, name))
+
+
+def microns(units: int) -> float:
+    """Database units to micrometres, for a computed length passed on to a primitive."""
+    return round(units * DBU, 3)
+
+
+def snap(units: int) -> int:
     return GRID * round(units / GRID)
 
 
-def layer(layout, spec):
-    return layout.layer(*spec)
+# CELLS
+
+def check_new_names(layout: db.Layout, *names: str) -> None:
+    """Refuse a cell name that the layout already holds, before anything is drawn."""
+    for name in names:
+        if layout.cell(name) is not None:
+            raise ValueError(f"name {name!r} is already a cell of the layout")
+
+
+def kit_cell(layout: db.Layout, device: str, params: dict) -> db.Cell:
+    """A variant of one of the kit's SG13_dev PCells."""
+    cell = layout.create_cell(device, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError("the SG13_dev library is not registered; run under klayout -zz with KLAYOUT_PATH set")
+    return cell
 
 
 @dataclass
 class Drawn:
-    """A drawn cell and its pins: net name to a list of (layer, box) in the cell's coordinates."""
-    cell: db.Cell
-    pins: dict = field(default_factory=dict)
+    """A drawn cell and its pins: net name to a list of (layer, box).
 
-    def add_pin(self, net, spec, box):
+    Lengths given to a primitive are in micrometres, but the pin boxes and
+    every other box or coordinate that a primitive records here are klayout
+    integer boxes and values in the cell's database units (1 nm).
+    """
+    cell: db.Cell
+    pins: Pins = field(default_factory=dict)
+
+    def add_pin(self, net: str, spec: LayerSpec, box: db.Box) -> None:
         self.pins.setdefault(net, []).append((spec, box))
 
-    def pin(self, net, index=0):
+    def pin(self, net: str, index: int = 0) -> db.Box:
         return self.pins[net][index][1]
 
-    def moved(self, trans):
+    def moved(self, trans: db.Trans) -> Pins:
         """Pins seen from a parent cell that places this cell with trans."""
         return {net: [(spec, box.transformed(trans)) for spec, box in shapes]
                 for net, shapes in self.pins.items()}
 
 
-def box(x1, y1, x2, y2):
+# DRAWING HELPERS, IN DATABASE UNITS
+
+def layer(layout: db.Layout, spec: LayerSpec) -> int:
+    return layout.layer(*spec)
+
+
+def box(x1: int, y1: int, x2: int, y2: int) -> db.Box:
     return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
-def contact_row(start, stop, size=CNT_SIZE, space=CNT_SPACE):
+def contact_row(start: int, stop: int, size: int = CNT_SIZE, space: int = CNT_SPACE) -> list[int]:
     """Centres of as many contacts as fit between start and stop, centred in the span."""
     span = stop - start
     count = max(0, (span + space) // (size + space))
@@ -123,7 +168,7 @@ def contact_row(start, stop, size=CNT_SIZE, space=CNT_SPACE):
     return [first + i * (size + space) for i in range(count)]
 
 
-def via1(cell, x, y, vertical=True):
+def via1(cell: db.Cell, x: int, y: int, vertical: bool = True) -> tuple[db.Box, db.Box]:
     """Via1 with its Metal1 and Metal2 landings, end caps along the given direction."""
     layout = cell.layout()
     half = VIA_SIZE // 2
@@ -143,7 +188,7 @@ def via1(cell, x, y, vertical=True):
     return m1, m2
 
 
-def label(cell, spec, box_, net):
+def label(cell: db.Cell, spec: LayerSpec, box_: db.Box, net: str) -> None:
     """Pin shape and text label for a port of the top cell."""
     layout = cell.layout()
     pin_spec, text_spec = PIN_LAYERS[spec]
@@ -152,7 +197,7 @@ def label(cell, spec, box_, net):
 
 
 @contextmanager
-def drawing(layout):
+def drawing(layout: db.Layout) -> Iterator[None]:
     """Remove every cell made inside the block if it raises, so a refused call leaves the layout as it was."""
     before = {cell.cell_index() for cell in layout.each_cell()}
     try:
@@ -165,7 +210,7 @@ def drawing(layout):
         raise
 
 
-def atomic(function):
+def atomic(function: Callable) -> Callable:
     """Decorator for a primitive whose first argument is the layout: a call that raises leaves no cell behind."""
     @wraps(function)
     def wrapper(layout, *args, **kwargs):

@@ -1,0 +1,190 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from gabbro.characterise.array import (CELLS, corner_header, figure, figures, predict, read_subckt, read_units,
+                                       run_segment, segment_deck, segments, spread_pct, wiring_drops)
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds"
+SMALL = "prim_current_array_small"
+MIRROR = "prim_current_array_mirror"
+BAND = (0.8, 1.25)      # hand over bench; a factor of 2 falls outside
+TIMEOUT = 300           # s, each signoff call
+
+# LOPSIDED SOURCE STRAP
+# o1's segment in the left column of the lower active row loses its Metal1
+# strap to the tap strip. A 160 nm line takes its place: a stub off the
+# bottom of the source column, up the gap to the dummy column, across, and
+# down to the strip.
+ARRAY = "prim_current_array_small_array"
+STRAP = (2750, 5740, 2910, 6260)
+LINE = [(2130, 6250, 2910, 6410), (2130, 6250, 2290, 8160), (1790, 8000, 2290, 8160), (1790, 5740, 1950, 8160)]
+WIDTH = 160
+LINE_SQUARES = (460 + 1590 + 180 + 2250) / WIDTH + 3 * 0.56     # straight runs between corners, three corners
+STRAP_SQUARES = (6250 - 5750) / WIDTH                           # source column to strip top
+
+CONFIG = """include = "signoff/primitives.limits.toml"
+
+[library]
+cells = {cells}
+layout = "build/gds/{{cell}}.gds"
+schematic = "cells/{{cell}}.spice"
+parasitics = "rc"
+
+[[bench]]
+name = "array"
+deck = "benches/array.sp"
+post = "python3 benches/array.py"
+"""
+
+
+def metal1_sheet():
+    """Metal1 sheet resistance (ohm per square) that Magic's typical extraction takes from the kit."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RuntimeError(f"cannot read the kit's extraction rules: {error}") from None
+    typical = text.split("variants (),(lvs)", 1)
+    match = re.search(r"^\s*resist\s+\(allm1\)/metal1\s+(\d+)", typical[-1], re.MULTILINE)
+    if len(typical) != 2 or not match:
+        raise RuntimeError(f"no typical Metal1 resistance in {path}")
+    return int(match.group(1)) / 1000
+
+
+def draw_lopsided(source, target):
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.cell(ARRAY)
+    if cell is None:
+        raise RuntimeError(f"{source} has no cell {ARRAY}")
+    metal1 = layout.layer(8, 0)
+    hits = [shape for shape in cell.shapes(metal1).each() if shape.is_box() and shape.box == db.Box(*STRAP)]
+    if len(hits) != 1:
+        raise RuntimeError(f"{source}: {len(hits)} Metal1 straps at {STRAP}, not one")
+    cell.shapes(metal1).erase(hits[0])
+    for piece in LINE:
+        cell.shapes(metal1).insert(db.Box(*piece))
+    layout.write(str(target))
+
+
+def signoff(project, *arguments):
+    try:
+        result = subprocess.run(["signoff", *arguments], cwd=project, capture_output=True, text=True, timeout=TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise RuntimeError(f"signoff {' '.join(arguments)} did not finish: {error}") from None
+    return result
+
+
+def bench(project):
+    """The array bench at tt on the project's cells: run log, post log, netlist and run deck."""
+    folder = project / "build" / "signoff" / "array.sim.array" / "spec" / "array" / "tt"
+    shutil.rmtree(folder, ignore_errors=True)
+    signoff(project, "sim", "signoff/array.toml", "array", "--corner", "tt")
+    try:
+        return {name: (folder / name).read_text() for name in ("run.log", "post.log", "cells.spice", "run.sp")}
+    except OSError as error:
+        raise RuntimeError(f"the array bench left no result in {folder}: {error}") from None
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """The bench on a copy of the built cells, then with the lopsided strap, and DRC of that copy."""
+    if shutil.which("signoff") is None:
+        raise RuntimeError("signoff is not on PATH, so the lopsided case cannot run")
+    project = tmp_path_factory.mktemp("lopsided")
+    (project / "signoff").mkdir()
+    (project / "build" / "gds").mkdir(parents=True)
+    shutil.copy(ROOT / "signoff" / "primitives.limits.toml", project / "signoff")
+    for folder in ("cells", "benches", "gabbro"):
+        (project / folder).symlink_to(ROOT / folder)
+    for cell in (SMALL, MIRROR):
+        if not (GDS / f"{cell}.gds").exists():
+            raise RuntimeError(f"{GDS / cell}.gds is not built; run make views")
+        shutil.copy(GDS / f"{cell}.gds", project / "build" / "gds")
+    (project / "signoff" / "array.toml").write_text(CONFIG.format(cells=json.dumps([SMALL, MIRROR])))
+    (project / "signoff" / "drc.toml").write_text(CONFIG.format(cells=json.dumps([SMALL])))
+
+    before = bench(project)
+    draw_lopsided(GDS / f"{SMALL}.gds", project / "build" / "gds" / f"{SMALL}.gds")
+    after = bench(project)
+    signoff(project, "run", "signoff/drc.toml", "--only", "drc")
+    try:
+        report = json.loads((project / "build" / "signoff" / "drc" / "report.json").read_text())
+        drc = report["checks"]["drc"]["status"]
+    except (OSError, ValueError, KeyError) as error:
+        raise RuntimeError(f"DRC of the lopsided copy gives no result: {error!r}") from None
+
+    segment = run_segment(segment_deck(corner_header(after["run.sp"]), schematic_segment(),
+                                       figure(after["run.log"], "small_vb"), figure(after["run.log"], "mirror_vb")),
+                          project / "segment")
+    return dict(before=before, after=after, drc=drc, segment=segment)
+
+
+def schematic_segment():
+    ports, devices, _ = read_subckt((ROOT / "cells" / f"{SMALL}.spice").read_text(), SMALL)
+    return segments(devices, ports)[0]["devices"]
+
+
+def small_units(run):
+    units = read_units(run["run.log"])[""]["small"]
+    logged = figures(run["post.log"], "spread_pct")[list(CELLS).index("small")]
+    return units, logged
+
+
+def lopsided_segment(before, after, unit_current):
+    """The net of the segment whose source rises most with the line, and that rise (V) over the mean before."""
+    # Magic may renumber devices and pieces between the two drawings, so the
+    # segments are not matched one to one.
+    found = wiring_drops(before["cells.spice"], SMALL, unit_current, nets={"vss"})
+    level = sum(segment["source"] for segment in found) / len(found)
+    highest = max(wiring_drops(after["cells.spice"], SMALL, unit_current, nets={"vss"}), key=lambda s: s["source"])
+    return highest["net"], highest["source"] - level
+
+
+def test_lopsided_copy_is_drc_clean(runs):
+    assert runs["drc"] == "pass"
+
+
+def test_lopsided_segment_is_on_o1(runs):
+    net, rise = lopsided_segment(runs["before"], runs["after"], 20e-6)
+    assert net == "o1"
+    units, _ = small_units(runs["after"])
+    assert units["o1"] < units["o2"]
+
+
+def test_added_line_against_the_extraction(runs):
+    added = (LINE_SQUARES - STRAP_SQUARES) * metal1_sheet()
+    _, rise = lopsided_segment(runs["before"], runs["after"], 20e-6)
+    extracted = rise / 20e-6
+    assert BAND[0] < added / extracted < BAND[1], f"{added:.3f} ohm from squares, {extracted:.3f} ohm extracted"
+
+
+# The lopsided segment loses R I times the source's sensitivity (gm/Id with
+# body effect, since the bulk does not see the line). The servo holds the
+# mean of four segments, so o1 ends a quarter of that low and o2 a quarter
+# high, and the spread grows by half of it.
+def test_spread_moves_by_the_added_line(runs):
+    added = (LINE_SQUARES - STRAP_SQUARES) * metal1_sheet()
+    loss = added * 20e-6 * -runs["segment"]["sensitivity"]["source"]
+    predicted = 100 * loss / 2
+    _, spread_before = small_units(runs["before"])
+    units, spread_after = small_units(runs["after"])
+    assert spread_after == pytest.approx(spread_pct(units.values()), rel=1e-4)
+    moved = spread_after - spread_before
+    assert BAND[0] < predicted / moved < BAND[1], f"hand {predicted:.4g} %, bench {moved:.4g} %"
+
+
+def test_lopsided_against_the_wiring_calculation(runs):
+    segment = runs["segment"]
+    found = wiring_drops(runs["after"]["cells.spice"], SMALL, segment["current"])
+    _, predicted = predict(found, segment["sensitivity"], None, segment["gate_leak"])
+    _, spread = small_units(runs["after"])
+    assert BAND[0] < predicted / spread < BAND[1], f"hand {predicted:.4g} %, bench {spread:.4g} %"
