@@ -23,7 +23,10 @@ prints unit_sigma_pct for each of 30 samples into the dac_mismatch row
 the dac_charge bench prints charge_pct of every unit at three output places
 into our own dac_charge row, and the fault dac_unit_doubled_mismatch (one unit
 doubled) fails spec:dac_mismatch. The figures are in the DAC1 design note.
-The CI time note holds measured times for these parts. The synthesis study
+The primitive library has its own sign-off, ``signoff run
+signoff/primitives.toml``, where the array bench holds the current-array test
+cells to the array_spread row, and the channel router's tests run in ``make
+test``. The CI time note holds measured times for these parts. The synthesis study
 (``python scripts/synthesis_study.py --workers 8`` at 39380e7, figures in the
 synthesis note) models the loop with kit figures for single devices, and its tests run
 in ``make test``. Every other test or run named below is not built yet, and
@@ -451,8 +454,7 @@ Findings of the review of the second revision
 ---------------------------------------------
 
 An independent review of the revised plan found five faults, V1 to V5. V1,
-V3 and V5 concern the synthesis and V2 the DAC1 redesign. V4 (doglegs at pin
-columns) belongs to the router and is not built yet.
+V3 and V5 concern the synthesis, V2 the DAC1 redesign and V4 the router.
 
 .. list-table::
    :header-rows: 1
@@ -521,6 +523,21 @@ columns) belongs to the router and is not built yet.
        because of the stage leaks, so a working loop reads about 0.97 and
        not 1.
      - Function built, bench not built yet
+   * - V4
+     - Doglegs at pin columns
+     - Two crossing two-pin nets (A over B, then B over A) have no inner pin
+       column. Splitting every net at every pin column left 125 of 200 dense
+       random channels cyclic (30 columns, 12 nets, seed 7).
+     - Blocks R1
+     - Doglegs may use free columns, and the router may add a column at the
+       channel's end when the caller allows it.
+     - ``tests/test_router.py``: the crossing pair and a three-net cycle are
+       broken in a free column, two cycles at the nets' own pin columns, the
+       crossing pair with no free column is routed by an added column with
+       ``grow=True`` and refused naming the cycle without it. In the random
+       set (router note) 57 doglegs in free columns and one added column
+       were needed across 100 channels at 3c5df59.
+     - Built
    * - V5
      - SNDR budget
      - The plan's shares sum to 60.1 to 61.0 dB at ss_hot for the worst
@@ -541,10 +558,9 @@ columns) belongs to the router and is not built yet.
 Findings at the first landing
 -----------------------------
 
-Four findings came from reviewing the first landed cells by measurement. R2
-and R4 concern the DAC1 repair and are covered here. R1 (the router refuses
-cyclic channels) and R3 (the primitive configuration has no electrical row)
-belong to the router and primitive issues.
+Four findings came from reviewing the first landed cells by measurement. R1
+concerns the router, R2 and R4 the DAC1 repair and R3 the primitive
+configuration.
 
 .. list-table::
    :header-rows: 1
@@ -557,6 +573,23 @@ belong to the router and primitive issues.
      - Fix
      - Covered by
      - Status
+   * - R1
+     - Router without doglegs
+     - The router refused every channel with a vertical constraint cycle:
+       both larger held-out benchmark channels and 17 of 20 dense fixed-seed
+       random channels of 40 columns. Where it routed it used 1.00 to 1.21
+       times the channel density.
+     - Blocks the wiring of every larger cell
+     - Each net is split at its own pin columns and may change track there,
+       remaining cycles take a dogleg in a free column or an added column,
+       and a search under a count limit lowers the track count below the
+       constrained left-edge result (router note).
+     - ``tests/test_router.py`` at 3c5df59: 100 of 100 random channels of
+       40 columns (90 with a cycle between nets) are routed and pass the
+       layout check, at 1.083 times density on average and 1.364 at most.
+       Two channels above 1.25 are listed misses. The held-out benchmark
+       channels have not been run.
+     - Built, two random channels over 1.25
    * - R2
      - dac_charge never ran in CI
      - signoff runs only the benches that a row reads, and no row read
@@ -570,14 +603,29 @@ belong to the router and primitive issues.
        dac_output_slope row is met, the dac_charge row is not and stands on
        the pending list.
      - Built
+   * - R3
+     - Primitives judged by drawing only
+     - The primitive configuration had no electrical row, and the tool
+       refuses an analog configuration without one.
+     - Primitives not proved matched by their wiring
+     - Three rows on systematic error after an rc extraction in the locked
+       primitive limits (pair_offset, mirror_error, array_spread).
+     - The array bench on both current-array test cells, extracted with
+       ``parasitics = "rc"``. ``signoff run signoff/primitives.toml`` at
+       3c5df59 gives spread_pct of at most 0.000142 % on the small cell and
+       0.0154 % on the mirror cell (ff_cold), against 0.1 %. A hand
+       calculation from every extracted wiring piece meets the bench within
+       0.5 % at every corner (current-array note). pair_offset and
+       mirror_error wait for their primitives (pending list).
+     - Built for array_spread
    * - R4
      - ``make test`` needs ``make`` first
      - On a fresh machine ``make test`` failed, because a test reads the
        sign-off report that only ``make`` writes.
      - The README's test command does not stand alone
-     - The test target makes the ctdsm report when it is missing (an
-       order-only prerequisite that runs ``signoff run
-       signoff/ctdsm.toml``), and the hand checks read the same run's logs.
+     - The test target makes each sign-off report that is missing (an
+       order-only prerequisite that runs ``signoff run`` on ctdsm and on the
+       primitives), and the hand checks read the same run's logs.
      - ``make test`` as the first command on a fresh clone at 7136e1f made
        the views, ran ``signoff run signoff/ctdsm.toml`` (SIGNOFF OPEN) and
        passed 926 tests with 10 listed misses.

@@ -506,3 +506,30 @@ def test_fault_patches_apply():
         if result.returncode != 0:
             problems.append(f"{patch.name} does not apply: {result.stderr.strip()}")
     assert not problems, "\n".join(problems)
+
+
+# A net that changes track in a channel has trunks that stop inside it, and
+# only the one that reaches the net's exit end may be a pin, because callers
+# run every pin trunk out to a spine past that end.
+def test_array_pin_trunks_reach_their_exit_end(tmp_path):
+    kit, env = kit_environment()
+    out = tmp_path / "pins.json"
+    script = "tests/draw_array_pins.py"
+    try:
+        result = subprocess.run(["klayout", "-zz", "-r", script, "-rd", f"out={out}"], cwd=ROOT, env=env,
+                                capture_output=True, text=True, timeout=HASH_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        pytest.fail(f"{script} did not run: {error}")
+    if result.returncode != 0 or not out.is_file():
+        pytest.fail(f"{script} exited with {result.returncode}:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
+    arrays = json.loads(out.read_text())
+    assert set(arrays) == {"steered", "dac1"}
+    for name, array in arrays.items():
+        assert array["pins"], f"{name} has no Metal3 pins"
+        for net, trunks in array["pins"].items():
+            if net == "vss":
+                continue
+            assert trunks, f"{name}: {net} has no Metal3 pin"
+            for left, right in trunks:
+                assert left <= array["x_left"] or right >= array["x_right"], (
+                    f"{name}: a pin trunk of {net} spans {left} to {right}, inside {array['x_left']} to {array['x_right']}")

@@ -295,8 +295,16 @@ def current_array(layout: db.Layout, outputs: Mapping[str, int], rows: int, colu
         if active:
             bottom, plan = plans[r]
             routed = router.draw_channel(cell, plan, tech.microns(channel_bottom), tech.microns(channel_bottom + channel))
+
+            # Only the trunk that reaches its exit end is a pin. A net that
+            # changes track keeps its other trunks inside the channel, where
+            # a caller that ran them out to a spine would cross other nets.
             for net, pieces in routed.items():
-                trunks.setdefault(net, []).extend(pieces)
+                side = plan.exits[net]
+                trunks.setdefault(net, []).extend(
+                    piece for piece in pieces
+                    if (side in ("left", "both") and piece.left <= x_left)
+                    or (side in ("right", "both") and piece.right >= x_right))
 
     for net, boxes in trunks.items():
         for trunk in boxes:

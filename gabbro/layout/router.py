@@ -553,7 +553,7 @@ def plan_channel(top_pins: Sequence[tuple[float, str]], bottom_pins: Sequence[tu
         for k, edge in enumerate(cycle):
             index = edge[0]
             arriving = cycle[k - 1][3]
-            if arriving is edge[2] or arriving == edge[2]:
+            if arriving == edge[2]:
                 continue
             piece = pieces[index]
             lo = min(end.first for end in piece.ends)

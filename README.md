@@ -8,7 +8,7 @@ On a fresh machine, from the repository root:
 
 ```
 make        # installs the Python environment, draws every layout, netlists every schematic, runs sign-off
-make test   # runs the tests, after running ctdsm's sign-off if its report is missing
+make test   # runs the tests, after running a sign-off whose report is missing
 ```
 
 These targets stay outside CI:
@@ -47,11 +47,11 @@ The kit is `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 and 
 |---|---|---|---|---|---|
 | ctdsm_dac1 (input DAC) | `xschem/ctdsm_dac1.sch` | `gabbro.blocks.dac.ctdsm_dac` | `benches/dac.sp` (post `dac_sigma.py`), `benches/dac_charge.sp` (post `dac_charge.py`), `benches/dac1_sizing.py`, `benches/dac1_gate_probe.py` | `doc/dac1.md` | `signoff/ctdsm.toml` |
 | prim_ptap_ring_small, prim_ptap_ring_wide, prim_ntap_ring_small, prim_ntap_ring_wide (guard rings) | `cells/prim_*_ring_*.spice` | `gabbro.layout.guard_ring.guard_ring` | none yet | none | `signoff/primitives.toml` |
-| prim_current_array_small, prim_current_array_mirror (current arrays) | `cells/prim_current_array_*.spice` | `gabbro.layout.current_array.current_array` | none yet (`primitives:spec:array_spread*`) | none | `signoff/primitives.toml` |
+| prim_current_array_small, prim_current_array_mirror (current arrays) | `cells/prim_current_array_*.spice` | `gabbro.layout.current_array.current_array` | `benches/array.sp` (post `array.py`) | `doc/current_array.md` | `signoff/primitives.toml` |
 | prim_mos_nmos, prim_mos_pmos (device straps) | `cells/prim_mos_*.spice` | `gabbro.layout.devices.mos` | none | none | `signoff/primitives.toml` |
 | prim_passives (rppd and cap_cmim) | `cells/prim_passives.spice` | `gabbro.layout.devices.rppd`, `gabbro.layout.devices.cmim` | none | none | `signoff/primitives.toml` |
 
-The other cells of ctdsm and the diff-pair, mirror, resistor-array and cap-array primitives are not built yet, and each stands on the pending list. The test cells of the primitives are drawn by `gabbro/blocks/cells.py`, and their netlists in `cells/` are written apart from the generators.
+Every larger cell is wired by the channel router `gabbro.layout.router` (`doc/router.md`), whose tests run in `make test`. Every primitive takes its lengths in µm. The other cells of ctdsm and the diff-pair, mirror, resistor-array and cap-array primitives are not built yet, and each stands on the pending list. The test cells of the primitives are drawn by `gabbro/blocks/cells.py`, and their netlists in `cells/` are written apart from the generators.
 
 ## Layout of the repository
 
@@ -66,6 +66,6 @@ The other cells of ctdsm and the diff-pair, mirror, resistor-array and cap-array
 | `benches/` | ngspice decks and their scripts |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (numbers taken from references by a script) and `faults/` (planted patches); `known_misses.md` lists the cases that fail and are kept |
-| `doc/` | design notes (`synthesis.md` holds the loop synthesis) |
+| `doc/` | design notes (`synthesis.md` holds the loop synthesis, `router.md` the channel router) |
 
 Built files go under `build/` and are not committed.
