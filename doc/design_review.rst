@@ -576,9 +576,9 @@ configuration.
    * - R1
      - Router without doglegs
      - The router refused every channel with a vertical constraint cycle:
-       both larger held-out benchmark channels and 17 of 20 dense fixed-seed
-       random channels of 40 columns. Where it routed it used 1.00 to 1.21
-       times the channel density.
+       both larger benchmark channels that the review keeps apart from the
+       tests and 17 of 20 dense fixed-seed random channels of 40 columns.
+       Where it routed it used 1.00 to 1.21 times the channel density.
      - Blocks the wiring of every larger cell
      - Each net is split at its own pin columns and may change track there,
        remaining cycles take a dogleg in a free column or an added column,
@@ -587,8 +587,8 @@ configuration.
      - ``tests/test_router.py`` at 3c5df59: 100 of 100 random channels of
        40 columns (90 with a cycle between nets) are routed and pass the
        layout check, at 1.083 times density on average and 1.364 at most.
-       Two channels above 1.25 are listed misses. The held-out benchmark
-       channels have not been run.
+       Two channels above 1.25 are listed misses. The benchmark channels
+       that the review keeps apart have not been run here.
      - Built, two random channels over 1.25
    * - R2
      - dac_charge never ran in CI

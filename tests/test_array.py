@@ -95,7 +95,7 @@ def test_figure_must_be_printed_once():
             figure(text, "b")
 
 
-# WIRING BY HAND
+# HAND CALCULATION FROM THE WIRING
 LADDER = """.subckt ladder vb o1 o2 vss
 XA2 o1 vb a vss__1 nmos w=1u l=1u
 XA1 a vb vss__1 vss__1 nmos w=1u l=1u

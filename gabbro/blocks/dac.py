@@ -215,6 +215,4 @@ def ctdsm_dac(layout, name="ctdsm_dac1", units=8, unit_current=42.3e-6, w=40.0, 
     drawn.add_pin("vss", tech.METAL1, bottom_side)
 
     drawn.array = array
-    drawn.ring = ring
-    drawn.well_ring = well_ring
     return drawn

@@ -1,10 +1,10 @@
-"""Unit current spread of the current-array test cells, from the array bench and by hand from the extracted wiring."""
-
 import math
 import os
 import re
 import shutil
 import subprocess
+
+from gabbro.characterise.post import number, unit_currents
 
 CELLS = {"small": ("prim_current_array_small", ("o1", "o2")),
          "mirror": ("prim_current_array_mirror", ("vb", "o1", "o2"))}
@@ -17,16 +17,6 @@ RUN_TIMEOUT = 120                # s
 
 UNIT = re.compile(r"^([a-z]+)_(\w+?)_unit_ua(_tight)? = (\S+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def _number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"unparsed line: {line!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"not a finite number in line: {line!r}")
-    return value
 
 
 # BENCH LOG
@@ -52,7 +42,7 @@ def read_units(text):
         table = units[tight or ""][key]
         if net in table:
             raise ValueError(f"{key} {net}{tight or ''} appears twice")
-        table[net] = _number(value, line)
+        table[net] = number(value, line)
 
     for tight, cells in units.items():
         where = " in the tight pass" if tight else ""
@@ -72,11 +62,7 @@ def read_units(text):
 
 def spread_pct(currents):
     """Largest less smallest of the unit currents over their mean, in percent."""
-    values = [float(c) for c in currents]
-    if len(values) < 2:
-        raise ValueError(f"at least two unit currents are needed, not {len(values)}")
-    if not all(math.isfinite(v) and v > 0 for v in values):
-        raise ValueError(f"unit currents must be positive numbers, not {values}")
+    values = unit_currents(currents)
     mean = sum(values) / len(values)
     return 100.0 * (max(values) - min(values)) / mean
 
@@ -87,7 +73,7 @@ def figures(text, name):
     for raw in text.splitlines():
         match = FIGURE.match(raw.strip())
         if match and match.group(1) == name:
-            values.append(_number(match.group(2), raw.strip()))
+            values.append(number(match.group(2), raw.strip()))
     if not values:
         raise ValueError(f"no line '{name} = value' in the log")
     return values

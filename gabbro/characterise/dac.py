@@ -3,6 +3,8 @@
 import math
 import re
 
+from gabbro.characterise.post import unit_currents
+
 UNIT_LINE = re.compile(r"^dac unit (\S+) current (\S+)\s*$")
 
 
@@ -40,11 +42,7 @@ def read_unit_currents(text, units=8):
 
 def unit_sigma_pct(currents):
     """Sample standard deviation (n - 1) of the unit currents about their own mean, in percent of the mean."""
-    values = [float(c) for c in currents]
-    if len(values) < 2:
-        raise ValueError(f"at least two unit currents are needed, not {len(values)}")
-    if not all(math.isfinite(v) and v > 0 for v in values):
-        raise ValueError(f"unit currents must be positive numbers, not {values}")
+    values = unit_currents(currents)
     # Deviations are taken relative to the mean, so that their squares cannot underflow for very small currents.
     mean = sum(values) / len(values)
     variance = sum((v / mean - 1) ** 2 for v in values) / (len(values) - 1)

@@ -1,7 +1,8 @@
 """Charge per transition of each DAC unit, from the dac_charge bench's log."""
 
-import math
 import re
+
+from gabbro.characterise.post import number
 
 BITS = (0, 0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0)     # each unit's pattern, one bit a period
 PERIODS = len(BITS) - 1                          # periods 1 to 11 are measured
@@ -18,18 +19,8 @@ NODE = re.compile(r"^node unit=0 low=(\S+) segment0=(\S+) (\S+) segment1=(\S+) (
 KEYWORDS = ("setup", "charge", "cap", "node")
 
 
-def _number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"unparsed line: {line!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"not a finite number in line: {line!r}")
-    return value
-
-
 def _place(text, line):
-    value = _number(text, line)
+    value = number(text, line)
     for place in PLACES:
         if abs(value - place) < 1e-9:
             return place
@@ -37,7 +28,7 @@ def _place(text, line):
 
 
 def _index(text, limit, name, line):
-    value = _number(text, line)
+    value = number(text, line)
     if value != int(value) or not 0 <= value < limit:
         raise ValueError(f"{name} {text} is outside 0 to {limit - 1}: {line!r}")
     return int(value)
@@ -61,7 +52,7 @@ def read_log(text, units=UNITS):
         if match := SETUP.match(line):
             if setup is not None:
                 raise ValueError("the setup line appears twice")
-            setup = tuple(_number(g, line) for g in match.groups())
+            setup = tuple(number(g, line) for g in match.groups())
             if min(setup) <= 0:
                 raise ValueError(f"setup values must be positive: {line!r}")
         elif match := CHARGE.match(line):
@@ -73,12 +64,12 @@ def read_log(text, units=UNITS):
             key = (unit, place, period)
             if key in charges:
                 raise ValueError(f"unit {unit} at {place} V period {period} appears twice")
-            charges[key] = _number(match.group(4), line)
+            charges[key] = number(match.group(4), line)
         elif match := CAP.match(line):
             place = _place(match.group(1), line)
             if place in caps:
                 raise ValueError(f"the capacitance at {place} V appears twice")
-            caps[place] = tuple(_number(g, line) for g in match.groups()[1:])
+            caps[place] = tuple(number(g, line) for g in match.groups()[1:])
             # ngspice leaves a node that the netlist lacks at 0 V with no capacitance
             if min(caps[place]) < LEAST_CAP:
                 raise ValueError(f"a switched node has under {LEAST_CAP:g} F, so it is missing: {line!r}")
@@ -86,7 +77,7 @@ def read_log(text, units=UNITS):
             place = _place(match.group(1), line)
             if place in nodes:
                 raise ValueError(f"the node voltages at {place} V appear twice")
-            nodes[place] = tuple(_number(g, line) for g in match.groups()[1:])
+            nodes[place] = tuple(number(g, line) for g in match.groups()[1:])
             if not all(NODE_RANGE[0] <= v <= NODE_RANGE[1] for v in nodes[place]):
                 raise ValueError(f"a switched node lies outside {NODE_RANGE} V, so it is missing: {line!r}")
         else:

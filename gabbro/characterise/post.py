@@ -1,5 +1,4 @@
-"""The run log that a signoff post step reads."""
-
+import math
 import os
 import sys
 
@@ -15,3 +14,24 @@ def run_log(step):
             return path, log.read()
     except OSError as error:
         sys.exit(f"{step}: {path}: {error}")
+
+
+def number(text, line):
+    """A finite float from text, or ValueError quoting the log line it came from."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"unparsed line: {line!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"not a finite number in line: {line!r}")
+    return value
+
+
+def unit_currents(currents):
+    """The currents as floats, at least two and every one positive and finite, or ValueError."""
+    values = [float(c) for c in currents]
+    if len(values) < 2:
+        raise ValueError(f"at least two unit currents are needed, not {len(values)}")
+    if not all(math.isfinite(v) and v > 0 for v in values):
+        raise ValueError(f"unit currents must be positive numbers, not {values}")
+    return values

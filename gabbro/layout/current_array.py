@@ -309,7 +309,6 @@ def current_array(layout: db.Layout, outputs: Mapping[str, int], rows: int, colu
     for net, boxes in trunks.items():
         for trunk in boxes:
             drawn.add_pin(net, tech.METAL3, trunk)
-    drawn.grid = grid
     drawn.switched = switched
     drawn.x_left = x_left
     drawn.x_right = x_right

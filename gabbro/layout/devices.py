@@ -162,8 +162,6 @@ def mos(layout: db.Layout, kind: str, w: float, l: float, fingers: int = 1, stra
         drawn.add_pin("d", tech.METAL2, bar)
 
     drawn.activ = activ
-    drawn.columns = columns
-    drawn.gates = gates
     return drawn
 
 

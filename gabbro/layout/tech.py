@@ -1,8 +1,7 @@
 from collections.abc import Callable, Iterator
 from contextlib import contextmanager
-from functools import wraps
 from dataclasses import dataclass, field
-
+from functools import wraps
 from numbers import Real
 
 import klayout.db as db

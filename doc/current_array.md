@@ -1,4 +1,4 @@
-# Current array, electrical proof
+# Current array
 
 The current-array primitive (`gabbro.layout.current_array`) places segments of series NMOS on a grid in common-centroid order, with dummy rows and columns, and wires them with the channel router. Each segment's source is strapped on Metal1 to the tap strip under its row, so every unit sees its own share of the vss wiring, and the drains and gates leave through the channels. The locked row `array_spread` holds the largest less the smallest unit current over the mean to at most 0.1 % at 20 µA a unit, on the rc extraction and without mismatch, at tt, ss_hot and ff_cold. A unit is one segment, and a net's unit current is its current over its segment count.
 
@@ -22,7 +22,7 @@ The operating point is solved at reltol 1e-7, abstol 1e-15 and vntol 1e-10, and 
 
 ## Results
 
-`signoff run signoff/primitives.toml` on this worktree (base 0d38473 plus uncommitted changes). The row is met at every corner. The spec check took 14 s of a 26 s run on two cores.
+`signoff run signoff/primitives.toml` at ff10059, in `.ci/run` on a clean clone. The row is met at every corner. The whole primitive sign-off took 16 s on eight cores.
 
 | corner | cell | gate | o1 | o2 | vb | spread_pct |
 |---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The worst figure is 0.0154 % at ff_cold on the mirror cell, a sixth of the limit
 
 ## Hand calculation
 
-`tests/test_array_hand_checks.py` repeats the figure by hand from the netlist and logs that sign-off simulated (`build/signoff/primitives/spec/array/CORNER/`). Every extracted net's resistor network is solved with each segment drawing its unit current out of its source piece and into its drain piece, and the diode's drains drawing theirs out of the vb wiring. One segment of the schematic, at the bench's gate and drain voltages and the corner's models, gives d(ln I)/dV at each terminal and the gate current over the drain current. Each segment's error is the sum of its terminal drops times those sensitivities. The small cell's servo holds the mean of all segments, and the mirror's diode holds the mean of its own, less the gate current that the diode port carries for all eight segments.
+`tests/test_array_hand_checks.py` recomputes the figure from the netlist and logs that sign-off simulated (`build/signoff/primitives/spec/array/CORNER/`). Every extracted net's resistor network is solved with each segment drawing its unit current out of its source piece and into its drain piece, and the diode's drains drawing theirs out of the vb wiring. One segment of the schematic, at the bench's gate and drain voltages and the corner's models, gives d(ln I)/dV at each terminal and the gate current over the drain current. Each segment's error is the sum of its terminal drops times those sensitivities. The small cell's servo holds the mean of all segments, and the mirror's diode holds the mean of its own, less the gate current that the diode port carries for all eight segments.
 
 | corner | cell | gm/Id | bench | hand, all wiring | hand, source wiring times gm/Id |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The worst figure is 0.0154 % at ff_cold on the mirror cell, a sixth of the limit
 | ff_cold | small | 7.08 /V | 0.000142 % | 0.000142 % | 0.000014 % |
 | ff_cold | mirror | 5.24 /V | 0.0154 % | 0.0154 % | 0.0020 % |
 
-With every wiring piece the hand figure meets the bench within 0.5 % at every corner, and the test holds it between 0.8 and 1.25 times the bench. The plain recipe, the source pieces alone times gm/Id, gives only a tenth to a seventh of the spread, and its six cases are listed in `tests/known_misses.md`. The source straps are well matched, and two other pieces carry the spread:
+The figures come from `pytest tests/test_array_hand_checks.py` on the logs of the sign-off run at ff10059. With every wiring piece the hand figure meets the bench within 0.5 % at every corner, and the test holds it between 0.8 and 1.25 times the bench. The plain recipe, the source pieces alone times gm/Id, gives only a tenth to a seventh of the spread, and its six cases are listed in `tests/known_misses.md`. The source straps are well matched, and two other pieces carry the spread:
 
 - In the small cell the drains of o1 and o2 carry 20 µA a segment through pieces of 33 to 37 Ω, and their mean drops differ by about 9 µV. The segment's output conductance (0.117 /V relative at tt) turns that into nine tenths of the spread.
 - In the mirror cell the diode's 40 µA runs in the same vb trunks that feed the output segments' gates. At tt the gates of o1 and o2 sit on average 21 µV and 40 µV above the diode's, and single gates of o2 lie up to 180 µV apart, which is 0.07 % between single segments. The gate wiring therefore carries DC in any array whose diode is one of its nets.
@@ -57,7 +57,7 @@ Terms of the mirror's o2 against vb at tt: vb wiring (gates and the diode's drai
 
 ## Lopsided case
 
-`tests/test_array_lopsided.py` takes a copy of the built `prim_current_array_small.gds`, removes the Metal1 strap from one o1 segment's source column to its tap strip (left column, lower active row), and draws a 160 nm Metal1 line in its place, from the bottom of the source column up the gap beside the dummy column and down to the strip. It then runs `signoff sim` on the copy at tt, before and after the change, in a temporary project, and runs DRC on the copy. The copy is DRC-clean, and the whole file takes about 35 s.
+`tests/test_array_lopsided.py` takes a copy of the built `prim_current_array_small.gds`, removes the Metal1 strap from one o1 segment's source column to its tap strip (left column, lower active row), and draws a 160 nm Metal1 line in its place, from the bottom of the source column up the gap beside the dummy column and down to the strip. It then runs `signoff sim` on the copy at tt, before and after the change, in a temporary project, and runs DRC on the copy. The copy is DRC-clean, and the whole file takes about 35 s. The figures below are that test's at ff10059.
 
 | quantity | value |
 |---|---|
@@ -74,4 +74,3 @@ The servo holds the mean of four segments, so o1 ends a quarter of the segment's
 
 - The extracted wire resistors are the same at every corner. Magic extracts with its typical values (Metal1 0.110 Ω per square, Via1 9 Ω), so ss_hot's res = "wcs" and 125 °C do not reach the wiring. Magic's high corner has 0.135 Ω per square and 20 Ω a via. Even with all wiring 2.5 times higher the mirror cell would stay under 0.05 %.
 - The diode's current in the gate wiring is the largest term of the mirror cell. A separate drain path from the diode to the port would remove it. The same holds for ctdsm_dac1, whose diode (ibias) is a net of its own array and is its gate.
-- `make test` makes the ctdsm report when it is missing, but not the primitives report. On a clone that has not run `make signoff`, the hand checks fail because the logs are missing.

@@ -72,6 +72,8 @@ Figures of `signoff run signoff/ctdsm.toml` at 2c69ec4, on the Magic extraction 
 | charge_pct, every unit and place | -0.34 to -0.46 % | -0.62 to -0.89 % | -0.21 to -0.30 % | dac_charge, within ±0.2 %, not met |
 | history_pct, spread of periods with the same two bits | 0.40 to 0.80 % | 0.89 to 1.62 % | 0.21 to 0.40 % | |
 
+The cell was drawn again at ff10059 with the channel router's doglegs (router 0.2.0), which move `vc` to a second track at one pin column of each row's channel. The bounding box stays 45,825 µm², DRC, LVS and extraction pass, and `signoff run signoff/ctdsm.toml` in `.ci/run` at ff10059 gives unit_sigma_pct of 0.101 %, output_slope_pct of 0.016 to 0.042 % and charge_pct of -0.29 to -0.40 % at tt, -0.58 to -0.84 % at ss_hot and -0.18 to -0.23 % at ff_cold. The other figures in this section are those of 2c69ec4.
+
 The 30 samples of unit_sigma_pct lie from 0.038 % to 0.140 %. The planted fault dac_unit_doubled_mismatch (unit 3 with four segments in the schematic and the generator) fails the same run's dac_mismatch row at 31.4 %.
 
 `vh` moves the full scale by about 0.14 % for 10 mV at ss_hot, so it must be a quiet reference: 1 mV of noise on it is 0.014 % of full scale, a seventh of the unit sigma. `vc` matters seven times less.
