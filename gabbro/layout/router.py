@@ -312,8 +312,9 @@ def _split(piece, x):
 # TRACK ASSIGNMENT
 # The constrained left-edge algorithm gives a first assignment. A search
 # then tries one track fewer at a time: pieces are taken most constrained
-# first, each choice is checked forward against overlapping pieces and the
-# constraint chains through it, and a try ends after NODE_LIMIT choices.
+# first, each choice is checked forward against overlapping pieces, the
+# constraint chains through it and the zones it touches, and a try ends
+# after NODE_LIMIT choices.
 NODE_LIMIT = 2000
 
 
@@ -392,6 +393,38 @@ def _fit(track_count, spans, nets, below_of, above, below):
     tracks = [None] * count
     choices = 0
 
+    # ZONES
+    # Pieces that meet at one x need a track for each net among them, so a
+    # zone whose waiting nets have fewer tracks left than nets is a dead end.
+    zones = []
+    for point in sorted({lo for lo, _ in spans}):
+        members = [j for j in range(count) if spans[j][0] <= point < spans[j][1] + METAL_SPACE]
+        if len({nets[j] for j in members}) > 1:
+            zones.append(members)
+    zones_of = [[] for _ in range(count)]
+    for zone in zones:
+        for member in zone:
+            zones_of[member].append(zone)
+
+    def crowded(changed):
+        for zone in {id(zone): zone for member in changed for zone in zones_of[member]}.values():
+            waiting = {}
+            placed = set()
+            for member in zone:
+                if tracks[member] is None:
+                    waiting[nets[member]] = waiting.get(nets[member], 0) | domains[member]
+                else:
+                    placed.add(nets[member])
+            left = 0
+            need = 0
+            for net, mask in waiting.items():
+                if net not in placed:
+                    left |= mask
+                    need += 1
+            if bin(left).count("1") < need:
+                return True
+        return False
+
     def visit():
         nonlocal choices
         free = [index for index in range(count) if tracks[index] is None]
@@ -419,6 +452,8 @@ def _fit(track_count, spans, nets, below_of, above, below):
                 if tracks[parent] is None:
                     domains[parent] &= (1 << max(0, track - steps + 1)) - 1
                     fits = fits and domains[parent] != 0
+            if fits:
+                fits = not crowded([node] + [j for j in range(count) if domains[j] != saved[j]])
             if fits and visit():
                 return True
             tracks[node] = None

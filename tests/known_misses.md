@@ -20,5 +20,4 @@ Test cases that fail and are kept, with their reasons. `tests/conftest.py` reads
 | `tests/test_array_hand_checks.py::test_source_wiring_alone_against_the_bench[ss_hot-mirror]` | The plain recipe gives 0.13 to 0.15 of the mirror cell's spread on the extracted cell at ff10059 (0.0015 % against 0.0121 % at tt). The diode's 40 uA runs in the vb wiring that also feeds every output segment's gate, so the gates of o1 and o2 sit on average 21 and 40 uV above the reference's, and the gate wiring carries DC after all. With that term, the drain wiring and the gate current in the diode's port, `test_wiring_against_the_bench` meets the bench within 0.5 %. See the current-array note. |
 | `tests/test_array_hand_checks.py::test_source_wiring_alone_against_the_bench[ff_cold-small]` | The plain recipe (each segment's source rise in the extracted vss wiring times gm/Id) gives a tenth of the small cell's spread on the extracted cell at ff10059 (1.1e-5 % against 1.16e-4 % at tt, 0.10 of it at every corner). The drain wiring gives the rest: o1 and o2 carry each segment's current through pieces of 33 to 37 ohm, and the drains' mean drops differ by about 9 uV, which the segment's output conductance turns into nine tenths of the spread. With every wiring piece, body effect and gate current, `test_wiring_against_the_bench` meets the bench within 0.3 %. See the current-array note. |
 | `tests/test_array_hand_checks.py::test_source_wiring_alone_against_the_bench[ff_cold-mirror]` | The plain recipe gives 0.13 to 0.15 of the mirror cell's spread on the extracted cell at ff10059 (0.0015 % against 0.0121 % at tt). The diode's 40 uA runs in the vb wiring that also feeds every output segment's gate, so the gates of o1 and o2 sit on average 21 and 40 uV above the reference's, and the gate wiring carries DC after all. With that term, the drain wiring and the gate current in the diode's port, `test_wiring_against_the_bench` meets the bench within 0.5 %. See the current-array note. |
-| `tests/test_router.py::test_random_channel[79]` | The router gives 17 tracks for a density of 13 (1.31). The track search stops after 2,000 choices a try (`router.NODE_LIMIT`), and this channel needs more. With 20,000 choices it reaches 16 tracks, and with 200,000 it reaches 14 (1.08). The layout of the 17-track plan passes the channel check. See the router note. |
-| `tests/test_router.py::test_random_channel[80]` | The router gives 15 tracks for a density of 11 (1.36). With 20,000 or 200,000 choices a try the search reaches 14 tracks (1.27), so the limit is not the whole cause. The constraint chains of this channel (90 % of its pin slots used) and its overlaps leave no assignment in 14 tracks that the search finds. The layout of the 15-track plan passes the channel check. See the router note. |
+| `tests/test_router.py::test_random_channel[80]` | The router gives 15 tracks for a density of 11 (1.36). The longest constraint chain among the channel's pieces is 14 pieces, so 14 tracks (1.27) is the least that its doglegs allow, and the search reaches 14 only with 10,000 choices a try against `router.NODE_LIMIT` of 2,000. Fewer tracks would need doglegs that shorten the chain, in the channel's three free columns. The layout of the 15-track plan passes the channel check. See the router note. |
