@@ -536,7 +536,7 @@ V3 and V5 concern the synthesis, V2 the DAC1 redesign and V4 the router.
        crossing pair with no free column is routed by an added column with
        ``grow=True`` and refused naming the cycle without it. In the random
        set (router note) 57 doglegs in free columns and one added column
-       were needed across 100 channels at 3c5df59.
+       were needed across 100 channels.
      - Built
    * - V5
      - SNDR budget
@@ -584,12 +584,12 @@ configuration.
        remaining cycles take a dogleg in a free column or an added column,
        and a search under a count limit lowers the track count below the
        constrained left-edge result (router note).
-     - ``tests/test_router.py`` at 3c5df59: 100 of 100 random channels of
-       40 columns (90 with a cycle between nets) are routed and pass the
-       layout check, at 1.083 times density on average and 1.364 at most.
-       Two channels above 1.25 are listed misses. The benchmark channels
+     - ``tests/test_router.py`` at 9d2f291 (router note): 100 of 100
+       random channels of 40 columns (90 with a cycle between nets) are
+       routed and pass the layout check, at 1.072 times density on average and 1.364 at most.
+       One channel above 1.25 is a listed miss. The benchmark channels
        that the review keeps apart have not been run here.
-     - Built, two random channels over 1.25
+     - Built, one random channel over 1.25
    * - R2
      - dac_charge never ran in CI
      - signoff runs only the benches that a row reads, and no row read
@@ -612,7 +612,7 @@ configuration.
        primitive limits (pair_offset, mirror_error, array_spread).
      - The array bench on both current-array test cells, extracted with
        ``parasitics = "rc"``. ``signoff run signoff/primitives.toml`` at
-       3c5df59 gives spread_pct of at most 0.000142 % on the small cell and
+       ff10059 gives spread_pct of at most 0.000142 % on the small cell and
        0.0154 % on the mirror cell (ff_cold), against 0.1 %. A hand
        calculation from every extracted wiring piece meets the bench within
        0.5 % at every corner (current-array note). pair_offset and
