@@ -2,25 +2,25 @@
 
 CI must end within 60 minutes on a 2-core machine. We measure each part of `.ci/run` from the times it prints (`ci-time:` for its own steps, `time:` for the steps of `make`, and the seconds that `signoff run` gives for each check).
 
-The figures below come from one run of `.ci/run` on a clean clone at commit 7136e1f, pinned to two cores of an 8-core machine:
+The figures below come from one run of `.ci/run` on a clean clone at commit da163d9, pinned to two cores of an 8-core machine:
 
 ```
 git clone -q . ../ci-clean && cd ../ci-clean && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
 ```
 
-The times are wall-clock seconds on those two cores, so a part's CPU time is at most twice its figure. CPU time was not measured separately. A `make test` on a fresh clone ran on four other cores of the same machine at the same time, so the two shared memory and disk. The apt packages were already installed on this machine, so the packages step did not download.
+The times are wall-clock seconds on those two cores, so a part's CPU time is at most twice its figure. CPU time was not measured separately. Nothing else ran on those two cores. The apt packages were already installed on this machine, so the packages step did not download.
 
 | part | what runs | wall time on 2 cores | plan's budget (CPU minutes) |
 |---|---|---|---|
 | packages | `apt-get install make git patch` | 4 s | 10, with the tests |
-| install | Python venv and the package with its test extras | 39 s | (in the 10 above) |
-| views | 10 layouts by KLayout, 1 schematic netlist by xschem | 37 s | 15, with DRC, LVS and extraction |
-| sign-off of the primitives | DRC 22 s, LVS 12 s, extraction 12 s, 9 cells | 23 s | (in the 15 above) |
-| sign-off of ctdsm | DRC 31 s, LVS 6 s, extraction 6 s of ctdsm_dac1; spec 1,074 s, of which the dac_charge bench (4 corners, 3 transient runs of 300 ns a corner at reltol 1e-5) takes most and the dac bench at 30 samples the rest; the fault dac_unit_doubled_mismatch 132 s | 1,208 s | DAC Monte Carlo in 5, faults in the loop bench's 15 |
-| tests | `make test`, 926 tests and 10 listed misses, of which the synthesis tests and the two review-draw cases (each draws and checks a patched copy of ctdsm_dac1) take most | 108 s | (in the 10 above) |
-| total | | 1,419 s | 77 |
+| install | Python venv and the package with its test extras | 56 s | (in the 10 above) |
+| views | 10 layouts by KLayout, 1 schematic netlist by xschem | 56 s | 15, with DRC, LVS and extraction |
+| sign-off of the primitives | DRC 24 s, LVS 15 s, extraction 16 s (rc on the two current-array cells), the array bench at 3 corners 19 s, 9 cells | 24 s | (in the 15 above) |
+| sign-off of ctdsm | DRC 36 s, LVS 5 s, extraction 5 s of ctdsm_dac1; spec 1,183 s, of which the dac_charge bench (4 corners, 3 transient runs of 300 ns a corner at reltol 1e-5) takes most and the dac bench at 30 samples the rest; the fault dac_unit_doubled_mismatch 162 s | 1,346 s | DAC Monte Carlo in 5, faults in the loop bench's 15 |
+| tests | `make test`, 1,118 tests and 17 listed misses. The array's lopsided case (a patched copy extracted and benched) takes about 41 s, the router's 100 random channels with their layout checks about 45 s, and the synthesis tests and the two review-draw cases most of the rest | 241 s | (in the 10 above) |
+| total | | 1,727 s | 77 |
 
-The dac_charge bench has no line of its own in the plan's budget. At about 8 CPU minutes a corner it is now the largest part of CI.
+The dac_charge bench has no line of its own in the plan's budget. At about 8 CPU minutes a corner it is the largest part of CI.
 
 Sign-off runs its checks in parallel, so the seconds of the checks add up to more than the wall time of the run.
 
