@@ -3,6 +3,8 @@ import re
 
 import numpy as np
 
+from gabbro.characterise.post import number
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.()#,]*)\s+=\s*(.*?)\s*$")
 ERROR_LINE = re.compile(r"error|aborted|timestep too small|not available|no such|singular|fatal", re.IGNORECASE)
 PARAM_LINE = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE | re.MULTILINE)
@@ -32,12 +34,7 @@ def parse_figures(output):
         if not match:
             continue
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"unparsed figure line: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"figure {name} is {text}")
+        value = number(text, line.strip())
         if name in figures:
             raise ValueError(f"figure {name} appears twice")
         figures[name] = value
