@@ -13,7 +13,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CTDSM_CELLS := ctdsm_dac1
 PRIM_CELLS := prim_ptap_ring_small prim_ptap_ring_wide prim_ntap_ring_small prim_ntap_ring_wide \
-              prim_current_array_small prim_current_array_mirror prim_mos_nmos prim_mos_pmos prim_passives
+              prim_current_array_small prim_current_array_mirror prim_mos_nmos prim_mos_pmos prim_passives \
+              prim_diff_pair_small prim_diff_pair_large prim_mirror_nmos prim_mirror_pmos
 SCHEMATICS := ctdsm_dac1
 LAYOUT_SOURCES := $(wildcard gabbro/*.py gabbro/layout/*.py gabbro/blocks/*.py) scripts/draw_cell.py
 GDS := $(foreach cell,$(CTDSM_CELLS) $(PRIM_CELLS),build/gds/$(cell).gds)

@@ -10,7 +10,7 @@ sys.path.insert(0, os.getcwd())
 import klayout.db as db
 
 from gabbro.blocks import dac
-from gabbro.layout import current_array, devices, guard_ring, tech
+from gabbro.layout import current_array, devices, diff_pair, guard_ring, mirror, tech
 
 GENERATOR = "tests/draw_hashes.py, run as klayout -zz -r tests/draw_hashes.py -rd out=tests/cases/geometry_hashes.json"
 
@@ -45,6 +45,13 @@ def cases(layout):
     yield (current_array, "current_array", "vb2_o12_o24_2x4_steered",
            lambda: current_array.current_array(layout, ARRAY_OUTPUTS, 2, 4, 3.0, 3.0, 3, gate="vb",
                                                name="hash_current_array_steered", switches=ARRAY_SWITCHES))
+    yield (diff_pair, "diff_pair", "abba_w4_l0p5_f2_1row",
+           lambda: diff_pair.diff_pair(layout, 4.0, 0.5, 2, "ABBA", 1, name="hash_pair_abba"))
+    yield (diff_pair, "diff_pair", "abab_w6_l1_f3_2rows_pmos",
+           lambda: diff_pair.diff_pair(layout, 6.0, 1.0, 3, "ABAB", 2, kind="pmos", name="hash_pair_abab"))
+    yield mirror, "mirror", "nmos_1_4", lambda: mirror.mirror(layout, (1, 4), 4.0, 1.0, 2, name="hash_mirror_n")
+    yield (mirror, "mirror", "pmos_2_2_dummies_2",
+           lambda: mirror.mirror(layout, (2, 2), 4.0, 1.0, 2, dummies=2, kind="pmos", name="hash_mirror_p"))
     yield dac, "ctdsm_dac", "DAC1", lambda: dac.ctdsm_dac(layout, "hash_ctdsm_dac1", **dac.DAC1)
 
 

@@ -1,6 +1,4 @@
 import json
-import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from gabbro.characterise.array import (CELLS, corner_header, figure, figures, predict, read_subckt, read_units,
-                                       run_segment, segment_deck, segments, spread_pct, wiring_drops)
+from gabbro.characterise.array import (CELLS, corner_header, figure, figures, metal1_sheet, predict, read_subckt,
+                                       read_units, run_segment, segment_deck, segments, spread_pct, wiring_drops)
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
@@ -43,20 +41,6 @@ name = "array"
 deck = "benches/array.sp"
 post = "python3 benches/array.py"
 """
-
-
-def metal1_sheet():
-    """Metal1 sheet resistance (ohm per square) that Magic's typical extraction takes from the kit."""
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RuntimeError(f"cannot read the kit's extraction rules: {error}") from None
-    typical = text.split("variants (),(lvs)", 1)
-    match = re.search(r"^\s*resist\s+\(allm1\)/metal1\s+(\d+)", typical[-1], re.MULTILINE)
-    if len(typical) != 2 or not match:
-        raise RuntimeError(f"no typical Metal1 resistance in {path}")
-    return int(match.group(1)) / 1000
 
 
 def draw_lopsided(source, target):

@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 from gabbro.blocks import dac
-from gabbro.layout import current_array, devices, guard_ring, tech
+from gabbro.layout import current_array, devices, diff_pair, guard_ring, mirror, tech
 from gabbro.layout.current_array import assign
 from gabbro.layout.tech import box
 
@@ -115,6 +115,18 @@ def ctdsm_dac(**changes):
     return lambda layout: dac.ctdsm_dac(layout, "ctdsm_dac1", **args)
 
 
+def pair(**changes):
+    args = dict(w=4.0, l=0.5, fingers=2, pattern="ABBA", rows=1)
+    args.update(changes)
+    return lambda layout: diff_pair.diff_pair(layout, **args)
+
+
+def matched_mirror(**changes):
+    args = dict(ratio=(1, 4), w=4.0, l=1.0, fingers=2)
+    args.update(changes)
+    return lambda layout: mirror.mirror(layout, **args)
+
+
 BAD = {
     "mos_kind": (mos(kind="cmos"), r"\bkind\b"),
     "mos_strap": (mos(strap="cross"), r"\bstrap\b"),
@@ -189,6 +201,33 @@ BAD = {
     "dac_driver_wn_under": (ctdsm_dac(driver_wn=0.145), r"\bdriver_wn must be at least 0.15 um\b"),
     "dac_driver_l_under": (ctdsm_dac(driver_l=0.125), r"\bdriver_l must be from 0.13\b"),
     "dac_driver_l_over": (ctdsm_dac(driver_l=10.005), r"\bdriver_l must be from 0.13 to 10.0 um\b"),
+    "pair_pattern": (pair(pattern="AABB"), r"\bpattern must be one of\b"),
+    "pair_abab_one_row": (pair(pattern="ABAB", rows=1), r"\bpattern ABAB is not common-centroid for rows = 1\b"),
+    "pair_abab_three_rows": (pair(pattern="ABAB", rows=3), r"\bpattern ABAB is not common-centroid for rows = 3\b"),
+    "pair_rows_0": (pair(rows=0), r"\brows must be an integer from 1 to 8\b"),
+    "pair_rows_9": (pair(rows=9), r"\brows must be an integer from 1 to 8\b"),
+    "pair_kind": (pair(kind="cmos"), r"\bkind\b"),
+    "pair_w_off_grid": (pair(w=4.002), r"\bw = 4.002 um is off the 5 nm grid\b"),
+    "pair_finger_off_grid": (pair(w=4.0, fingers=3), r"\bw / fingers = 1.33333 um is off the 5 nm grid\b"),
+    "pair_finger_w_under": (pair(w=0.28, fingers=2), r"\bw per finger must be at least 0.15 um\b"),
+    "pair_finger_w_off_10nm": (pair(w=0.155, fingers=1), r"\bw per finger under 0.3 um\b"),
+    "pair_l_under": (pair(l=0.125), r"\bl must be from 0.13\b"),
+    "pair_l_off_grid": (pair(l=0.502), r"\bl = 0.502 um is off the 5 nm grid\b"),
+    "pair_fingers_0": (pair(fingers=0), r"\bfingers must be an integer from 1 to 64\b"),
+    "pair_dummies_0": (pair(dummies=0), r"\bdummies must be an integer from 1 to 4\b"),
+    "pair_dummies_5": (pair(dummies=5), r"\bdummies must be an integer from 1 to 4\b"),
+    "pair_pitch_under": (pair(pitch=0.405), r"\bpitch\b"),
+    "mirror_both_odd": (matched_mirror(ratio=(1, 3)), r"\bratio 1:3 does not fit a common-centroid row\b"),
+    "mirror_both_odd_other": (matched_mirror(ratio=(3, 1)), r"\bratio 3:1 does not fit a common-centroid row\b"),
+    "mirror_ratio_zero": (matched_mirror(ratio=(0, 4)), r"\bratio must be two positive unit counts\b"),
+    "mirror_ratio_one_number": (matched_mirror(ratio=4), r"\bratio must be two positive unit counts\b"),
+    "mirror_ratio_three": (matched_mirror(ratio=(1, 2, 2)), r"\bratio must be two positive unit counts\b"),
+    "mirror_ratio_over_row": (matched_mirror(ratio=(2, 31)), r"\bratio 2:31 needs 33 units, over the 32\b"),
+    "mirror_kind": (matched_mirror(kind="ntap"), r"\bkind\b"),
+    "mirror_w_off_grid": (matched_mirror(w=4.002), r"\bw = 4.002 um is off the 5 nm grid\b"),
+    "mirror_finger_w_under": (matched_mirror(w=0.14, fingers=1), r"\bw per finger must be at least 0.15 um\b"),
+    "mirror_l_over": (matched_mirror(l=10.005), r"\bl must be from 0.13 to 10.0 um\b"),
+    "mirror_dummies_0": (matched_mirror(dummies=0), r"\bdummies must be an integer from 1 to 4\b"),
 }
 
 
@@ -217,6 +256,10 @@ TAKEN = {
     "array": ("current_array", array()),
     "array_part": ("taken_keep_alive", array(name="taken")),
     "dac_part": ("ctdsm_dac1_well", ctdsm_dac()),
+    "pair": ("diff_pair", pair()),
+    "pair_part": ("taken_ring", pair(name="taken")),
+    "mirror": ("mirror", matched_mirror()),
+    "mirror_part": ("taken_unit", matched_mirror(name="taken")),
 }
 
 
@@ -266,6 +309,15 @@ INSIDE = {
     "dac_driver_l_max": ctdsm_dac(driver_l=10.0),
     "dac_keep_alive_least_w_max_l": ctdsm_dac(keep_alive_w=0.15, keep_alive_l=10.0),
     "dac_current_max": ctdsm_dac(unit_current=1e-3),
+    "pair_abab_two_rows": pair(pattern="ABAB", rows=2),
+    "pair_abba_eight_rows": pair(rows=8),
+    "pair_least": pair(w=0.15, l=0.13, fingers=1, dummies=1),
+    "pair_dummies_4": pair(dummies=4),
+    "pair_pmos": pair(kind="pmos"),
+    "mirror_odd_input": matched_mirror(ratio=(1, 4)),
+    "mirror_odd_output": matched_mirror(ratio=(2, 3)),
+    "mirror_full_row": matched_mirror(ratio=(2, 30)),
+    "mirror_l_max": matched_mirror(l=10.0),
 }
 
 
@@ -533,3 +585,70 @@ def test_array_pin_trunks_reach_their_exit_end(tmp_path):
             for left, right in trunks:
                 assert left <= array["x_left"] or right >= array["x_right"], (
                     f"{name}: a pin trunk of {net} spans {left} to {right}, inside {array['x_left']} to {array['x_right']}")
+
+
+# MATCHED PRIMITIVES
+
+@pytest.mark.parametrize("pattern, rows, expected", [
+    ("ABBA", 1, ["ABBA"]),
+    ("ABBA", 3, ["ABBA", "BAAB", "ABBA"]),
+    ("ABAB", 2, ["ABAB", "BABA"]),
+    ("ABAB", 4, ["ABAB", "BABA", "ABAB", "BABA"]),
+])
+def test_pair_rows(pattern, rows, expected):
+    assert diff_pair.layout_rows(pattern, rows) == expected
+
+
+@pytest.mark.parametrize("ratio, expected", [
+    ((1, 4), "BBABB"),
+    ((4, 1), "AABAA"),
+    ((2, 2), "ABBA"),
+    ((1, 2), "BAB"),
+    ((2, 4), "BABBAB"),
+    ((4, 2), "ABAABA"),
+    ((4, 4), "ABABBABA"),
+    ((1, 8), "BBBBABBBB"),
+])
+def test_interdigitate(ratio, expected):
+    assert mirror.interdigitate(ratio) == expected
+
+
+@pytest.mark.parametrize("ratio", [(a, b) for a in range(1, 9) for b in range(1, 9) if not (a % 2 and b % 2)])
+def test_interdigitate_is_common_centroid(ratio):
+    row = mirror.interdigitate(ratio)
+    assert row == row[::-1]
+    assert (row.count("A"), row.count("B")) == ratio
+    middle = (len(row) - 1) / 2
+    for letter in "AB":
+        places = [i for i, x in enumerate(row) if x == letter]
+        assert sum(places) / len(places) == pytest.approx(middle)
+
+
+# The drawn units, read back from the source rails that each primitive
+# records, must put both sides' centroids on the same point.
+def test_matched_units_share_their_centroid(tmp_path):
+    kit, env = kit_environment()
+    out = tmp_path / "matched.json"
+    script = "tests/draw_matched.py"
+    try:
+        result = subprocess.run(["klayout", "-zz", "-r", script, "-rd", f"out={out}"], cwd=ROOT, env=env,
+                                capture_output=True, text=True, timeout=HASH_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        pytest.fail(f"{script} did not run: {error}")
+    if result.returncode != 0 or not out.is_file():
+        pytest.fail(f"{script} exited with {result.returncode}:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
+    drawn = json.loads(out.read_text())
+    assert len(drawn) == 8
+    for case, found in drawn.items():
+        units = found["units"]
+        assert set(units) == {"A", "B"}, f"{case}: units {sorted(units)}"
+        letters = "".join(found["rows"])
+        assert [len(units["A"]), len(units["B"])] == [letters.count("A"), letters.count("B")], case
+        centres = {}
+        for letter, points in units.items():
+            centres[letter] = (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+        assert centres["A"] == pytest.approx(centres["B"], abs=1.0), f"{case}: centroids {centres}"
+        expected = {"ga", "gb", "da", "db", "s", "vss"} if case.startswith("pair") else {"in", "out"}
+        if case.endswith("pmos"):
+            expected = expected - {"vss"} | {"vdd"}
+        assert expected <= set(found["pins"]), f"{case}: pins {found['pins']}"

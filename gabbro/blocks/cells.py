@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from gabbro.blocks import dac
-from gabbro.layout import current_array, devices, guard_ring, tech
+from gabbro.layout import current_array, devices, diff_pair, guard_ring, mirror, tech
 from gabbro.layout.tech import box
 
 # PLACEMENT
@@ -151,9 +151,53 @@ def prim_passives(layout: db.Layout) -> db.Cell:
     return top
 
 
+def _placed(layout, name, drawn):
+    """A test cell that holds one primitive at the origin, so that the primitive's pin boxes are the cell's."""
+    top = layout.create_cell(name)
+    top.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans()))
+    return top
+
+
+def _pair(layout, name, **parameters):
+    drawn = diff_pair.diff_pair(layout, name=f"{name}_pair", **parameters)
+    top = _placed(layout, name, drawn)
+    for net in ("ga", "gb", "da", "db", "s", "vss"):
+        spec, shape = drawn.pins[net][0]
+        tech.label(top, spec, shape, net)
+    return top
+
+
+def prim_diff_pair_small(layout: db.Layout) -> db.Cell:
+    return _pair(layout, "prim_diff_pair_small", w=10.0, l=0.5, fingers=4, pattern="ABBA", rows=1)
+
+
+def prim_diff_pair_large(layout: db.Layout) -> db.Cell:
+    return _pair(layout, "prim_diff_pair_large", w=20.0, l=0.5, fingers=4, pattern="ABAB", rows=2)
+
+
+def _mirror(layout, name, kind, ratio, w, l, fingers):
+    drawn = mirror.mirror(layout, ratio, w, l, fingers, kind=kind, name=f"{name}_mirror")
+    top = _placed(layout, name, drawn)
+    for net in ("in", "out"):
+        spec, shape = drawn.pins[net][0]
+        tech.label(top, spec, shape, net)
+    # The body's port sits where the source current enters the ring.
+    tech.label(top, tech.METAL1, drawn.feed, "vss" if kind == "nmos" else "vdd")
+    return top
+
+
+def prim_mirror_nmos(layout: db.Layout) -> db.Cell:
+    return _mirror(layout, "prim_mirror_nmos", "nmos", (1, 4), 8.0, 1.0, 2)
+
+
+def prim_mirror_pmos(layout: db.Layout) -> db.Cell:
+    return _mirror(layout, "prim_mirror_pmos", "pmos", (2, 2), 10.0, 1.0, 2)
+
+
 CELLS = {f.__name__: f for f in (ctdsm_dac1, prim_ptap_ring_small, prim_ptap_ring_wide, prim_ntap_ring_small,
                                  prim_ntap_ring_wide, prim_current_array_small, prim_current_array_mirror,
-                                 prim_mos_nmos, prim_mos_pmos, prim_passives)}
+                                 prim_mos_nmos, prim_mos_pmos, prim_passives, prim_diff_pair_small,
+                                 prim_diff_pair_large, prim_mirror_nmos, prim_mirror_pmos)}
 
 
 def write(name: str, path: str) -> None:

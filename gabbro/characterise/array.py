@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 from gabbro.characterise.post import number, unit_currents
 
@@ -324,3 +325,17 @@ def corner_header(run_deck):
     if not any(line.lower().startswith(".lib") for line in header):
         raise ValueError("the run deck holds no .lib line")
     return header
+
+
+def metal1_sheet():
+    """Metal1 sheet resistance (ohm per square) that Magic's typical extraction takes from the kit."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RuntimeError(f"cannot read the kit's extraction rules: {error}") from None
+    typical = text.split("variants (),(lvs)", 1)
+    match = re.search(r"^\s*resist\s+\(allm1\)/metal1\s+(\d+)", typical[-1], re.MULTILINE)
+    if len(typical) != 2 or not match:
+        raise RuntimeError(f"no typical Metal1 resistance in {path}")
+    return int(match.group(1)) / 1000

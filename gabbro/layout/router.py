@@ -119,6 +119,11 @@ def _check_rules(pitch: int, width: int) -> None:
         raise ValueError(f"pitch: {_um(pitch)} um is under the minimum of {_um(_min_pitch(width))} um for a width of {_um(width)} um")
 
 
+def check_pitch(pitch: float, width: float = DEFAULT_WIDTH) -> None:
+    """Refuse a track pitch or width (um) that plan_channel would refuse, before a caller draws anything."""
+    _check_rules(um(pitch, "pitch"), um(width, "width"))
+
+
 def _check_pins(name, pins, x_left, x_right, pitch):
     if isinstance(pins, (str, bytes)) or not isinstance(pins, Sequence):
         raise ValueError(f"{name}: must be a list of (x, net) pairs")

@@ -48,16 +48,18 @@ The kit is `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 and 
 | ctdsm_dac1 (input DAC) | `xschem/ctdsm_dac1.sch` | `gabbro.blocks.dac.ctdsm_dac` | `benches/dac.sp` (post `dac_sigma.py`), `benches/dac_charge.sp` (post `dac_charge.py`), `benches/dac1_sizing.py`, `benches/dac1_gate_probe.py` | `doc/dac1.md` | `signoff/ctdsm.toml` |
 | prim_ptap_ring_small, prim_ptap_ring_wide, prim_ntap_ring_small, prim_ntap_ring_wide (guard rings) | `cells/prim_*_ring_*.spice` | `gabbro.layout.guard_ring.guard_ring` | none yet | none | `signoff/primitives.toml` |
 | prim_current_array_small, prim_current_array_mirror (current arrays) | `cells/prim_current_array_*.spice` | `gabbro.layout.current_array.current_array` | `benches/array.sp` (post `array.py`) | `doc/current_array.md` | `signoff/primitives.toml` |
+| prim_diff_pair_small, prim_diff_pair_large (common-centroid pairs) | `cells/prim_diff_pair_*.spice` | `gabbro.layout.diff_pair.diff_pair` | `benches/pair.sp` (post `pair.py`) | `doc/matched.md` | `signoff/primitives.toml` |
+| prim_mirror_nmos, prim_mirror_pmos (interdigitated mirrors) | `cells/prim_mirror_*.spice` | `gabbro.layout.mirror.mirror` | `benches/mirror.sp` (post `mirror.py`) | `doc/matched.md` | `signoff/primitives.toml` |
 | prim_mos_nmos, prim_mos_pmos (device straps) | `cells/prim_mos_*.spice` | `gabbro.layout.devices.mos` | none | none | `signoff/primitives.toml` |
 | prim_passives (rppd and cap_cmim) | `cells/prim_passives.spice` | `gabbro.layout.devices.rppd`, `gabbro.layout.devices.cmim` | none | none | `signoff/primitives.toml` |
 
-Every larger cell is wired by the channel router `gabbro.layout.router` (`doc/router.md`), whose tests run in `make test`. Every primitive takes its lengths in µm. The other cells of ctdsm and the diff-pair, mirror, resistor-array and cap-array primitives are not built yet, and each stands on the pending list. The test cells of the primitives are drawn by `gabbro/blocks/cells.py`, and their netlists in `cells/` are written apart from the generators.
+Every larger cell is wired by the channel router `gabbro.layout.router` (`doc/router.md`), whose tests run in `make test`. Every primitive takes its lengths in µm. The other cells of ctdsm and the resistor-array and cap-array primitives are not built yet, and each stands on the pending list. The test cells of the primitives are drawn by `gabbro/blocks/cells.py`, and their netlists in `cells/` are written apart from the generators.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| `gabbro/layout/` | primitives (devices, guard_ring, current_array) and the channel router |
+| `gabbro/layout/` | primitives (devices, guard_ring, current_array, diff_pair, mirror) and the channel router |
 | `gabbro/blocks/` | generators of the ctdsm cells and the list of cells that `make` draws |
 | `gabbro/synthesis/` | NTF, discrete-time simulation, loop filter, d2c and pulse matching, ELD ladder, trim, the behavioural loop (ctmodel) and scaling, with the chosen design in `design.py` |
 | `gabbro/characterise/` | measurements on bench output |
