@@ -24,9 +24,10 @@ the dac_charge bench prints charge_pct of every unit at three output places
 into our own dac_charge row, and the fault dac_unit_doubled_mismatch (one unit
 doubled) fails spec:dac_mismatch. The figures are in the DAC1 design note.
 The primitive library has its own sign-off, ``signoff run
-signoff/primitives.toml``, where the array bench holds the current-array test
-cells to the array_spread row, and the channel router's tests run in ``make
-test``. The CI time note holds measured times for these parts. The synthesis study
+signoff/primitives.toml``, where the array, pair and mirror benches hold the
+current-array, diff-pair and mirror test cells to the array_spread,
+pair_offset and mirror_error rows, and the channel router's tests run in
+``make test``. The CI time note holds measured times for these parts. The synthesis study
 (``python scripts/synthesis_study.py --workers 8`` at 39380e7, figures in the
 synthesis note) models the loop with kit figures for single devices, and its tests run
 in ``make test``. Every other test or run named below is not built yet, and
@@ -615,9 +616,13 @@ configuration.
        ff10059 gives spread_pct of at most 0.000142 % on the small cell and
        0.0154 % on the mirror cell (ff_cold), against 0.1 %. A hand
        calculation from every extracted wiring piece meets the bench within
-       0.5 % at every corner (current-array note). pair_offset and
-       mirror_error wait for their primitives (pending list).
-     - Built for array_spread
+       0.5 % at every corner (current-array note). The pair and mirror
+       benches on the diff-pair and mirror test cells, at 392c8a1 in the
+       same run, give offset_mv of at most 0.0223 mV (small pair, ss_hot)
+       against 0.2 mV and error_pct from -0.107 % (NMOS mirror, ff_cold) to
+       0.012 % against 0.2 %, and the hand calculation meets both benches
+       within 1.1 % (matched-primitives note).
+     - Built
    * - R4
      - ``make test`` needs ``make`` first
      - On a fresh machine ``make test`` failed, because a test reads the

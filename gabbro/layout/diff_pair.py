@@ -4,7 +4,7 @@ from gabbro.layout import matched, tech
 from gabbro.layout.matched import Side
 from gabbro.layout.tech import Drawn
 
-VERSION = "0.1.0"
+VERSION = "0.2.0"
 
 PATTERNS = ("ABBA", "ABAB")
 
@@ -28,7 +28,8 @@ def layout_rows(pattern: str, rows: int) -> list[str]:
 
 @tech.atomic
 def diff_pair(layout: db.Layout, w: float, l: float, fingers: int = 2, pattern: str = "ABBA", rows: int = 1,
-              dummies: int = 1, kind: str = "nmos", name: str = "diff_pair", pitch: float = 0.5) -> Drawn:
+              dummies: int = 1, kind: str = "nmos", name: str = "diff_pair", pitch: float = matched.PITCH,
+              width: float = matched.WIDTH) -> Drawn:
     """A common-centroid differential pair, lengths in um.
 
     Each row holds four units of w by l in fingers fingers, two of side A
@@ -42,7 +43,8 @@ def diff_pair(layout: db.Layout, w: float, l: float, fingers: int = 2, pattern: 
     middle of the Metal2 bar under it, and the body as the ring.
     """
     letters = layout_rows(pattern, rows)
-    matched.check_unit(kind, w, l, fingers, dummies, pitch)
+    matched.check_unit(kind, w, l, fingers, dummies, pitch, width)
     sides = {"A": Side("ga", "da", "left"), "B": Side("gb", "db", "right")}
     body = "vss" if kind == "nmos" else "vdd"
-    return matched.draw_rows(layout, name, kind, letters, sides, "s", body, w, l, fingers, dummies, pitch)
+    return matched.draw_rows(layout, name, kind, letters, sides, "s", body, w, l, fingers, dummies, pitch,
+                             width)

@@ -10,10 +10,12 @@ LETTERS = ("A", "B")
 MAX_ROWS = 8
 MAX_DUMMIES = 4
 MAX_UNITS = 32            # units in one row
+PITCH = 0.7               # um, channel tracks
+WIDTH = 0.4               # um, trunks and branches, twice the minimum for the drains' current
 
 # ROW GEOMETRY, FROM THE UNIT'S ACTIV BOTTOM
 STRAP_LENGTH = 300        # source rail to bus, the strap that a lopsided test lengthens
-BUS_HEIGHT = 1000         # Metal1 and Metal2 source bus
+BUS_HEIGHT = 2000         # Metal1 and Metal2 source bus
 TAP_GAP = 300             # bus to tap strip
 TAP_HEIGHT = 500
 UNIT_GAP = 1000           # Activ to Activ along a row
@@ -26,7 +28,6 @@ SPINE_WIDTH = 1000
 BAR_GAP = 300             # lowest tap strip to the bottom bar
 BAR_HEIGHT = 1000
 NET_SPINE_GAP = 600       # source spine edge to the first net spine
-NET_SPINE_PITCH = 600
 PORT_RISE = 1000          # top channel to the spine ports
 PORT_LENGTH = 400
 RING_GAP = 1000
@@ -43,7 +44,7 @@ class Side:
     exit: str
 
 
-def check_unit(kind: str, w: float, l: float, fingers: int, dummies: int, pitch: float) -> None:
+def check_unit(kind: str, w: float, l: float, fingers: int, dummies: int, pitch: float, width: float) -> None:
     """Limits of a matched unit, raised under the primitive's own parameter names."""
     if kind not in devices.KINDS:
         raise ValueError(f"kind must be one of {devices.KINDS}, not {kind!r}")
@@ -57,12 +58,12 @@ def check_unit(kind: str, w: float, l: float, fingers: int, dummies: int, pitch:
     devices.check_size(finger, l, "w per finger", "l")
     if not isinstance(dummies, int) or isinstance(dummies, bool) or not 1 <= dummies <= MAX_DUMMIES:
         raise ValueError(f"dummies must be an integer from 1 to {MAX_DUMMIES}, not {dummies!r}")
-    router.check_pitch(pitch)
+    router.check_pitch(pitch, width)
 
 
 def draw_rows(layout: db.Layout, name: str, kind: str, rows: Sequence[str], sides: Mapping[str, Side],
-              source: str, body: str, w: float, l: float, fingers: int, dummies: int, pitch: float = 0.5,
-              feed_ring: bool = False, joins: Mapping[str, str] | None = None) -> Drawn:
+              source: str, body: str, w: float, l: float, fingers: int, dummies: int, pitch: float = PITCH,
+              width: float = WIDTH, feed_ring: bool = False, joins: Mapping[str, str] | None = None) -> Drawn:
     """Rows of lettered units with dummy ends, a symmetric source bus and channels, inside a tap ring.
 
     Every unit is one parallel-strapped device (w, l, fingers). Each row's
@@ -78,6 +79,9 @@ def draw_rows(layout: db.Layout, name: str, kind: str, rows: Sequence[str], side
     the net whose port it meets at the top of their spines and nowhere else
     (a mirror's gate to its input, so that no drain current flows in the
     gate wiring).
+
+    pitch and width are the channels' track pitch and trunk width, wider
+    than the router's least because the drains' current runs in the trunks.
 
     Pins: each side's gate and drain as the top of its spine, the source as
     the middle of the bar (or, with feed_ring, the ring piece under it) and
@@ -145,7 +149,7 @@ def draw_rows(layout: db.Layout, name: str, kind: str, rows: Sequence[str], side
             pins.append((tech.microns(x0 + gate_x), sides[letter].gate))
             pins.append((tech.microns(x0 + drain_x), sides[letter].drain))
         plans.append(router.plan_channel([], sorted(pins), tech.microns(x_left), tech.microns(x_right), exits,
-                                         pitch=pitch, grow=True))
+                                         pitch=pitch, width=width, grow=True))
     channel = um(max(router.channel_height(plan) for plan in plans), "channel height")
 
     # ROW POSITIONS
@@ -287,10 +291,18 @@ def draw_rows(layout: db.Layout, name: str, kind: str, rows: Sequence[str], side
 
 
 def _via_field(cell, area):
-    """Via1 over the whole of an area where Metal1 and Metal2 overlap, every via an end cap from its edges."""
+    """Via1 over the whole of an area where Metal1 and Metal2 overlap, every via an end cap from its edges.
+
+    A field of more than three rows and columns keeps its rows the array
+    spacing apart.
+    """
     size = tech.VIA_SIZE
-    for x in tech.contact_row(area.left + tech.VIA_ENDCAP, area.right - tech.VIA_ENDCAP, size, tech.VIA_SPACE):
-        for y in tech.contact_row(area.bottom + tech.VIA_ENDCAP, area.top - tech.VIA_ENDCAP, size, tech.VIA_SPACE):
+    xs = tech.contact_row(area.left + tech.VIA_ENDCAP, area.right - tech.VIA_ENDCAP, size, tech.VIA_SPACE)
+    ys = tech.contact_row(area.bottom + tech.VIA_ENDCAP, area.top - tech.VIA_ENDCAP, size, tech.VIA_SPACE)
+    if len(xs) > 3 and len(ys) > 3:
+        ys = tech.contact_row(area.bottom + tech.VIA_ENDCAP, area.top - tech.VIA_ENDCAP, size, tech.VIA_ARRAY_SPACE)
+    for x in xs:
+        for y in ys:
             cell.shapes(layer(cell.layout(), tech.VIA1)).insert(box(x - size // 2, y - size // 2,
                                                                     x + size // 2, y + size // 2))
 

@@ -4,7 +4,7 @@ from gabbro.layout import matched, tech
 from gabbro.layout.matched import Side
 from gabbro.layout.tech import Drawn
 
-VERSION = "0.1.0"
+VERSION = "0.2.0"
 
 GATE = "gate"      # the gates' own wiring, which meets the input only at its port
 
@@ -43,7 +43,8 @@ def interdigitate(ratio: tuple[int, int]) -> str:
 
 @tech.atomic
 def mirror(layout: db.Layout, ratio: tuple[int, int], w: float, l: float, fingers: int = 2, dummies: int = 1,
-           kind: str = "nmos", name: str = "mirror", pitch: float = 0.5) -> Drawn:
+           kind: str = "nmos", name: str = "mirror", pitch: float = matched.PITCH,
+           width: float = matched.WIDTH) -> Drawn:
     """An interdigitated current mirror, lengths in um.
 
     ratio gives the units of the diode-connected input and of the output,
@@ -60,8 +61,8 @@ def mirror(layout: db.Layout, ratio: tuple[int, int], w: float, l: float, finger
     current enters, where a test cell puts the body's port.
     """
     pattern = interdigitate(ratio)
-    matched.check_unit(kind, w, l, fingers, dummies, pitch)
+    matched.check_unit(kind, w, l, fingers, dummies, pitch, width)
     sides = {"A": Side(GATE, "in", "left"), "B": Side(GATE, "out", "right")}
     body = "vss" if kind == "nmos" else "vdd"
     return matched.draw_rows(layout, name, kind, [pattern], sides, body, body, w, l, fingers, dummies, pitch,
-                             feed_ring=True, joins={GATE: "in"})
+                             width, feed_ring=True, joins={GATE: "in"})

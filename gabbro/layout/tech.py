@@ -65,6 +65,7 @@ MN_SPACE = 210             # Mn.b
 MN_MIN_AREA = 144000       # Mn.d, nm^2
 VIA_SIZE = 190             # V1.a, Vn.a
 VIA_SPACE = 220            # V1.b, Vn.b
+VIA_ARRAY_SPACE = 290      # V1.b1, Vn.b1, in one direction of an array over 3 x 3
 V1_M1_ENCLOSURE = 10       # V1.c
 VIA_ENDCAP = 50            # V1.c1, Vn.c1
 VN_ENCLOSURE = 5           # Vn.c

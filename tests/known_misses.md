@@ -21,6 +21,6 @@ Test cases that fail and are kept, with their reasons. `tests/conftest.py` reads
 | `tests/test_array_hand_checks.py::test_source_wiring_alone_against_the_bench[ff_cold-small]` | The plain recipe (each segment's source rise in the extracted vss wiring times gm/Id) gives a tenth of the small cell's spread on the extracted cell at ff10059 (1.1e-5 % against 1.16e-4 % at tt, 0.10 of it at every corner). The drain wiring gives the rest: o1 and o2 carry each segment's current through pieces of 33 to 37 ohm, and the drains' mean drops differ by about 9 uV, which the segment's output conductance turns into nine tenths of the spread. With every wiring piece, body effect and gate current, `test_wiring_against_the_bench` meets the bench within 0.3 %. See the current-array note. |
 | `tests/test_array_hand_checks.py::test_source_wiring_alone_against_the_bench[ff_cold-mirror]` | The plain recipe gives 0.13 to 0.15 of the mirror cell's spread on the extracted cell at ff10059 (0.0015 % against 0.0121 % at tt). The diode's 40 uA runs in the vb wiring that also feeds every output segment's gate, so the gates of o1 and o2 sit on average 21 and 40 uV above the reference's, and the gate wiring carries DC after all. With that term, the drain wiring and the gate current in the diode's port, `test_wiring_against_the_bench` meets the bench within 0.5 %. See the current-array note. |
 | `tests/test_router.py::test_random_channel[80]` | The router gives 15 tracks for a density of 11 (1.36). The longest constraint chain among the channel's pieces is 14 pieces, so 14 tracks (1.27) is the least that its doglegs allow, and the search reaches 14 only with 10,000 choices a try against `router.NODE_LIMIT` of 2,000. Fewer tracks would need doglegs that shorten the chain, in the channel's three free columns. The layout of the 15-track plan passes the channel check. See the router note. |
-| `tests/test_pair_mirror_hand_checks.py::test_mirror_source_wiring_alone_against_the_bench[tt-nmos]` | The plain recipe (the rise of each unit's source piece in the extracted vss wiring times gm/Id) gives 0.45 to 0.48 of the NMOS mirror's error (-0.0413 % against -0.0881 % at tt, -0.0309 % against -0.0683 % at ss_hot, -0.0512 % against -0.1074 % at ff_cold). The drain wiring gives the rest: the four output units' 400 uA share the out trunk and spine, so their drains sit on average about 1.6 mV below the input unit's, and the unit's drain sensitivity (0.25 /V at tt) turns that into about -0.04 %. With every wiring piece and the gate current, `test_mirror_wiring_against_the_bench` meets the bench within 1.1 % at every corner. See the matched-primitives note. |
-| `tests/test_pair_mirror_hand_checks.py::test_mirror_source_wiring_alone_against_the_bench[ss_hot-nmos]` | The plain recipe (the rise of each unit's source piece in the extracted vss wiring times gm/Id) gives 0.45 to 0.48 of the NMOS mirror's error (-0.0413 % against -0.0881 % at tt, -0.0309 % against -0.0683 % at ss_hot, -0.0512 % against -0.1074 % at ff_cold). The drain wiring gives the rest: the four output units' 400 uA share the out trunk and spine, so their drains sit on average about 1.6 mV below the input unit's, and the unit's drain sensitivity (0.25 /V at tt) turns that into about -0.04 %. With every wiring piece and the gate current, `test_mirror_wiring_against_the_bench` meets the bench within 1.1 % at every corner. See the matched-primitives note. |
-| `tests/test_pair_mirror_hand_checks.py::test_mirror_source_wiring_alone_against_the_bench[ff_cold-nmos]` | The plain recipe (the rise of each unit's source piece in the extracted vss wiring times gm/Id) gives 0.45 to 0.48 of the NMOS mirror's error (-0.0413 % against -0.0881 % at tt, -0.0309 % against -0.0683 % at ss_hot, -0.0512 % against -0.1074 % at ff_cold). The drain wiring gives the rest: the four output units' 400 uA share the out trunk and spine, so their drains sit on average about 1.6 mV below the input unit's, and the unit's drain sensitivity (0.25 /V at tt) turns that into about -0.04 %. With every wiring piece and the gate current, `test_mirror_wiring_against_the_bench` meets the bench within 1.1 % at every corner. See the matched-primitives note. |
+| `tests/test_pair_mirror_hand_checks.py::test_mirror_source_wiring_alone_against_the_bench[tt-nmos]` | The plain recipe (the rise of each unit's source piece in the extracted vss wiring times gm/Id) gives 0.49 to 0.50 of the NMOS mirror's error (-0.0227 % against -0.0463 % at tt, -0.0170 % against -0.0359 % at ss_hot, -0.0282 % against -0.0566 % at ff_cold). The drain wiring gives the rest: the four output units' 400 uA share the out trunk and spine, so their drains sit on average about 0.78 mV below the input unit's at tt, and the unit's drain sensitivity (0.25 /V) turns that into about -0.02 %. With every wiring piece and the gate current, `test_mirror_wiring_against_the_bench` meets the bench within 1 % at every corner. See the matched-primitives note. |
+| `tests/test_pair_mirror_hand_checks.py::test_mirror_source_wiring_alone_against_the_bench[ss_hot-nmos]` | The plain recipe (the rise of each unit's source piece in the extracted vss wiring times gm/Id) gives 0.49 to 0.50 of the NMOS mirror's error (-0.0227 % against -0.0463 % at tt, -0.0170 % against -0.0359 % at ss_hot, -0.0282 % against -0.0566 % at ff_cold). The drain wiring gives the rest: the four output units' 400 uA share the out trunk and spine, so their drains sit on average about 0.78 mV below the input unit's at tt, and the unit's drain sensitivity (0.25 /V) turns that into about -0.02 %. With every wiring piece and the gate current, `test_mirror_wiring_against_the_bench` meets the bench within 1 % at every corner. See the matched-primitives note. |
+| `tests/test_pair_mirror_hand_checks.py::test_mirror_source_wiring_alone_against_the_bench[ff_cold-nmos]` | The plain recipe (the rise of each unit's source piece in the extracted vss wiring times gm/Id) gives 0.49 to 0.50 of the NMOS mirror's error (-0.0227 % against -0.0463 % at tt, -0.0170 % against -0.0359 % at ss_hot, -0.0282 % against -0.0566 % at ff_cold). The drain wiring gives the rest: the four output units' 400 uA share the out trunk and spine, so their drains sit on average about 0.78 mV below the input unit's at tt, and the unit's drain sensitivity (0.25 /V) turns that into about -0.02 %. With every wiring piece and the gate current, `test_mirror_wiring_against_the_bench` meets the bench within 1 % at every corner. See the matched-primitives note. |
