@@ -617,11 +617,11 @@ configuration.
        0.0154 % on the mirror cell (ff_cold), against 0.1 %. A hand
        calculation from every extracted wiring piece meets the bench within
        0.5 % at every corner (current-array note). The pair and mirror
-       benches on the diff-pair and mirror test cells, at 392c8a1 in the
-       same run, give offset_mv of at most 0.0223 mV (small pair, ss_hot)
-       against 0.2 mV and error_pct from -0.107 % (NMOS mirror, ff_cold) to
-       0.012 % against 0.2 %, and the hand calculation meets both benches
-       within 1.1 % (matched-primitives note).
+       benches on the diff-pair and mirror test cells, at ac3c635, give
+       offset_mv of at most 0.0124 mV (small pair, ss_hot) against 0.2 mV
+       and error_pct from -0.057 % (NMOS mirror, ff_cold) to 0.007 %
+       against 0.2 %, and the hand calculation meets both benches within
+       1 % (matched-primitives note).
      - Built
    * - R4
      - ``make test`` needs ``make`` first
