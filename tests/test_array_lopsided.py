@@ -1,6 +1,3 @@
-import json
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -9,12 +6,13 @@ import pytest
 from gabbro.characterise.array import (CELLS, corner_header, figure, figures, metal1_sheet, predict, read_subckt,
                                        read_units, run_segment, segment_deck, segments, spread_pct, wiring_drops)
 
+import scratch_project
+
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
 SMALL = "prim_current_array_small"
 MIRROR = "prim_current_array_mirror"
 BAND = (0.8, 1.25)      # hand over bench; a factor of 2 falls outside
-TIMEOUT = 300           # s, each signoff call
 
 # LOPSIDED SOURCE STRAP
 # o1's segment in the left column of the lower active row loses its Metal1
@@ -28,19 +26,6 @@ WIDTH = 160
 LINE_SQUARES = (460 + 1590 + 180 + 2250) / WIDTH + 3 * 0.56     # straight runs between corners, three corners
 STRAP_SQUARES = (6250 - 5750) / WIDTH                           # source column to strip top
 
-CONFIG = """include = "signoff/primitives.limits.toml"
-
-[library]
-cells = {cells}
-layout = "build/gds/{{cell}}.gds"
-schematic = "cells/{{cell}}.spice"
-parasitics = "rc"
-
-[[bench]]
-name = "array"
-deck = "benches/array.sp"
-post = "python3 benches/array.py"
-"""
 
 
 def draw_lopsided(source, target):
@@ -59,52 +44,14 @@ def draw_lopsided(source, target):
     layout.write(str(target))
 
 
-def signoff(project, *arguments):
-    try:
-        result = subprocess.run(["signoff", *arguments], cwd=project, capture_output=True, text=True, timeout=TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise RuntimeError(f"signoff {' '.join(arguments)} did not finish: {error}") from None
-    return result
-
-
-def bench(project):
-    """The array bench at tt on the project's cells: run log, post log, netlist and run deck."""
-    folder = project / "build" / "signoff" / "array.sim.array" / "spec" / "array" / "tt"
-    shutil.rmtree(folder, ignore_errors=True)
-    signoff(project, "sim", "signoff/array.toml", "array", "--corner", "tt")
-    try:
-        return {name: (folder / name).read_text() for name in ("run.log", "post.log", "cells.spice", "run.sp")}
-    except OSError as error:
-        raise RuntimeError(f"the array bench left no result in {folder}: {error}") from None
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """The bench on a copy of the built cells, then with the lopsided strap, and DRC of that copy."""
-    if shutil.which("signoff") is None:
-        raise RuntimeError("signoff is not on PATH, so the lopsided case cannot run")
-    project = tmp_path_factory.mktemp("lopsided")
-    (project / "signoff").mkdir()
-    (project / "build" / "gds").mkdir(parents=True)
-    shutil.copy(ROOT / "signoff" / "primitives.limits.toml", project / "signoff")
-    for folder in ("cells", "benches", "gabbro"):
-        (project / folder).symlink_to(ROOT / folder)
-    for cell in (SMALL, MIRROR):
-        if not (GDS / f"{cell}.gds").exists():
-            raise RuntimeError(f"{GDS / cell}.gds is not built; run make views")
-        shutil.copy(GDS / f"{cell}.gds", project / "build" / "gds")
-    (project / "signoff" / "array.toml").write_text(CONFIG.format(cells=json.dumps([SMALL, MIRROR])))
-    (project / "signoff" / "drc.toml").write_text(CONFIG.format(cells=json.dumps([SMALL])))
-
-    before = bench(project)
+    project = scratch_project.make(tmp_path_factory, "array", (SMALL, MIRROR), ["array"])
+    before = scratch_project.bench(project, "array", "array")
     draw_lopsided(GDS / f"{SMALL}.gds", project / "build" / "gds" / f"{SMALL}.gds")
-    after = bench(project)
-    signoff(project, "run", "signoff/drc.toml", "--only", "drc")
-    try:
-        report = json.loads((project / "build" / "signoff" / "drc" / "report.json").read_text())
-        drc = report["checks"]["drc"]["status"]
-    except (OSError, ValueError, KeyError) as error:
-        raise RuntimeError(f"DRC of the lopsided copy gives no result: {error!r}") from None
+    after = scratch_project.bench(project, "array", "array")
+    drc = scratch_project.drc(project, [SMALL])
 
     segment = run_segment(segment_deck(corner_header(after["run.sp"]), schematic_segment(),
                                        figure(after["run.log"], "small_vb"), figure(after["run.log"], "mirror_vb")),

@@ -1,6 +1,3 @@
-import json
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -11,12 +8,13 @@ from gabbro.characterise.matched import (MIRROR_ROLES, MIRRORS, PAIR_ROLES, PAIR
                                          offset_mv, pair_offset_mv, read_mirror, read_pair, sides, unit_deck,
                                          wiring_levels)
 
+import scratch_project
+
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
 PAIR = "prim_diff_pair_small"
 MIRROR = "prim_mirror_nmos"
 BAND = (0.8, 1.25)      # hand over bench; a factor of 2 falls outside
-TIMEOUT = 300           # s, each signoff call
 
 # LOPSIDED SOURCE STRAP
 # One side-A unit loses the 300 nm Metal1 strap from its source rail to the
@@ -32,24 +30,6 @@ OUTER = (470, 630)
 UNITS = {PAIR: dict(cell=f"{PAIR}_pair", finger=2500, pick="first", units=2, current=100e-6),
          MIRROR: dict(cell=f"{MIRROR}_mirror", finger=4000, pick="middle", units=1, current=100e-6)}
 
-CONFIG = """include = "signoff/primitives.limits.toml"
-
-[library]
-cells = {cells}
-layout = "build/gds/{{cell}}.gds"
-schematic = "cells/{{cell}}.spice"
-parasitics = "rc"
-
-[[bench]]
-name = "pair"
-deck = "benches/pair.sp"
-post = "python3 benches/pair.py"
-
-[[bench]]
-name = "mirror"
-deck = "benches/mirror.sp"
-post = "python3 benches/mirror.py"
-"""
 
 
 def line(strap, finger):
@@ -99,53 +79,16 @@ def draw_lopsided(source, target, name):
     return squares
 
 
-def signoff(project, *arguments):
-    try:
-        return subprocess.run(["signoff", *arguments], cwd=project, capture_output=True, text=True, timeout=TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise RuntimeError(f"signoff {' '.join(arguments)} did not finish: {error}") from None
-
-
-def bench(project, name):
-    """One bench at tt on the project's cells: run log, post log, netlist and run deck."""
-    folder = project / "build" / "signoff" / f"lopsided.sim.{name}" / "spec" / name / "tt"
-    shutil.rmtree(folder, ignore_errors=True)
-    signoff(project, "sim", "signoff/lopsided.toml", name, "--corner", "tt")
-    try:
-        return {part: (folder / part).read_text() for part in ("run.log", "post.log", "cells.spice", "run.sp")}
-    except OSError as error:
-        raise RuntimeError(f"the {name} bench left no result in {folder}: {error}") from None
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Both benches on a copy of the built cells, then with the lopsided straps, and DRC of that copy."""
-    if shutil.which("signoff") is None:
-        raise RuntimeError("signoff is not on PATH, so the lopsided cases cannot run")
-    project = tmp_path_factory.mktemp("lopsided")
-    (project / "signoff").mkdir()
-    (project / "build" / "gds").mkdir(parents=True)
-    shutil.copy(ROOT / "signoff" / "primitives.limits.toml", project / "signoff")
-    for folder in ("cells", "benches", "gabbro"):
-        (project / folder).symlink_to(ROOT / folder)
     cells = list(PAIRS.values()) + [cell for cell, _ in MIRRORS.values()]
-    for cell in cells:
-        if not (GDS / f"{cell}.gds").exists():
-            raise RuntimeError(f"{GDS / cell}.gds is not built; run make views")
-        shutil.copy(GDS / f"{cell}.gds", project / "build" / "gds")
-    (project / "signoff" / "lopsided.toml").write_text(CONFIG.format(cells=json.dumps(cells)))
-    (project / "signoff" / "drc.toml").write_text(CONFIG.format(cells=json.dumps([PAIR, MIRROR])))
-
-    before = {name: bench(project, name) for name in ("pair", "mirror")}
+    project = scratch_project.make(tmp_path_factory, "lopsided", cells, ["pair", "mirror"])
+    before = {name: scratch_project.bench(project, "lopsided", name) for name in ("pair", "mirror")}
     squares = {name: draw_lopsided(GDS / f"{name}.gds", project / "build" / "gds" / f"{name}.gds", name)
                for name in (PAIR, MIRROR)}
-    after = {name: bench(project, name) for name in ("pair", "mirror")}
-    signoff(project, "run", "signoff/drc.toml", "--only", "drc")
-    try:
-        report = json.loads((project / "build" / "signoff" / "drc" / "report.json").read_text())
-        drc = report["checks"]["drc"]["status"]
-    except (OSError, ValueError, KeyError) as error:
-        raise RuntimeError(f"DRC of the lopsided copy gives no result: {error!r}") from None
+    after = {name: scratch_project.bench(project, "lopsided", name) for name in ("pair", "mirror")}
+    drc = scratch_project.drc(project, [PAIR, MIRROR])
     return dict(before=before, after=after, squares=squares, drc=drc, scratch=project / "units")
 
 

@@ -567,10 +567,9 @@ def test_fault_patches_apply():
 # A net that changes track in a channel has trunks that stop inside it, and
 # only the one that reaches the net's exit end may be a pin, because callers
 # run every pin trunk out to a spine past that end.
-def test_array_pin_trunks_reach_their_exit_end(tmp_path):
+def drawn_json(script, out):
+    """The JSON that a drawing script under klayout -zz writes to out; a script that does not run fails the test."""
     kit, env = kit_environment()
-    out = tmp_path / "pins.json"
-    script = "tests/draw_array_pins.py"
     try:
         result = subprocess.run(["klayout", "-zz", "-r", script, "-rd", f"out={out}"], cwd=ROOT, env=env,
                                 capture_output=True, text=True, timeout=HASH_TIMEOUT)
@@ -578,7 +577,11 @@ def test_array_pin_trunks_reach_their_exit_end(tmp_path):
         pytest.fail(f"{script} did not run: {error}")
     if result.returncode != 0 or not out.is_file():
         pytest.fail(f"{script} exited with {result.returncode}:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
-    arrays = json.loads(out.read_text())
+    return json.loads(out.read_text())
+
+
+def test_array_pin_trunks_reach_their_exit_end(tmp_path):
+    arrays = drawn_json("tests/draw_array_pins.py", tmp_path / "pins.json")
     assert set(arrays) == {"steered", "dac1"}
     for name, array in arrays.items():
         assert array["pins"], f"{name} has no Metal3 pins"
@@ -631,17 +634,7 @@ def test_interdigitate_is_common_centroid(ratio):
 # The drawn units, read back from the source rails that each primitive
 # records, must put both sides' centroids on the same point.
 def test_matched_units_share_their_centroid(tmp_path):
-    kit, env = kit_environment()
-    out = tmp_path / "matched.json"
-    script = "tests/draw_matched.py"
-    try:
-        result = subprocess.run(["klayout", "-zz", "-r", script, "-rd", f"out={out}"], cwd=ROOT, env=env,
-                                capture_output=True, text=True, timeout=HASH_TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        pytest.fail(f"{script} did not run: {error}")
-    if result.returncode != 0 or not out.is_file():
-        pytest.fail(f"{script} exited with {result.returncode}:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
-    drawn = json.loads(out.read_text())
+    drawn = drawn_json("tests/draw_matched.py", tmp_path / "matched.json")
     assert len(drawn) == 8
     for case, found in drawn.items():
         units = found["units"]
