@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from gabbro.characterise.array import figure, predict, read_units, spread_pct, wiring_drops
+from gabbro.characterise.array import figure, predict, read_subckt, read_units, spread_pct, wiring_drops
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMIT = 0.1    # array_spread, %
@@ -120,6 +120,19 @@ def test_ladder_by_hand():
     # a diode on o1 holds its own segment
     nets, spread = predict(found, sensitivity, reference="o1", gate_leak=1e-3)
     assert nets == pytest.approx({"o1": 0.0, "o2": -5.0 - 0.2}, rel=1e-9)
+
+
+# A resistor value takes SPICE's scale letters (Magic writes a substrate tie as 1m).
+def test_resistor_values_take_scale_letters():
+    text = LADDER.replace("R2 vss__1 vss__2 10", "R2 vss__1 vss__2 10m")
+    _, _, resistors = read_subckt(text, "ladder")
+    assert resistors == [("vss", "vss__1", 10.0), ("vss__1", "vss__2", pytest.approx(0.01))]
+
+
+@pytest.mark.parametrize("value", ["ten", "0", "-5", "nan", "10ohm"])
+def test_garbled_resistor_fails(value):
+    with pytest.raises(ValueError, match="R2"):
+        read_subckt(LADDER.replace("R2 vss__1 vss__2 10", f"R2 vss__1 vss__2 {value}"), "ladder")
 
 
 # POST STEP

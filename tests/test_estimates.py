@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from gabbro.characterise import estimates
+from gabbro.characterise.post import spice_number
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "estimates")
@@ -90,13 +91,19 @@ def test_garbled_columns_raise(text):
 
 
 def test_spice_numbers():
-    assert estimates.spice_number("320u") == pytest.approx(320e-6)
-    assert estimates.spice_number("0.6m") == pytest.approx(0.6e-3)
-    assert estimates.spice_number("1meg") == pytest.approx(1e6)
-    assert estimates.spice_number("0.1414") == pytest.approx(0.1414)
-    assert estimates.spice_number("2.5e-3") == pytest.approx(2.5e-3)
+    assert spice_number("320u") == pytest.approx(320e-6)
+    assert spice_number("0.6m") == pytest.approx(0.6e-3)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    assert spice_number("1MEG") == pytest.approx(1e6)
+    assert spice_number("0.1414") == pytest.approx(0.1414)
+    assert spice_number("2.5e-3") == pytest.approx(2.5e-3)
+    assert spice_number("-4.7k") == pytest.approx(-4.7e3)
+
+
+@pytest.mark.parametrize("text", ["1.2.3u", "", "u", "1uF", "nan", "inf", "1e", "1 u"])
+def test_garbled_spice_numbers_fail(text):
     with pytest.raises(ValueError):
-        estimates.spice_number("1.2.3u")
+        spice_number(text)
 
 
 def test_decks_share_the_stage_sizes():

@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from gabbro.characterise.post import number, unit_currents
+from gabbro.characterise.post import number, spice_number, unit_currents
 
 CELLS = {"small": ("prim_current_array_small", ("o1", "o2")),
          "mirror": ("prim_current_array_mirror", ("vb", "o1", "o2"))}
@@ -127,7 +127,7 @@ def read_subckt(text, cell):
                                 model=words[5], params=words[6:]))
         elif head.startswith("r") and len(words) >= 4:
             try:
-                ohms = float(words[3])
+                ohms = spice_number(words[3])
             except ValueError:
                 raise ValueError(f"{cell}: unparsed resistor {line!r}") from None
             if not math.isfinite(ohms) or ohms <= 0:

@@ -3,12 +3,11 @@ import re
 
 import numpy as np
 
-from gabbro.characterise.post import number
+from gabbro.characterise.post import number, spice_number
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.()#,]*)\s+=\s*(.*?)\s*$")
 ERROR_LINE = re.compile(r"error|aborted|timestep too small|not available|no such|singular|fatal", re.IGNORECASE)
 PARAM_LINE = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE | re.MULTILINE)
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 # NGSPICE OUTPUT
@@ -67,14 +66,6 @@ def read_columns(text, columns=2):
     if not rows:
         raise ValueError("no data rows")
     return np.array(rows)
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    value, scale = match.groups()
-    return float(value) * SPICE_SCALE.get(scale, 1.0)
 
 
 def deck_parameters(deck):

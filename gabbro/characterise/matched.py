@@ -2,7 +2,7 @@ import math
 import re
 
 from gabbro.characterise.array import STEP, figure, net_of, node_voltages, read_subckt
-from gabbro.characterise.post import number
+from gabbro.characterise.post import number, spice_number
 
 PAIRS = {"small": "prim_diff_pair_small", "large": "prim_diff_pair_large"}
 MIRRORS = {"nmos": ("prim_mirror_nmos", 4), "pmos": ("prim_mirror_pmos", 1)}    # cell, drawn ratio
@@ -23,8 +23,6 @@ MIRROR_ROLES = {"nmos": {"sides": MIRROR_SIDES, "rail": "vss", "source": "vss"},
 
 NAME = re.compile(r"^[a-z]+_[a-z]+_(?:ua|v|mv)(?:_tight)?$")
 LINE = re.compile(r"^([a-z]+)_([a-z]+_(?:ua|v|mv))(_tight)? = (\S+)$")
-SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 # BENCH LOGS
@@ -118,28 +116,6 @@ def error_pct(values, ratio):
 
 # NETLISTS
 
-def spice_number(text):
-    match = SPICE_NUMBER.match(text.strip())
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    value = float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise ValueError(f"not a finite SPICE number: {text!r}")
-    return value
-
-
-def read_cell(text, cell):
-    """Ports, devices and resistors of one subcircuit, as read_subckt gives them, with resistor values such as 1m."""
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 4 and words[0][:1].lower() == "r" and SPICE_NUMBER.match(words[3]):
-            words[3] = repr(spice_number(words[3]))
-            line = " ".join(words)
-        lines.append(line)
-    return read_subckt("\n".join(lines), cell)
-
-
 def width(device):
     """A device's drawn width times its multiplier, in m."""
     params = dict(word.split("=", 1) for word in device["params"] if "=" in word)
@@ -193,7 +169,7 @@ def wiring_levels(text, cell, roles, currents, nets=None):
     ideal, and nets limits the solve to some nets. Returns
     {side: [(width, {terminal: volts})]}.
     """
-    _, devices, resistors = read_cell(text, cell)
+    _, devices, resistors = read_subckt(text, cell)
     found = sides(devices, roles)
     injections = {}
     for side, members in found.items():

@@ -1,6 +1,10 @@
 import math
 import os
+import re
 import sys
+
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def run_log(step):
@@ -35,3 +39,12 @@ def unit_currents(currents):
     if not all(math.isfinite(v) and v > 0 for v in values):
         raise ValueError(f"unit currents must be positive numbers, not {values}")
     return values
+
+
+def spice_number(text):
+    """A SPICE value such as 320u, 1meg or 2.5e-3 as a float, or ValueError."""
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    value, scale = match.groups()
+    return float(value) * SPICE_SCALE.get((scale or "").lower(), 1.0)
