@@ -87,12 +87,11 @@ def draw_rows(layout: db.Layout, name: str, kind: str, rows: Sequence[str], side
     the middle of the bar (or, with feed_ring, the ring piece under it) and
     the body as the ring.
     """
-    device = kind
     ring_kind = "ptap" if kind == "nmos" else "ntap"
     tech.check_new_names(layout, f"{name}_unit", f"{name}_dummy", f"{name}_ring", name)
     cell = layout.create_cell(name)
-    unit = devices.mos(layout, device, w, l, fingers, "parallel", name=f"{name}_unit")
-    dummy = devices.mos(layout, device, tech.microns(um(w, "w") // fingers), l, 1, "tied", name=f"{name}_dummy")
+    unit = devices.mos(layout, kind, w, l, fingers, "parallel", name=f"{name}_unit")
+    dummy = devices.mos(layout, kind, tech.microns(um(w, "w") // fingers), l, 1, "tied", name=f"{name}_dummy")
     m1 = layer(layout, tech.METAL1)
     m2 = layer(layout, tech.METAL2)
     via1 = layer(layout, tech.VIA1)
@@ -138,6 +137,8 @@ def draw_rows(layout: db.Layout, name: str, kind: str, rows: Sequence[str], side
     bus_right = unit_xs[-1] + rail.right - activ.left
 
     # CHANNEL PLANS
+    # Every pin is on the channel's bottom edge, so no vertical constraint
+    # can close a cycle and the channel never grows past its ends.
     exits = {}
     for side in sides.values():
         exits[side.gate] = exits.get(side.gate, side.exit)
@@ -149,7 +150,7 @@ def draw_rows(layout: db.Layout, name: str, kind: str, rows: Sequence[str], side
             pins.append((tech.microns(x0 + gate_x), sides[letter].gate))
             pins.append((tech.microns(x0 + drain_x), sides[letter].drain))
         plans.append(router.plan_channel([], sorted(pins), tech.microns(x_left), tech.microns(x_right), exits,
-                                         pitch=pitch, width=width, grow=True))
+                                         pitch=pitch, width=width))
     channel = um(max(router.channel_height(plan) for plan in plans), "channel height")
 
     # ROW POSITIONS
@@ -244,12 +245,12 @@ def draw_rows(layout: db.Layout, name: str, kind: str, rows: Sequence[str], side
             if not trunks.get(net):
                 raise RuntimeError(f"{name}: no trunk of {net} reaches the {exit_side} end")
             vias = vias_of.get(net, 1)
-            width = max(tech.MN_WIDTH, vias * tech.VIA_SIZE + (vias - 1) * tech.VIA_SPACE + 2 * tech.VIA_ENDCAP)
+            spine_width = max(tech.MN_WIDTH, vias * tech.VIA_SIZE + (vias - 1) * tech.VIA_SPACE + 2 * tech.VIA_ENDCAP)
             if exit_side == "left":
-                spine_x = (edge - NET_SPINE_GAP - width, edge - NET_SPINE_GAP)
+                spine_x = (edge - NET_SPINE_GAP - spine_width, edge - NET_SPINE_GAP)
                 edge = spine_x[0]
             else:
-                spine_x = (edge + NET_SPINE_GAP, edge + NET_SPINE_GAP + width)
+                spine_x = (edge + NET_SPINE_GAP, edge + NET_SPINE_GAP + spine_width)
                 edge = spine_x[1]
             spines[net] = _join(cell, trunks[net], spine_x, vias, port_y)
     joins = dict(joins or {})
