@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from gabbro.characterise.post import number, spice_number, unit_currents
+from gabbro.characterise.post import check_complete, number, spice_number, unit_currents
 
 CELLS = {"small": ("prim_current_array_small", ("o1", "o2")),
          "mirror": ("prim_current_array_mirror", ("vb", "o1", "o2"))}
@@ -45,14 +45,10 @@ def read_units(text):
             raise ValueError(f"{key} {net}{tight or ''} appears twice")
         table[net] = number(value, line)
 
+    check_complete(units, CELLS)
     for tight, cells in units.items():
         where = " in the tight pass" if tight else ""
-        for key, (cell, nets) in CELLS.items():
-            missing = [net for net in nets if net not in cells[key]]
-            if len(missing) == len(nets):
-                raise ValueError(f"{cell} is missing from the log{where}")
-            if missing:
-                raise ValueError(f"{cell}: nets {missing} are missing{where}")
+        for key, (cell, _) in CELLS.items():
             largest = max(cells[key].values())
             for net, value in cells[key].items():
                 if value <= 0 or value < LIVE * largest:

@@ -2,7 +2,7 @@ import math
 import re
 
 from gabbro.characterise.array import STEP, figure, net_of, node_voltages, read_subckt
-from gabbro.characterise.post import number, spice_number
+from gabbro.characterise.post import check_complete, number, spice_number
 
 PAIRS = {"small": "prim_diff_pair_small", "large": "prim_diff_pair_large"}
 MIRRORS = {"nmos": ("prim_mirror_nmos", 4), "pmos": ("prim_mirror_pmos", 1)}    # cell, drawn ratio
@@ -53,14 +53,7 @@ def read_cells(text, cells, quantities):
             raise ValueError(f"{key}_{quantity}{tight or ''} appears twice")
         table[quantity] = number(value, line)
 
-    for tight, tables in found.items():
-        where = " in the tight pass" if tight else ""
-        for key, cell in cells.items():
-            missing = [q for q in quantities if q not in tables[key]]
-            if len(missing) == len(quantities):
-                raise ValueError(f"{cell} is missing from the log{where}")
-            if missing:
-                raise ValueError(f"{cell}: {missing} are missing{where}")
+    check_complete(found, {key: (cell, quantities) for key, cell in cells.items()})
     return found
 
 

@@ -48,3 +48,19 @@ def spice_number(text):
         raise ValueError(f"not a SPICE number: {text!r}")
     value, scale = match.groups()
     return float(value) * SPICE_SCALE.get((scale or "").lower(), 1.0)
+
+
+def check_complete(found, expected):
+    """Raise ValueError unless every pass of a log holds every name of every cell.
+
+    found is {pass: {key: {name: value}}}, as a log reader fills it, with the
+    tight pass keyed "_tight", and expected is {key: (cell, names)}.
+    """
+    for tight, tables in found.items():
+        where = " in the tight pass" if tight else ""
+        for key, (cell, names) in expected.items():
+            missing = [name for name in names if name not in tables[key]]
+            if len(missing) == len(names):
+                raise ValueError(f"{cell} is missing from the log{where}")
+            if missing:
+                raise ValueError(f"{cell}: {missing} are missing{where}")
