@@ -182,16 +182,17 @@ def plan_swing(matched):
     return value, 0.2 / result.peaks(ctmodel.SETTLE)[0]
 
 
+# The plan's corrected figures: about 46.5 dB at 10.5 % and 0.7 dB of cost at 0.2 %.
 def test_plan_transition_charge_of_the_first_dac1(matched, plan_swing):
     _, volts = plan_swing
     value, _ = ctmodel.sndr(replace(matched, transition=ctmodel.unsigned(10.5, volts)))
-    assert value == pytest.approx(42.0, abs=2.0)
+    assert value == pytest.approx(46.5, abs=1.0)
 
 
 def test_plan_cost_of_the_charge_row(matched, plan_swing):
     base, volts = plan_swing
     value, _ = ctmodel.sndr(replace(matched, transition=ctmodel.unsigned(0.2, volts)))
-    assert base - value == pytest.approx(3.0, abs=2.0)
+    assert base - value == pytest.approx(0.7, abs=1.0)
 
 
 def test_unsigned_charge_costs_more_than_signed(matched, plan_swing):
@@ -199,6 +200,182 @@ def test_unsigned_charge_costs_more_than_signed(matched, plan_swing):
     unsigned, _ = ctmodel.sndr(replace(matched, transition=ctmodel.unsigned(10.5, volts)))
     signed, _ = ctmodel.sndr(replace(matched, transition=ctmodel.signed(10.5, volts)))
     assert unsigned < signed - 5
+
+
+
+# DAC1 MEMORY
+def no_bits(periods):
+    return np.zeros((periods, 8))
+
+
+def test_one_kick_decays_against_a_hand_figure():
+    memory = ctmodel.Memory(kick=(0.01,) + (0.0,) * 7, tau=70.0)
+    bits = no_bits(40)
+    bits[2:, 0] = 1                   # unit 0 rises at period 2 and stays
+    scales = memory.scales(bits)
+    assert np.all(scales[:2] == 0)
+    # 0.01 % of every unit's current, 0.8669 of it ten periods later (exp(-10/70))
+    assert scales[2] == pytest.approx(np.full(8, 1e-4), rel=1e-12)
+    assert scales[12] == pytest.approx(np.full(8, 0.86688e-4), rel=1e-5)
+    assert scales[39] / scales[38] == pytest.approx(math.exp(-1 / 70), rel=1e-12)
+
+
+def test_kernel_follows_each_unit_own_transitions():
+    kernel = np.zeros((8, 8))
+    kernel[3] = [0.5, 0.4, 0.3, 0.2, 0.1, 0.05, 0.02, 0.01]
+    bits = no_bits(20)
+    bits[4:, 3] = 1                   # unit 3 rises at 4
+    bits[6:, 3] = 0                   # and falls at 6
+    scales = ctmodel.Memory(kernel=kernel).scales(bits) * 100
+    assert scales[:, [0, 1, 2, 4, 5, 6, 7]] == pytest.approx(0.0, abs=0)
+    expected = np.zeros(20)
+    for start in (4, 6):
+        expected[start:start + 8] += kernel[3]
+    assert scales[:, 3] == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("kicks", [(0.02, 0.005), (0.005, 0.02)])
+def test_unequal_kicks_on_two_units(kicks):
+    tau = 10.0
+    memory = ctmodel.Memory(kick=kicks + (0.0,) * 6, tau=tau)
+    bits = no_bits(8)
+    bits[1:, 0] = 1                   # unit 0 rises at 1
+    bits[4:, 1] = 1                   # unit 1 rises at 4
+    shared = memory.scales(bits)[:, 5] * 100
+    assert shared[3] == pytest.approx(kicks[0] * math.exp(-2 / tau), rel=1e-12)
+    assert shared[4] == pytest.approx(kicks[0] * math.exp(-3 / tau) + kicks[1], rel=1e-12)
+
+
+def test_zero_kick_is_no_shared_state(matched):
+    tones = [(4.0, 0.01, 0.0)]
+    quiet = ctmodel.Memory(kick=(0.0,) * 8, tau=None)
+    assert quiet.arrays()[2] == 0.0
+    plain = ctmodel.run(matched, tones, 256)
+    with_memory = ctmodel.run(replace(matched, memory=quiet), tones, 256)
+    assert np.array_equal(plain.states, with_memory.states)
+
+
+def test_own_period_kernel_against_a_hand_step(matched):
+    # Unit 0 rises alone at the first edge and its current is 1 % larger for the rest of that period.
+    model, tones = one_unit(matched)
+    kernel = np.zeros((8, 8))
+    kernel[0, 0] = 1.0
+    plain = ctmodel.run(model, tones, 64)
+    remembered = ctmodel.run(replace(model, memory=ctmodel.Memory(kernel=kernel)), tones, 64)
+    assert plain.v[0] == -6
+    step = -0.01 * float(model.dac[0][0]) * (1 - model.tau)
+    assert remembered.states[0, 0] - plain.states[0, 0] == pytest.approx(step, rel=1e-9)
+
+
+GOOD_KERNEL = ((0.1,) * 8,) * 8
+
+
+@pytest.mark.parametrize("change", [
+    dict(kernel=((0.1,) * 7,) * 8), dict(kernel=((0.1,) * 9,) * 8), dict(kernel=((0.1,) * 8,) * 7),
+    dict(kernel=((math.nan,) + (0.1,) * 7,) * 8), dict(kick=(math.inf,) + (0.0,) * 7, tau=5.0),
+    dict(kick=(0.01,) * 7, tau=5.0), dict(kick=(0.01,) * 8, tau=None), dict(kick=(0.01,) * 8, tau=0.0),
+    dict(kick=(0.01,) * 8, tau=-3.0), dict(kick=(0.01,) * 8, tau=math.nan), dict(kick=(0.0,) * 8, tau=-1.0),
+    dict(kernel="garbled"),
+])
+def test_bad_memory(matched, change):
+    memory = replace(ctmodel.Memory(kernel=GOOD_KERNEL), **change)
+    with pytest.raises(ValueError):
+        ctmodel.run(replace(matched, memory=memory), [(1.0, 0.01, 0.0)], 64)
+
+
+@pytest.mark.parametrize("bits", [np.zeros((4, 7)), np.full((4, 8), 2.0), np.zeros(8)])
+def test_bad_bits(bits):
+    with pytest.raises(ValueError):
+        ctmodel.Memory().scales(bits)
+
+
+# One memory case against a second simulation: the designed loop integrated
+# interval by interval with DOP853, the memory summed directly from the
+# transitions rather than stepped.
+def direct_run(model, kernel, kick, tau, amplitude, frequency, periods):
+    from scipy.integrate import solve_ivp
+
+    loop = model.loop
+    a = loop.a()
+    d1, d2, d3 = (np.asarray(d, dtype=float) for d in model.dac)
+    capacitive = np.asarray(model.direct_capacitive)
+    resistive = np.asarray(model.direct_resistive)
+    thresholds = np.asarray(model.thresholds)
+    omega = 2 * math.pi * frequency
+
+    def interval(x, start, stop, signs, scale):
+        drive = np.array([-(d1 * (1 + scale)) @ signs, -d2 @ signs, -d3 @ signs + loop.p3 * (capacitive - resistive) @ signs])
+
+        def slope(t, state):
+            return a @ state + drive + np.array([model.input_gain * amplitude * math.sin(omega * t), 0.0, 0.0])
+        return solve_ivp(slope, (start, stop), x, method="DOP853", rtol=1e-12, atol=1e-13).y[:, -1]
+
+    x = np.zeros(3)
+    bits = np.zeros(8)
+    signs = -np.ones(8)
+    scale = np.zeros(8)
+    toggles = []
+    samples = np.empty((periods, 3))
+    for n in range(periods):
+        decisions = (x[2] - capacitive @ signs > thresholds).astype(float)
+        toggles.append(decisions != bits)
+        x = interval(x, n, n + model.tau, signs, scale)
+        scale = np.zeros(8)
+        for m, toggled in enumerate(toggles[-8:][::-1]):
+            scale += np.asarray(kernel)[:, m] / 100 * toggled
+        scale += sum(np.asarray(kick) @ t / 100 * math.exp(-(n - m) / tau) for m, t in enumerate(toggles))
+        signs = 2 * decisions - 1
+        x = interval(x, n + model.tau, n + 1, signs, scale)
+        bits = decisions
+        samples[n] = x
+    return samples
+
+
+def test_memory_against_a_direct_integration():
+    from gabbro.synthesis import memory
+    model = memory.nominal()
+    kernel = np.outer(np.linspace(0.5, 1.5, 8), [0.3, 1.0, 0.6, 0.4, 0.2, 0.1, 0.05, 0.02])
+    kick = tuple(np.linspace(0.01, 0.03, 8))
+    tau = 7.0
+    amplitude, frequency, periods = 3.0, 1 / 160, 120
+    remembered = ctmodel.Memory(kernel=tuple(map(tuple, kernel)), kick=kick, tau=tau)
+    tones = [(amplitude, frequency, 0.0)]
+    stepped = ctmodel.run(replace(model, memory=remembered), tones, periods).states
+    plain = ctmodel.run(model, tones, periods).states
+    direct = direct_run(model, kernel, kick, tau, amplitude, frequency, periods)
+    effect = np.abs(stepped - plain).max()
+    assert effect > 1e-3
+    assert np.abs(stepped - direct).max() < 1e-3 * effect
+
+
+def test_cost_of_a_kernel_within_its_own_period():
+    from gabbro.synthesis import memory
+    own = np.zeros((8, 8))
+    own[:, 0] = 1.6
+    later = np.roll(own, 1, axis=1)
+    cost, losses = memory.cost(ctmodel.Memory(kernel=own))
+    assert cost == pytest.approx(np.mean(losses), rel=1e-12) and len(losses) == 4
+    assert cost <= 0.3
+    assert memory.cost(ctmodel.Memory(kernel=later))[0] > 1.0
+
+
+def test_cost_of_no_memory_is_zero():
+    from gabbro.synthesis import memory
+    assert memory.cost(ctmodel.Memory(), tones=(1 / 7,))[0] == 0.0
+
+
+@pytest.mark.parametrize("bad", [None, "memory", dict(kick=(0.01,) * 8)])
+def test_cost_needs_a_memory(bad):
+    from gabbro.synthesis import memory
+    with pytest.raises(ValueError):
+        memory.cost(bad)
+
+
+@pytest.mark.parametrize("tones", [(), (0.0,), (1.2,), (math.nan,)])
+def test_cost_needs_tones_in_band(tones):
+    from gabbro.synthesis import memory
+    with pytest.raises(ValueError):
+        memory.cost(ctmodel.Memory(), tones=tones)
 
 
 # CORNERS

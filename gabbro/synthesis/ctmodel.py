@@ -94,6 +94,84 @@ def signed(percent, volts):
     return Transition(charge=((percent, -percent),) * UNITS, volts=volts)
 
 
+KERNEL = 8             # periods of a unit's memory of its own transitions
+
+
+@dataclass(frozen=True)
+class Memory:
+    """DAC1's memory of earlier transitions, in the form the DAC1 bench fits.
+
+    kernel[i][k] is unit i's current change in % of its current k periods
+    after one of its own transitions (k = 0 is the transition's own
+    period). Every transition of unit i, rising or falling, also kicks a
+    state that all units share (the array gate) by kick[i] % of every
+    unit's current, and the state decays by exp(-1/tau) a period. With
+    every kick zero there is no shared state and tau may be None.
+    """
+    kernel: tuple = ((0.0,) * KERNEL,) * UNITS    # %, UNITS rows of KERNEL periods
+    kick: tuple = (0.0,) * UNITS                  # %
+    tau: float = None                             # periods
+
+    def arrays(self):
+        """(kernel, kick) as fractions and the shared state's decay a period (0 with no kick)."""
+        try:
+            kernel = np.asarray(self.kernel, dtype=float)
+            kick = np.asarray(self.kick, dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError("kernel and kick must be numbers") from None
+        if kernel.shape != (UNITS, KERNEL):
+            raise ValueError(f"kernel must hold {UNITS} rows of {KERNEL} periods, not shape {kernel.shape}")
+        if kick.shape != (UNITS,):
+            raise ValueError(f"kick must hold {UNITS} values, not shape {kick.shape}")
+        if not (np.all(np.isfinite(kernel)) and np.all(np.isfinite(kick))):
+            raise ValueError("kernel and kick must be finite")
+        if self.tau is not None:
+            try:
+                tau = float(self.tau)
+            except (TypeError, ValueError):
+                raise ValueError(f"tau must be a positive number of periods, not {self.tau!r}") from None
+            if not math.isfinite(tau) or tau <= 0:
+                raise ValueError(f"tau must be a positive number of periods, not {self.tau!r}")
+        if not np.any(kick):
+            return kernel / 100, kick / 100, 0.0
+        if self.tau is None:
+            raise ValueError("a shared state with a kick needs its time constant tau")
+        return kernel / 100, kick / 100, math.exp(-1.0 / float(self.tau))
+
+    def scales(self, bits):
+        """Each unit's current change (a fraction) in every period of a run of decisions from rest.
+
+        bits is (periods, UNITS) of 0 and 1, and every unit starts at 0
+        before the first period.
+        """
+        bits = np.asarray(bits, dtype=float)
+        if bits.ndim != 2 or bits.shape[1] != UNITS or not np.all((bits == 0) | (bits == 1)):
+            raise ValueError(f"bits must be periods by {UNITS} zeros and ones")
+        state = _MemoryState(self)
+        previous = np.zeros(UNITS)
+        result = np.empty_like(bits)
+        for n, decisions in enumerate(bits):
+            result[n] = state.step(decisions != previous)
+            previous = decisions
+        return result
+
+
+class _MemoryState:
+    """The last KERNEL transitions of every unit and the shared state."""
+
+    def __init__(self, memory):
+        self.kernel, self.kick, self.decay = memory.arrays()
+        self.history = np.zeros((UNITS, KERNEL))
+        self.shared = 0.0
+
+    def step(self, toggled):
+        """Each unit's current change in this period, given which units toggled at its edge."""
+        self.history = np.roll(self.history, 1, axis=1)
+        self.history[:, 0] = toggled
+        self.shared = self.decay * self.shared + float(self.kick @ self.history[:, 0])
+        return (self.kernel * self.history).sum(axis=1) + self.shared
+
+
 @dataclass(frozen=True)
 class Model:
     loop: topology.Loop
@@ -108,6 +186,7 @@ class Model:
     tap_lag: float = 0.0       # time constant of the Cc steps from the tap buffers' resistance, Ts
     resolution: object = None  # one Resolution for every comparator, or UNITS of them
     transition: Transition = None   # DAC1 transition charge and output slope
+    memory: Memory = None           # DAC1 memory of earlier transitions
 
 
 def nominal(loop, coefficients, tau, **options):
@@ -270,6 +349,9 @@ def run(model, tones, samples, seed=1):
         charge = charge * np.asarray(model.dac[0], dtype=float)[:, None]    # state step per unit of x1
     else:
         charge = None
+    memory = _MemoryState(model.memory) if model.memory is not None else None
+    unit_weights = np.asarray(model.dac[0], dtype=float)
+    extra = np.zeros(UNITS)        # memory's current change of the pulse now on
 
     generator = np.random.default_rng(seed)
     if model.noise:
@@ -297,6 +379,8 @@ def run(model, tones, samples, seed=1):
 
         # state at the DAC edge, before the new code acts
         state = phi_before @ state + before_code @ signs
+        if memory is not None:
+            state += gamma_before[:, 0] * float((unit_weights * extra) @ signs)
         if model.noise:
             state += noise_before * draws[n, 0]
         node = state[2] - (state[3] if lag else 0.0)
@@ -310,6 +394,9 @@ def run(model, tones, samples, seed=1):
             state[0] -= state[0] * (charge[rising, 0].sum() + charge[falling, 1].sum())
 
         state = phi_after @ state + after_code @ new_signs
+        if memory is not None:
+            extra = memory.step(decisions != bits)
+            state += gamma_after[:, 0] * float((unit_weights * extra) @ new_signs)
         if model.noise:
             state += noise_after * draws[n, 1]
         bits, signs = decisions, new_signs

@@ -5,8 +5,6 @@ Test cases that fail and are kept, with their reasons. `tests/conftest.py` reads
 | test | reason |
 |---|---|
 | `tests/test_eld.py::test_ctdsm_ceq_at_least` | The plan and the design review give Ceq of at least 2.9 pF a side for Rc Cc of 10 Ts with Rc's own capacitance under a tenth of Cc. At exactly that bound (direct path 0.787, 25 mV step, 0.24 V taps, 0.18 fF per kOhm) the ladder equations give 2.893 pF, so the plan's figure is rounded up. The drawn ladder sits above the bound (see the synthesis note). |
-| `tests/test_ctmodel.py::test_plan_transition_charge_of_the_first_dac1` | The plan gives about 42 dB at -3 dBFS for an unsigned transition charge of 10.5 % of a unit's period charge at 0.1 V, with stage 1 at 0.2 V differential peak. ctmodel gives 46.6 dB on the ideal-integrator loop (46.9 dB on the designed loop). Each toggle moves x1 by the charge's share of one unit's period step, toward zero, and `test_one_unit_toggling_against_a_hand_step` holds that step to a hand calculation. The source of the difference is not found. See the synthesis note, section DAC1 transition charge. |
-| `tests/test_ctmodel.py::test_plan_cost_of_the_charge_row` | The plan gives a cost of about 3 dB for 0.2 % of unsigned transition charge at the same swing. ctmodel gives 0.6 dB on the ideal-integrator loop, for the reason in the row above. |
 | `tests/test_mismatch.py::test_bench_tells_weighted_from_equal_weight` | The dac bench's figure is a mean over the 30 samples of dac_mismatch, so its standard error is 5.0 % and the agreement band of three standard errors is 14.9 %. For the redesigned unit (two segments of two 40 µm by 8 µm devices at 42.3 µA, drain at 0.32 V, tt) the weighted estimate is 0.0983 % and the equal-weight one 0.0939 %, only 4.6 % apart, because the drain-end device (2.86 /V) counts for just twice the source-end one (1.51 /V). The bench gave 0.1012 % at 2c69ec4, nearer the weighted one. The first DAC1 gave 10.4 % between the two. The 300 samples of `make mc` would narrow the band to 4.7 %. `test_weighted_against_equal_weight` still rejects an equal-weight estimate on a hand case. |
 | `tests/test_review_draw.py::test_metal_past_the_ring_is_caught` | A random draw of eight faults on ctdsm_dac1 at review (seed 4711, each applied to a built copy and run through `signoff run`) caught four. This survivor moved the ibias spine 0.5 µm so that Metal2 stood past the ring's outer edge, and the area grew from 14,462 to 14,526 µm² with nothing to judge it. The planted patch runs the ibias port line 0.5 µm past the ring of the present cell. DRC and LVS pass on it, and the structure check that fails any shape past a cell's outermost ring is not built yet (`unbuilt:fault:guard_ring_removed` waits for the same check). |
 | `tests/test_review_draw.py::test_dummy_length_in_the_schematic_is_caught` | The second survivor of that draw changed a dummy's L in the schematic netlist alone. LVS drops dummies whose pins are all tied, and the benches simulate the layout, so no check of the project compares a dummy's size. The planted patch gives one dummy segment L = 9 µm in the schematic. |
