@@ -20,7 +20,7 @@ LAYOUT_SOURCES := $(wildcard gabbro/*.py gabbro/layout/*.py gabbro/blocks/*.py) 
 GDS := $(foreach cell,$(CTDSM_CELLS) $(PRIM_CELLS),build/gds/$(cell).gds)
 NETLISTS := $(foreach cell,$(SCHEMATICS),build/xschem/$(cell).spice)
 
-.PHONY: all install views signoff signoff-ctdsm signoff-primitives pending test mc estimates stage1-options dac1-sizing dac1-gate-probe study memory-study thesis-fixtures clean
+.PHONY: all install views signoff signoff-ctdsm signoff-primitives pending test mc estimates stage1-options dac1-sizing dac1-gate-probe study calibration-draw memory-study thesis-fixtures clean
 
 # Each step reports its own wall time, so that CI's log holds the budget's figures.
 all:
@@ -114,6 +114,11 @@ dac1-gate-probe: install | $(CTDSM_REPORT)
 study: install
 	$(PYTHON) -m pip install -q -e '.[study]'
 	$(PYTHON) scripts/synthesis_study.py
+
+# calibration-draw searches loops drawn off the study's calibration grid with both metrics
+# into doc/synthesis/calibration_draw.json and calibration_draw.md.
+calibration-draw: install
+	$(PYTHON) scripts/calibration_draw.py --workers 4
 
 # memory-study writes DAC1 memory against its SNDR cost into doc/synthesis/memory.json, memory.md and memory.png.
 memory-study: install

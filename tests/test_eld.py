@@ -270,3 +270,81 @@ def test_study_ladder_pole_on_zero():
     req, ceq = eld.equivalent(chosen["rc"], chosen["cc"], chosen["r3"], chosen["c3"])
     assert req * ceq == pytest.approx(study["ladder"]["t3_s"], rel=1e-12)
     assert ceq == pytest.approx(study["ladder"]["chosen_ceq"], rel=1e-12)
+
+
+# DERIVATION
+D0 = 0.7644           # matched direct path with the stage leaks
+VH, VL, VCM = 0.82, 0.58, 0.70
+CEQ = 3.3e-12         # next 0.1 pF above the self-capacitance bound
+
+
+def node_voltage(values, taps, vcm=VCM):
+    conductance = len(taps) / values["rc"] + 1 / values["r3"]
+    return (sum(taps) / values["rc"] + vcm / values["r3"]) / conductance
+
+
+def test_node_steps_by_direct_path_and_holds_common_mode():
+    values = eld.ladder(T3 / CEQ, CEQ, eld.k_prime(D0, LSB, VH - VL))
+    for code in range(9):
+        positive = node_voltage(values, [VH] * code + [VL] * (8 - code))
+        negative = node_voltage(values, [VL] * code + [VH] * (8 - code))
+        assert (positive + negative) / 2 == pytest.approx(VCM, abs=1e-12)
+        assert positive - VCM == pytest.approx((code - 4) * D0 * LSB, abs=1e-12)
+
+
+def test_transfer_is_the_one_bit_divider(ctdsm):
+    rc, cc, r3, c3 = elements(ctdsm)
+    cc = cc / 2
+    s = 2j * math.pi * numpy.logspace(4, 11, 29)
+    own = rc / (1 + s * rc * cc)
+    load = r3 / (1 + s * r3 * c3)
+    rest = 1 / (7 / own + 1 / load)
+    assert numpy.allclose(eld.transfer(rc, cc, r3, c3, s), rest / (rest + own), rtol=1e-12, atol=0)
+
+
+def test_pole_at_the_equivalent_load(ctdsm):
+    rc, cc, r3, c3 = elements(ctdsm)
+    cc = cc / 2
+    zero, pole = eld.pole_zero(rc, cc, r3, c3)
+    req, ceq = eld.equivalent(rc, cc, r3, c3)
+    assert zero == pytest.approx(1 / (rc * cc), rel=1e-12)
+    assert pole == pytest.approx(1 / (req * ceq), rel=1e-12)
+    assert abs(pole / zero - 1) > 0.1
+
+
+def test_ratios_at_both_ends(ctdsm):
+    rc, cc, r3, c3 = elements(ctdsm)
+    ratio = ctdsm["k_prime"]
+    assert r3 / rc == pytest.approx(ratio / (1 - 8 * ratio), rel=1e-12)
+    assert cc / c3 == pytest.approx(ratio / (1 - 8 * ratio), rel=1e-12)
+    assert r3 * c3 == pytest.approx(rc * cc, rel=1e-12)
+    assert ctdsm["req"] == pytest.approx(ratio * rc, rel=1e-12)
+    assert ctdsm["ceq"] == pytest.approx(cc / ratio, rel=1e-12)
+
+
+def test_least_tap_swing():
+    least = 8 * D0 * LSB
+    assert least == pytest.approx(0.153, abs=0.0005)
+    with pytest.raises(ValueError, match="k_prime must be below 1/n"):
+        eld.design(D0, LSB, 0.999 * least, T3, C_PER_OHM)
+    assert eld.design(D0, LSB, 1.001 * least, T3, C_PER_OHM)["c3"] > 0
+
+
+def test_synthesis_ladder_from_its_inputs():
+    with open(os.path.join(ROOT, "doc", "synthesis", "study.json"), encoding="utf-8") as source:
+        study = json.load(source)["ladder"]
+    bound = eld.design(D0, LSB, SWING, T3, study["rppd_f_per_ohm"])
+    assert f"{bound['ceq']:.3g}" == "3.22e-12"
+    assert f"{bound['k_prime']:.3g}" == "0.0796"
+    chosen = eld.ladder(T3 / CEQ, CEQ, bound["k_prime"])
+    printed = {"rc": "1.189e+05", "cc": "2.628e-13", "r3": "2.609e+04", "c3": "1.198e-12"}
+    assert {name: f"{chosen[name]:.4g}" for name in printed} == printed
+    assert chosen == pytest.approx(study["chosen"], rel=1e-4)
+    assert study["rppd_f_per_ohm"] * chosen["rc"] <= 0.1 * chosen["cc"]
+
+
+def test_bound_scales_with_tap_swing():
+    buffered = eld.design(D0, LSB, SWING, T3, C_PER_OHM)
+    rail = eld.design(D0, LSB, 5 * SWING, T3, C_PER_OHM)
+    assert rail["ceq"] == pytest.approx(5 * buffered["ceq"], rel=1e-12)
+    assert rail["rc"] == pytest.approx(buffered["rc"], rel=1e-12)

@@ -73,16 +73,19 @@ def balanced(dout, osr=OSR):
     return ratio(dout, osr) + ratio(dout, osr, SLOPE_BANDS)
 
 
-def search(run, target, codes=CODES, samples=SAMPLES, osr=OSR, metric=ratio):
+def search(run, target, codes=CODES, samples=SAMPLES, osr=OSR, metric=balanced):
     """The code whose dout metric is closest to target (dB), and the metric of every code (None where unstable).
 
     run(code) returns the dout record of samples codes with the calibration
     tone at the input, or raises ctmodel.Diverged or Unstable. Codes run
     from the smallest capacitance to the largest, and a tie goes to the
-    larger, because a loop with long time constants stays stable.
+    larger, because a loop with long time constants stays stable. The
+    metric is balanced unless another is given, because the specified ratio
+    alone takes a short loop delay for a large capacitance. The target must
+    come from the same metric.
     """
     if not math.isfinite(target):
-        raise ValueError(f"target must be a finite ratio in dB, not {target!r}")
+        raise ValueError(f"target must be a finite metric in dB, not {target!r}")
     codes = list(codes)
     if len(codes) < 2 or codes != sorted(set(codes)):
         raise ValueError("codes must be at least two distinct codes in rising order")
@@ -121,6 +124,6 @@ def record(model, seed=1, samples=SAMPLES, settle=ctmodel.SETTLE):
     return result.v[settle:]
 
 
-def target(model, seeds=(1, 2, 3, 4), metric=ratio):
-    """The designed loop's metric, the mean over a few noise seeds."""
+def target(model, seeds=(1, 2, 3, 4), metric=balanced):
+    """The designed loop's metric (balanced unless another is given), the mean over a few noise seeds."""
     return float(np.mean([metric(record(model, seed)) for seed in seeds]))

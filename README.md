@@ -21,6 +21,8 @@ These targets stay outside CI:
 | `make dac1-sizing` | ngspice comparison of DAC1 unit options (mismatch, headroom, charge per transition), into `doc/dac1/sizing.md` |
 | `make dac1-gate-probe` | the signed-off dac_charge decks again with the array gate held by a voltage source, into `doc/dac1/gate_probe.md` |
 | `make study` | the synthesis study (`scripts/synthesis_study.py`), into `doc/synthesis/` |
+| `make memory-study` | DAC1 memory against its SNDR cost on the nominal loop, into `doc/synthesis/memory.md` |
+| `make calibration-draw` | the trim search on 200 cases drawn off the study's grid, into `doc/synthesis/calibration_draw.md` |
 | `make thesis-fixtures THESIS=FILE` | the thesis numbers of `tests/fixtures/thesis.json`, from the plain-text thesis |
 
 `.ci/run` is what CI runs.

@@ -69,7 +69,7 @@ Rc's own capacitance to substrate must stay under a tenth of Cc. With the kit's 
 |---|---|---|---|---|---|
 | 9.47 kOhm | 3.30 pF | 118.9 kOhm | 262.8 fF | 26.09 kOhm | 1.198 pF |
 
-Equations 5.14 to 5.17 put the pole and zero of equation 5.5 together, and `tests/test_eld.py` holds them to 1e-12 for a ladder at the bound. Every Cc is a bank switched by the trim code with the same ratios as Ceq, so the direct path just after an edge stays Cc/Ceq at every code. `eld.trimmed` and `ctmodel.corner` take the Cc bank's factor at the same code as C3's. A Cc LSB unit is 18.6 fF, and its switch sized for R_on C_unit = 0.05 Ts is 0.35 to 1.08 µm wide over the corners, above the kit's least width, so its off-state share equals the Ceq bank's and the direct path stays at its matched value at every code and corner. A fixed Cc would move it to 1.27 to 1.30 of its value at code 0 and to 0.80 at code 7, so to 0.61 at RC times 0.8 and 0.97 at 1.25 (`tests/test_eld.py` holds the 20 % at RC times 0.81). In the loop at td = 0.15 Ts a fixed Cc still gives 70.5 to 72.3 dB at the matched code, because the robustness study already covers a direct path of ±10 % and the remaining error sits at the ends of the range. The direct path on the extracted ladder at every code waits for the ELD cell.
+Equations 5.14 to 5.17 put the pole and zero of equation 5.5 together, and `tests/test_eld.py` holds them to 1e-12 for a ladder at the bound. The ELD ladder note (`doc/eld_ladder.md`) derives equations 5.4 to 5.17 step by step with the tap swing and eight outputs, and names the test that holds each result. Every Cc is a bank switched by the trim code with the same ratios as Ceq, so the direct path just after an edge stays Cc/Ceq at every code. `eld.trimmed` and `ctmodel.corner` take the Cc bank's factor at the same code as C3's. A Cc LSB unit is 18.6 fF, and its switch sized for R_on C_unit = 0.05 Ts is 0.35 to 1.08 µm wide over the corners, above the kit's least width, so its off-state share equals the Ceq bank's and the direct path stays at its matched value at every code and corner. A fixed Cc would move it to 1.27 to 1.30 of its value at code 0 and to 0.80 at code 7, so to 0.61 at RC times 0.8 and 0.97 at 1.25 (`tests/test_eld.py` holds the 20 % at RC times 0.81). In the loop at td = 0.15 Ts a fixed Cc still gives 70.5 to 72.3 dB at the matched code, because the robustness study already covers a direct path of ±10 % and the remaining error sits at the ends of the range. The direct path on the extracted ladder at every code waits for the ELD cell.
 
 The taps are driven by two followers of about 175 Ohm output resistance. ctmodel carries them as a lag of 175 Ohm × 4 Cc = 0.059 Ts on the Cc step. A ladder driven from the rails was compared at the same bound:
 
@@ -165,7 +165,36 @@ A DAC1 unit whose steering node follows the output it connects to takes C·ΔV f
 
 ![SQNR against transition charge](synthesis/transition.png)
 
-The figures are SQNR at -3 dBFS on the nominal loop with no noise. The plan gives 41.7 dB at 10.5 % and a 3.0 dB cost at 0.2 % with stage 1 at 0.2 V differential peak. ctmodel gives 46.9 dB and 0.8 dB there (46.6 dB and 0.6 dB on the ideal-integrator loop of the tests), so both of the plan's figures miss by more than 2 dB and stay as listed misses in `tests/known_misses.md`. We have not found the source of the difference. ctmodel counts each toggle's charge once, against the unit's period charge I Ts, and the hand-step test holds that. Our stage 1 swings 0.1 V differential at -3 dBFS, so the 0.2 % row costs 0.3 dB here. An output slope of up to 3 % costs under 0.5 dB, because it only adds a small leak to stage 1.
+The figures are SQNR at -3 dBFS on the nominal loop with no noise. With stage 1 at 0.2 V differential peak, ctmodel gives 46.9 dB at 10.5 % and a cost of 0.8 dB at 0.2 % (46.6 dB and 0.6 dB on the ideal-integrator loop of the tests). The plan first gave 41.7 dB and 3.0 dB, from a model that applied each toggle twice (design review, M1). Its corrected figures are about 46.5 dB and 0.7 dB, and `test_plan_transition_charge_of_the_first_dac1` and `test_plan_cost_of_the_charge_row` hold ctmodel to them within 1 dB. ctmodel counts each toggle's charge once, against the unit's period charge I Ts, and the hand-step test holds that. Our stage 1 swings 0.1 V differential at -3 dBFS, so the 0.2 % row costs 0.3 dB here. An output slope of up to 3 % costs under 0.5 dB, because it only adds a small leak to stage 1.
+
+## DAC1 memory
+
+The extracted DAC1 remembers earlier bits (DAC1 design note), and ctmodel carries that memory in the form that the DAC1 bench's pseudo-random record fits (`ctmodel.Memory`):
+
+- Each unit has a kernel of eight periods. Its entry k is the unit's current change, in % of its current, k periods after one of its own transitions, rising or falling, where k = 0 is the transition's own period.
+- Every transition of unit i kicks a state that all units share (the array gate) by kick[i] % of every unit's current. The state decays by exp(-1/tau) a period and scales every unit's current. With every kick at zero there is no shared state and no time constant.
+
+The loop applies both to the unit currents of each NRZ pulse, from its DAC edge to the next, inside the same exact stepping. The part of the kernel that acts in the transition's own period is linear in the bits (t[n] s[n] = (s[n] - s[n-1])/2), so it only reshapes the pulse. Every later entry and the shared state multiply a transition by a later bit, and that product is what costs SNDR.
+
+`tests/test_ctmodel.py` holds the shared state's decay to exp(-1/tau) a period against a hand figure, the kernel of one unit's rise and fall, unequal kicks on two units in both orders, a zero kick that leaves the run unchanged, and one unit's own-period step on x1 against a hand step (1e-9). A second simulation of the same loop integrates the three stages interval by interval with scipy's DOP853 and sums the memory directly from the transitions rather than stepping it. On the designed loop with an uneven kernel and kicks on every unit (tau = 7 periods, 120 periods of a tone), it agrees with ctmodel within a thousandth of the memory's own effect on the states. Kernels of the wrong length, values that are not finite and a kick without a positive time constant fail.
+
+`memory.cost` gives the dac_memory row's figure for the DAC1 bench's post step: the -3 dBFS SNDR of the nominal loop with no memory less that with the fitted memory, the mean over tones at 1/11, 1/7, 1/5 and 1/3 of the band edge (2^15 samples each, no noise, the first eight time constants of the shared state dropped). A kernel of 1.6 % in every unit's own period costs at most 0.3 dB, and the same kernel one period later costs more than 1 dB (`test_cost_of_a_kernel_within_its_own_period`). Run to run, a cost under about 0.3 dB cannot be told from zero, because each tone's SQNR moves by a few tenths of a dB with any small change of the loop.
+
+The study below is `python scripts/memory_study.py` at fca64a5 (307 s on 4 workers, `make memory-study`), with the tables in `memory.md`. The unit kernel is geometric (ratio 0.5) over the seven periods after the transition and is sized by its spread, the largest difference between two periods with the same old and new bit. The shared state is run at the built array gate's 70 Ts (tt) and 95 Ts (ss_hot), and with the gate held 10 and 50 times harder, which shortens its decay by the same factor at the same kick.
+
+| memory | size at the row's 1.0 dB | cost at the largest size run |
+|---|---|---|
+| unit kernel | spread of 0.41 % | 7.1 dB at 1.6 % |
+| shared state, 70 Ts | kick of 0.0034 % | 21.8 dB at 0.1 % |
+| shared state, 95 Ts | kick of 0.0024 % | 23.2 dB at 0.1 % |
+| shared state, 7 Ts (tt, 10 times harder) | kick of 0.014 % | 10.6 dB at 0.1 % |
+| shared state, 9.5 Ts (ss_hot, 10 times harder) | kick of 0.012 % | 12.2 dB at 0.1 % |
+| shared state, 1.4 Ts (tt, 50 times harder) | kick of 0.042 % | 3.2 dB at 0.1 % |
+| shared state, 1.9 Ts (ss_hot, 50 times harder) | kick of 0.034 % | 4.1 dB at 0.1 % |
+
+![SNDR cost against DAC1 memory](synthesis/memory.png)
+
+The built DAC1's spread of 0.2 to 1.6 % costs 0.1 to 7.1 dB as a unit kernel alone, so the row holds the kernel to about 0.4 %. The shared state at the built gate's time constant reaches the row with a kick of a few thousandths of a percent per transition. A gate held 50 times harder tolerates about 12 to 14 times the kick, and 10 times harder about 4 to 5 times, because a short state both carries less charge and sits above more of the band. The kick and the kernel of the built cell are not known until the DAC1 bench fits them, so the study gives the scale and the row gives the bar. Its limit enters the SNDR budget below as a share of 77.5 dB.
 
 ## Comparator deadline and tone gain
 
@@ -186,12 +215,16 @@ The budget is a sum of powers at ss_hot for the worst of the 30 seeds with every
 | DAC2 and DAC3 mismatch | 70.4 | 70.4 | 76.0 | 76.0 | 76.0 |
 | gm1's HD3 | 75.6 | 75.3 | 75.3 | 73.4 | 75.5 |
 | transition charge and output slope | 80.3 | 80.3 | 80.3 | 80.3 | 80.3 |
+| DAC1 memory at the dac_memory row (hand share, see DAC1 memory) | 77.5 | 77.5 | 77.5 | 77.5 | 77.5 |
 | ladder (direct path) | 79.5 | 79.5 | 79.5 | 79.5 | 79.5 |
 | comparator offsets | 79.4 | 79.4 | 79.4 | 79.4 | 79.4 |
 | tap buffers | under the runs' resolution | same | same | same | same |
-| sum of powers | 60.8 | 61.8 | 63.3 | 63.2 | 63.0 |
-| every error in one run | 60.6 | 62.0 | 63.3 | 63.4 | 63.0 |
+| sum of powers with the memory share (hand sum) | 60.7 | 61.7 | 63.1 | 63.0 | 62.8 |
+| sum of powers without the memory share | 60.8 | 61.8 | 63.3 | 63.2 | 63.0 |
+| every error in one run, without memory | 60.6 | 62.0 | 63.3 | 63.4 | 63.0 |
 | supply estimate at tt | 4.95 mA | 5.92 mA | 5.92 mA | 5.49 mA | 5.44 mA |
+
+The memory share is the dac_memory row's limit, not a run of the study. The row allows 1.0 dB of loss on the nominal loop, whose 71.7 dB at fB/7 then falls to 70.7 dB, so the memory adds the noise power of a 77.5 dB share. The sums with it are hand sums of the table. The study's runs carry no memory, so the one-run check covers the other shares only.
 
 Thermal noise and DAC1 mismatch are the two large shares. The stage 1 options (`benches/stage1_options.py`) cut the noise with more current and with rppd degeneration under the PMOS loads and the NMOS tails, which lowers their noise at the same headroom. Its noise figures were compared once with hand figures from the same run (option o36 at ss_hot): the 686 Ohm degeneration gives 3.89 nV/√Hz from 4kTR against 4.14 from the bench, and a 107 Ohm load resistor 9.12 pA/√Hz at the drain against 9.18. The kit's PMOS loads give 1.4 to 1.5 times the density of 4kT(2/3)gm, which the bench takes from the models as they are. Option o37 keeps the present HD3 at 1 mA a side. Options o23 and o24 run 0.8 mA a side, o23 with a shorter degeneration resistor (less noise, HD3 of -70.1 dBc at ss_fastrc) and o24 with the present one (HD3 of -73.3 dBc there). Thermal noise alone wins 1.4 dB (o37). The rest must come from the DACs: DAC1 units at 0.07 % (2.04 times the gate area) and DAC2 and DAC3 units at 0.25 % (4 times).
 
@@ -203,7 +236,7 @@ The SNDR row must hold at every corner, so the three variants with better-matche
 | o23 | 63.9 | 63.4 | 63.8 | 62.8 |
 | o24 | 63.8 | 63.0 | 64.1 | 63.1 |
 
-We take stage 1 option o24 with the better-matched DAC units. It reaches 63.0 dB in the worst sample at the worst corner (ss_hot), 2.4 dB over the present design there, with no margin over the 63 dB target. o23 falls to 62.8 dB at ss_fastrc through its HD3, and o37 gives 0.3 dB more for 0.48 mA more. The supply estimate takes stage 1 and the DACs from the design and the other blocks from the plan's budget lines (3.1 mA), and at ss_fastrc the plan adds about 0.5 mA for stages 2 and 3, so o24 sits at about 5.9 mA there against the 6 mA row and o37 at about 6.4 mA. The circuit values that change:
+We take stage 1 option o24 with the better-matched DAC units. It reaches 63.0 dB in the worst sample at the worst corner (ss_hot), 2.4 dB over the present design there, with no margin over the 63 dB target, and 62.8 dB once the memory share is added by hand. o23 falls to 62.8 dB at ss_fastrc through its HD3, and o37 gives 0.3 dB more for 0.48 mA more. The supply estimate takes stage 1 and the DACs from the design and the other blocks from the plan's budget lines (3.1 mA), and at ss_fastrc the plan adds about 0.5 mA for stages 2 and 3, so o24 sits at about 5.9 mA there against the 6 mA row and o37 at about 6.4 mA. The circuit values that change:
 
 | value | present | o24, DACs matched better |
 |---|---|---|
@@ -265,11 +298,10 @@ Peaks at -3 dBFS after start-up, with each unit scaled by the corner's rppd:
 ## Open
 
 - The calibration metric. The specified ratio misses at 32 of 80 points of the calibration study, mostly at short delays with slow passives, and the balanced metric misses at none. The loop bench and looprun must apply the same search, so the plan must take one of them. Until then `calibration.search` defaults to the specified ratio.
-- The plan's transition-charge figures (42 dB at 10.5 %, 3 dB at 0.2 %) are not reproduced. ctmodel gives 46.9 dB and 0.8 dB, and both stay as listed misses.
 - The chosen design (stage 1 option o24, DAC units at 0.07 % and 0.25 %) reaches exactly 63.0 dB at ss_hot in the worst of 30 samples, with no margin. Its supply estimate is about 5.9 mA at ss_fastrc against the 6 mA row, with the other blocks still at the plan's budget lines, and the DAC units cost about 2 and 4 times their gate area. Its HD3 comes from the gm1 bench with ideal tails. The DAC1 redesign and the stage 1 cell must confirm all of these.
 - A working loop reads tone_gain of about 0.97, not 1, because of the stage leaks. The own row on looprun (0.9 to 1.1) keeps about 7 points of margin below.
 - The stage 3 node peaks at 0.20 to 0.29 V differential, taken at the samples and on both sides of each DAC edge. That is over the plan's 0.2 V. The quantizer's own full scale takes ±0.2 V and the direct path steps on top of it, so the stage 3 output must stay linear over about ±0.15 V a side at ss_hot, or the quantizer step must shrink. The stage 3 design must settle this.
-- The full scale ties DAC1's unit to Gm1 (8 units balance Gm1 times 0.2 V). The present stage 1 needs 31.8 µA units and the chosen one 42.3 µA. ctdsm_dac1 is now built with 42.3 µA units at 0.1 % unit sigma, not 0.07 %, because twice its gate area does not fit the area row (DAC1 design note). Its DAC1 mismatch share is then the present design's 66.0 dB, not 69.1 dB, and the o24 column's shares of the SNDR budget, summed again with 66.0 dB for DAC1, give 62.0 dB instead of 63.0 dB (a hand sum of the table, not a run of the study), under the 63 dB target and over the 60 dB row.
+- The full scale ties DAC1's unit to Gm1 (8 units balance Gm1 times 0.2 V). The present stage 1 needs 31.8 µA units and the chosen one 42.3 µA. ctdsm_dac1 is now built with 42.3 µA units at 0.1 % unit sigma, not 0.07 %, because twice its gate area does not fit the area row (DAC1 design note). Its DAC1 mismatch share is then the present design's 66.0 dB, not 69.1 dB, and the o24 column's shares of the SNDR budget, summed again with 66.0 dB for DAC1, give 62.0 dB instead of 63.0 dB, and 61.9 dB with the memory share at the dac_memory row (hand sums of the table, not runs of the study), under the 63 dB target and over the 60 dB row.
 - The thermal SNR misses the 68 dB stretch row with the present stage 1 (64.6 dB at ss_hot) and with the chosen one (67.0 dB with DAC1). Options o23 and o37 reach 68.0 dB, at HD3 or current that the budget above weighs.
 - The DAC currents (8 × 42.3, 8 × 10.3 and 8 × 39.6 µA with the chosen stage 1, 0.74 mA in all) are more than twice the plan's 0.3 mA line. DAC3 is set by Ceq, which the Rc self-capacitance bound fixes.
 - td at each corner is assumed, and the comparators' measured resolution is not in these runs, because the quantizer is not built.
