@@ -2,8 +2,9 @@ Design review
 =============
 
 This is our table of the findings of the design review of the plan, of
-five cases raised by a second review of the plan, and of the synthesis
-findings of the review of its second revision. Each row gives the
+five cases raised by a second review of the plan, of the synthesis
+findings of the review of its second revision, and of the synthesis findings
+of the review at the second landing and of the third revision. Each row gives the
 failing case with its key figures, the severity, the fix or the reason there is
 none, and the test or run that covers it. The figures in the failing-case and
 fix columns are the reviews' own. The design review worked them out with hand
@@ -488,8 +489,8 @@ V3 and V5 concern the synthesis, V2 the DAC1 redesign and V4 the router.
        td, gives a metric that lands within one step at all 80 points
        (``calibration.balanced``, and ``tests/test_calibration.py`` holds
        both results at RC 1.25 and td = 0).
-     - Specified search misses, listed. The balanced metric is offered for
-       the plan
+     - Specified search misses, listed. The balanced metric is the default
+       (M6)
    * - V2
      - DAC unit headroom
      - The first DAC1's unit source needs about 0.53 V at ss and 125 C,
@@ -716,6 +717,121 @@ Its figures are its own. The DAC1 repair covers all five findings.
        error), a listed miss.
      - Built, one listed miss
 
+Findings at the second landing and of the third revision
+--------------------------------------------------------
+
+The review at the second landing measured the landed main with its own runs
+(M1 to M7), and a review of the revised plan found five faults in it (W1 to
+W5). The rows below are the synthesis findings M1, M3, M6 and M7 and the
+plan faults W1 and W2 that concern them. M2, M4, M5 and W3 to W5 belong to the
+joint budget and the DAC1 issues. The figures in the failing-case and fix
+columns are the reviews' own, and the covered-by column names the runs made
+here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 26 10 22 18 10
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - Transition-charge cost
+     - The plan gave 41.7 dB for 10.5 % of unsigned charge and a 3.0 dB
+       cost for 0.2 %, with stage 1 at 0.2 V differential peak. Its model
+       applied each toggle twice.
+     - An own row set from these figures is stricter than the loop needs,
+       and two listed misses held wrong targets
+     - The corrected figures, about 46.5 dB and 0.7 dB.
+     - ``test_plan_transition_charge_of_the_first_dac1`` and
+       ``test_plan_cost_of_the_charge_row`` in ``tests/test_ctmodel.py``
+       hold ctmodel to them within 1 dB (46.6 dB and 0.6 dB on the
+       ideal-integrator loop), and both have left the listed misses.
+     - Built
+   * - M3
+     - DAC memory
+     - The extracted DAC1 spreads by 0.2 to 1.6 % of a unit's period
+       charge between periods with the same old and new bit, and its array
+       gate (about 70 Ts at tt, 95 Ts at ss_hot) is kicked by every
+       transition. ctmodel carried only each unit's last bit.
+     - Can cost more than the whole SNDR margin
+     - A kernel of each unit's own transitions and a shared state in
+       ctmodel, a pseudo-random DAC1 bench that fits them, and the
+       dac_memory row.
+     - ``ctmodel.Memory`` and ``memory.cost`` (synthesis note, DAC1
+       memory), with hand-figure tests and a second simulation by DOP853
+       integration that agrees within a thousandth of the memory's effect.
+       ``python scripts/memory_study.py`` at fca64a5: a unit kernel reaches
+       the row's 1.0 dB at a spread of 0.41 % and costs 7.1 dB at 1.6 %,
+       the shared state reaches it at a kick of 0.0034 % per transition at
+       70 Ts and 0.0024 % at 95 Ts, and about 4 and 12 times that kick with
+       the gate held 10 and 50 times harder. The DAC1 bench and the loop
+       bench are not built (``ctdsm:spec:dac_charge*``,
+       ``ctdsm:spec:sndr*``).
+     - Model built, the bench and the DAC1 fix open
+   * - M6
+     - Calibration metric
+     - On 200 cases drawn off the study's grid the specified ratio picked
+       two or more steps off in 90, 65 of them under 66 dB and the worst at
+       58.0 dB. The pair of ratios was never two steps off in 600 searches.
+     - Trim codes two to seven steps off
+     - The calibration takes the pair of ratios.
+     - ``calibration.balanced`` is the default of the search and of the
+       target (``tests/test_calibration.py``), and the specified ratio stays
+       an option. Our own draw of 200 cases with the direct path, Gm·R, the
+       stage leaks and DAC1's memory on (``python scripts/calibration_draw.py
+       --workers 7`` at f3fc5dd, synthesis note): the ratio picks two or more
+       steps off in 48 cases, up to seven, with 58.7 dB at the worst pick
+       without noise; the sum is never more than one step off and loses at
+       most 0.7 dB against the matched code. Every miss is listed in
+       ``doc/synthesis/calibration_draw.md``.
+     - Built
+   * - M7
+     - ELD derivation
+     - The specification asks for equations 5.4 to 5.17 of the thesis
+       re-derived for this design, and no document did it.
+     - A requirement of the specification
+     - A note that derives each step with the tap swing and eight outputs,
+       each tied to its test.
+     - The ELD ladder note (``doc/eld_ladder.md``). Every step names the
+       test in ``tests/test_eld.py`` that holds it, and seven tests were
+       added for the steps that had none.
+     - Built
+   * - W1
+     - The memory row measured the wrong thing
+     - A record from rest leaves the 70 to 95 Ts gate state ramping
+       through all 256 periods, a settled pseudo-random record weights that
+       state at -21 to -23 dB of its effect in the loop, and a tail linear in
+       earlier bits counted as memory.
+     - The memory verdict decided by the warm-up
+     - The fit runs the shared state from rest, takes each unit's last
+       eight bits as regressors, and two rows judge it: dac_fit (the fit's
+       residual) and dac_memory (the fitted dynamics' cost in the nominal
+       loop).
+     - ``memory.cost`` gives the dac_memory figure from the fitted form,
+       and a kernel inside its own period (linear in the bits) costs at most
+       0.3 dB in ``test_cost_of_a_kernel_within_its_own_period``. The
+       pseudo-random bench, its fit and both rows belong to the DAC1
+       dynamics bench and are not built.
+     - Cost function built, bench open
+   * - W2
+     - The calibration metric was misdescribed
+     - The metric validated at review is the sum of the two ratios in dB,
+       not a distance in two dimensions. The trim is set once and rppd then
+       drifts, and the held-out cases had no direct-path, Gm·R or leak
+       errors.
+     - A search that cancels the loop delay only as a sum
+     - The plan names the sum, and the next held-out draw turns those
+       errors on.
+     - The synthesis note names the sum. The draw under M6 runs with those
+       errors on. The ±7 % residual after rppd's drift belongs to the joint
+       budget's robustness table and is not run yet.
+     - Metric and draw built, the ±7 % robustness open
+
 Open
 ----
 
@@ -731,9 +847,10 @@ for a part:
   half), 2, 3, 5, 7, 11, 12, 13, 15 and 16, cases S2 and S4 and finding V5.
 - The extracted modulator and looprun (``ctdsm:spec:loop_stability*``) for
   finding 15, cases S1 and S3 and finding V3.
-- The choice of calibration metric for case S3 and finding V1. The specified
-  ratio misses at 32 of 80 points of the study, and the balanced metric at
-  none. Both benches must apply the one the plan takes.
+- The loop bench and looprun for case S3 and findings V1 and M6. Both must
+  apply the calibration search with its default, the sum of the two ratios.
+- The DAC1 dynamics bench (the dac_fit and dac_memory rows) and the loop bench
+  for findings M3 and W1. The model and the cost function are built.
 - The ELD ladder cell (``unbuilt:cell:ctdsm_eld``) for findings 7 and 14
   and case S5. The synthesis study found no Rc open that fails 60 dB, so
   finding 8 has no planted fault (``unbuilt:fault:eld_rc_open``).

@@ -107,7 +107,7 @@ The chip shows no stage node, so the trim code is found from dout alone (`gabbro
 
 The specified metric is the ratio of dout's power between fB and 4 fB to its power between fs/8 and fs/2 (Hann window), -12.35 dB for the designed loop. `tests/test_calibration.py` holds one run of the nominal loop to the hand figure from the designed NTF's |NTF|² over the two bands (-13.1 dB) within 1.5 dB. At td = 0.15 Ts the ratio rises with the effective RC by about 0.7 dB for each 5 % between 0.9 and 1.05, but it stays within 0.3 dB from 1.1 to 1.35 (the table of the metric against the effective RC in `tables.md`), and it moves with the loop delay by about 4 dB between td = 0 and 0.35 Ts (-14.6 dB to -10.5 dB at the matched code). A short delay therefore looks like a large capacitance, and the search walks to the larger codes. Over RC times 0.8 to 1.25 and td 0 to 0.35 Ts, with ss_hot noise and HD3 and three seeds, it misses at 32 of 80 points. At each of them some seed's pick lies two or more steps from the matched code, and at 16 of them the loop at a pick gives under 66 dB (down to 58.7 dB at RC 1.25 and td 0.05 Ts). 23 of the misses lie at td of 0.1 Ts or less, and the rest at 0.15 to 0.3 Ts, where the seed spread (up to 1.6 dB) is larger than a step. The specification corners pair slow passives with slow devices, and the grid points nearest them land within one step with every seed (tt at RC 1.0 and td 0.15 Ts, ss_hot at 1.25 and 0.3, ff_cold at 0.8 and 0.05, ss_fastrc at 0.8 or 0.85 and 0.3). Most misses lie where fast devices meet slow passives, a crossing that the specification runs outside CI.
 
-The ratio of the power between fB and 2 fB to that between 2 fB and 4 fB moves the other way with the delay and the same way with RC. Their sum (`calibration.balanced`, -35.6 dB for the designed loop) follows RC alone and moves 1.5 to 2.8 dB for each 5 % of effective RC between 0.8 and 1.25. On the same records it picks within one step of the matched code at all 80 points, and the loop at the pick gives 69.2 to 72.4 dB. `tests/test_calibration.py` holds the slope ratio of the discrete-time modulator to the hand figure from the NTF (-20.2 dB) within 1 dB, and a run at RC times 1.25 and td = 0 where the specified ratio misses and the balanced one lands. The search takes the metric as an argument. The specified ratio stays the default until the plan takes a decision.
+The ratio of the power between fB and 2 fB to that between 2 fB and 4 fB moves the other way with the delay and the same way with RC. Their sum (`calibration.balanced`, -35.6 dB for the designed loop) follows RC alone and moves 1.5 to 2.8 dB for each 5 % of effective RC between 0.8 and 1.25. On the same records it picks within one step of the matched code at all 80 points, and the loop at the pick gives 69.2 to 72.4 dB. `tests/test_calibration.py` holds the slope ratio of the discrete-time modulator to the hand figure from the NTF (-20.2 dB) within 1 dB, and a run at RC times 1.25 and td = 0 where the specified ratio misses and the balanced one lands. The search takes the metric as an argument. The plan took the sum (design review, M6 and W2), so `balanced` is the default of `calibration.search` and `calibration.target`, and the specified ratio stays an option with its table below.
 
 | metric | misses of 80 | least SQNR at a pick | spread over seeds at the matched code |
 |---|---|---|---|
@@ -115,6 +115,17 @@ The ratio of the power between fB and 2 fB to that between 2 fB and 4 fB moves t
 | balanced, the ratio plus fB to 2 fB over 2 fB to 4 fB | 0 | 69.2 dB | 0.11 to 2.72 dB |
 
 Both tables (the matched code, each seed's pick and the SQNR at the picks for every RC factor and td, and the metric with its spread over seeds) are in `tables.md`.
+
+Off the grid, the two metrics were compared twice. The design review drew 200 cases (RC 0.78 to 1.27, td 0 to 0.38 Ts, gm1 within ±10 %, DAC1 units at 0.1 %, other noise seeds) with no direct-path, Gm·R or leak errors. There the specified ratio picked two or more steps off the matched code in 90 cases, 65 of them under 66 dB and the worst at 58.0 dB, and the sum was never two steps off in 600 searches at three tone bins. Those are the review's figures, not runs of this project.
+
+Our own draw (`python scripts/calibration_draw.py --workers 7` at f3fc5dd, 700 s, `make calibration-draw`, seed 20261222) turns on the errors that the review left out. Each of 200 cases draws RC from 0.78 to 1.27 and td from 0 to 0.38 Ts, gm1 within ±10 %, Gm·R of every transconductor within ±5 %, the direct path within ±10 % and the leaks p1 and p2 each times 0.5 to 2 (log-uniform). The DAC units are drawn at the study's sigmas (0.1, 0.5 and 0.5 %), and DAC1's memory sits at the dac_memory row (`memory.at_row()`, a unit kernel of 0.35 % spread and a shared state of 0.002 % a transition at 70 Ts, 1.07 dB on the nominal loop). Both metrics search the same records with ss_hot noise and HD3 at the one calibration tone bin. The SNDR at each pick is read twice, with the case's noise and HD3 and without them, because ss_hot's thermal SNR alone (64.6 dB) puts every case under 66 dB.
+
+| metric | picks 0, 1, 2 and 3 or more steps off | misses of 200 | least SNDR at a pick, noise on and off | picks under 66 dB without noise | largest loss against the matched code |
+|---|---|---|---|---|---|
+| ratio | 76, 76, 12, 36 (up to 7) | 48 | 56.8 and 58.7 dB | 54 | 5.0 dB |
+| balanced | 144, 56, 0, 0 | 0 | 60.5 and 63.6 dB | 26 | 0.7 dB |
+
+Every miss is listed with its draw in `calibration_draw.md`. Of the ratio's 48 misses, 39 go to larger codes (29 of them at td under 0.2 Ts, the rest at RC of 1.06 to 1.26) and 9 to smaller codes (RC 0.81 to 0.97 with td of 0.2 Ts or more), and 39 of the 48 fall under 66 dB without noise. The worst is RC 1.225 with td 0.008 Ts, where the matched code is 0 and the ratio picks 6. The balanced metric is never more than one step off. Its 26 picks under 66 dB without noise share 23 cases with the 26 that the matched code itself leaves under 66 dB, and those 26 clear 66 dB at the matched code with ideal DAC1 units (least 66.5 dB, a run outside the committed script), so DAC1 mismatch holds them down, as in the review. The draw carries no comparator offsets, ladder mismatch, transition charge or tap lag. The ratio misses 48 here against 90 in the review, which searched at three tone bins and without the errors above, so the two counts are not directly comparable.
 
 ## Robustness
 
@@ -297,7 +308,7 @@ Peaks at -3 dBFS after start-up, with each unit scaled by the corner's rppd:
 
 ## Open
 
-- The calibration metric. The specified ratio misses at 32 of 80 points of the calibration study, mostly at short delays with slow passives, and the balanced metric misses at none. The loop bench and looprun must apply the same search, so the plan must take one of them. Until then `calibration.search` defaults to the specified ratio.
+- The loop bench and looprun must apply the same calibration search, with the balanced metric that is now its default. The draw above leaves 26 of 200 cases under 66 dB without noise at the balanced pick, held there by DAC1 mismatch at 0.1 % with the memory at its row, which the joint budget must weigh.
 - The chosen design (stage 1 option o24, DAC units at 0.07 % and 0.25 %) reaches exactly 63.0 dB at ss_hot in the worst of 30 samples, with no margin. Its supply estimate is about 5.9 mA at ss_fastrc against the 6 mA row, with the other blocks still at the plan's budget lines, and the DAC units cost about 2 and 4 times their gate area. Its HD3 comes from the gm1 bench with ideal tails. The DAC1 redesign and the stage 1 cell must confirm all of these.
 - A working loop reads tone_gain of about 0.97, not 1, because of the stage leaks. The own row on looprun (0.9 to 1.1) keeps about 7 points of margin below.
 - The stage 3 node peaks at 0.20 to 0.29 V differential, taken at the samples and on both sides of each DAC edge. That is over the plan's 0.2 V. The quantizer's own full scale takes ±0.2 V and the direct path steps on top of it, so the stage 3 output must stay linear over about ±0.15 V a side at ss_hot, or the quantizer step must shrink. The stage 3 design must settle this.
