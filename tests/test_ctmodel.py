@@ -425,3 +425,13 @@ def test_design_delay_out_of_range():
     for tau in (0.0, 1.0, float("nan")):
         with pytest.raises(ValueError):
             design.matched(tau=tau)
+
+
+def test_cost_of_a_diverged_loop_is_no_number(monkeypatch):
+    from gabbro.synthesis import memory
+
+    def diverged(*arguments, **options):
+        raise ctmodel.Diverged("the loop diverged after 300 clock periods")
+    monkeypatch.setattr(memory.ctmodel, "sndr", diverged)
+    with pytest.raises(ctmodel.Diverged):
+        memory.cost(ctmodel.Memory(), tones=(1 / 7,))
