@@ -247,7 +247,7 @@ The SNDR row must hold at every corner, so the three variants with better-matche
 | o23 | 63.9 | 63.4 | 63.8 | 62.8 |
 | o24 | 63.8 | 63.0 | 64.1 | 63.1 |
 
-We take stage 1 option o24 with the better-matched DAC units. It reaches 63.0 dB in the worst sample at the worst corner (ss_hot), 2.4 dB over the present design there, with no margin over the 63 dB target, and 62.8 dB once the memory share is added by hand. o23 falls to 62.8 dB at ss_fastrc through its HD3, and o37 gives 0.3 dB more for 0.48 mA more. The supply estimate takes stage 1 and the DACs from the design and the other blocks from the plan's budget lines (3.1 mA), and at ss_fastrc the plan adds about 0.5 mA for stages 2 and 3, so o24 sits at about 5.9 mA there against the 6 mA row and o37 at about 6.4 mA. The circuit values that change:
+We take stage 1 option o24 with the better-matched DAC units. It reaches 63.0 dB in the worst sample at the worst corner (ss_hot), 2.4 dB over the present design there, with no margin over the 63 dB target, and 62.8 dB with the memory share in the hand sum of the table. o23 falls to 62.8 dB at ss_fastrc through its HD3, and o37 gives 0.3 dB more for 0.48 mA more. The supply estimate takes stage 1 and the DACs from the design and the other blocks from the plan's budget lines (3.1 mA), and at ss_fastrc the plan adds about 0.5 mA for stages 2 and 3, so o24 sits at about 5.9 mA there against the 6 mA row and o37 at about 6.4 mA. The circuit values that change:
 
 | value | present | o24, DACs matched better |
 |---|---|---|
