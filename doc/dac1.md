@@ -51,14 +51,14 @@ The area is 3.8 times the plan's 12,000 µm² line for DAC1. The two dummy rows 
 | ibias | input | 42.3 µA into the diode reference, from the bias cell |
 | outp, outn | output | sum of the units steered to each side, plus about 9 µA of keep-alive current on each, held near 0.7 V by stage 1 |
 | d0 … d7 | input | 0 and VDD, unit k into outp while dk is high |
-| db0 … db7 | input | complement of dk |
+| db0 … db7 | input | complement of dk, switching at the same instant, because the charge per transition follows the skew between dk and dbk |
 | vh | input | high level of the switch drivers, 0.7 V, also the drivers' n-well |
 | vc | input | gate of the output cascodes, 0.85 V |
 | vss | supply | ground, sources and substrate |
 
 ## Results
 
-Figures of `signoff run signoff/ctdsm.toml` at 2c69ec4, on the Magic extraction with parasitic capacitance. DRC, LVS and extraction pass. The dac bench holds both outputs at 0.7 V and measures each unit alone into `outp`, then all units together into `outp` at 0.6 V and 0.8 V. The dac_charge bench plays 0 0 1 1 0 0 1 0 1 1 0 0 on each unit in turn, with the outputs 0.1 V apart at three places and reltol 1e-5, and integrates the differential output current over each period. ss_fastrc repeats ss_hot for the DAC, whose devices see no passive skew.
+Figures of `signoff run signoff/ctdsm.toml` at 2c69ec4, on the Magic extraction with parasitic capacitance. DRC, LVS and extraction pass. The dac bench holds both outputs at 0.7 V and measures each unit alone into `outp`, then all units together into `outp` at 0.6 V and 0.8 V. The dac_charge bench drives dk and dbk with identical edges and plays 0 0 1 1 0 0 1 0 1 1 0 0 on each unit in turn, with the outputs 0.1 V apart at three places and reltol 1e-5. It integrates the differential output current over each period. ss_fastrc repeats ss_hot for the DAC, whose devices see no passive skew.
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
@@ -100,5 +100,5 @@ The loop model does not carry memory beyond the last bit (`ctmodel.Transition` t
 
 - The dac_charge row stands on the pending list with its figures above.
 - The loop bench must measure every unit's charge per old and new bit and its history, and feed them to ctmodel (second review, case S4).
-- The quantizer-to-DAC delay (eld_delay row) needs the quantizer and its drivers.
+- The quantizer and the delay bench of the eld_delay row are not built yet. DAC1 alone, from its dk and dbk edges to 50 % of its output current, already exceeds 0.3 Ts at ss, 1.08 V and -40 C, and takes most of it at ss_hot.
 - `ibias`, `vh` and `vc` will come from ctdsm_bias. The benches feed them from ideal sources.
