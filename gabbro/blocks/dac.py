@@ -3,7 +3,7 @@ import klayout.db as db
 from gabbro.layout import current_array, devices, guard_ring, router, tech
 from gabbro.layout.tech import Drawn, box, layer, um
 
-VERSION = "0.4.0"
+VERSION = "0.5.0"
 
 # Input DAC: 42.3 uA a unit for the chosen stage 1 (doc/synthesis.md), two
 # segments a unit of two 40 x 8 um devices in series. Each segment's head

@@ -2,16 +2,17 @@ from collections.abc import Iterable, Mapping, Sequence
 
 import klayout.db as db
 
-from gabbro.layout import devices, guard_ring, router, tech
+from gabbro.layout import devices, guard_ring, latchup, router, tech
 from gabbro.layout.tech import Drawn, box, layer, um
 
-VERSION = "0.4.0"
+VERSION = "0.5.0"
 
 DEVICE = "nmos"        # segments, heads and keep-alive sinks
 DUMMY = "dummy"
 PARTS = ("", "_segment", "_dummy_segment", "_dummy_column", "_head", "_keep_alive")    # cell name suffixes
 TAP_HEIGHT = 500
 TAP_GAP = 500          # tap strip to segment Activ
+TAP_COLUMN_WIDTH = 360     # tap column in a SEGMENT_GAP: one contact row, pSD.d clear of the Activ either side
 SEGMENT_GAP = 1000     # Activ to Activ along a row
 CHANNEL_GAP = 600      # segment Activ top to channel, clears the gate strap and its vias
 PIN_DROP = 200         # drain via below the Activ top
@@ -95,6 +96,11 @@ def current_array(layout: db.Layout, outputs: Mapping[str, int], rows: int, colu
     columns go to switch_outputs and its cascode gates to cascode_gate, which
     leave at the left edge, and its steering gates to the two gate nets,
     which leave at the right edge.
+
+    Where the tap strips alone leave part of the N+ Activ more than 20 um
+    from a substrate tie (rule LU.b), a tap column joins each strip in every
+    gap between columns, up to the segments' Activ top. An array whose
+    Activ is still out of reach is refused, naming the sizes of that part.
 
     Pins: each output net (for a steered net, its switch outputs, the
     cascode gate and the gate nets instead) and the gate as Metal3 trunk
@@ -208,6 +214,7 @@ def current_array(layout: db.Layout, outputs: Mapping[str, int], rows: int, colu
     drawn = Drawn(cell)
     trunks = {}
     switched = []
+    placed = []            # (part kind, Activ box) of every device, for the latch-up refusal
     for row in range(total_rows):
         y_tap = row * row_pitch
         y_activ = y_tap + TAP_HEIGHT + TAP_GAP
@@ -226,6 +233,7 @@ def current_array(layout: db.Layout, outputs: Mapping[str, int], rows: int, colu
                 part = segment if net != DUMMY else dummy_segment
             trans = db.Trans(x0 - part.activ.left, y_activ - part.activ.bottom)
             cell.insert(db.CellInstArray(part.cell.cell_index(), trans))
+            placed.append(("column" if key == "column" else "segment", part.activ.transformed(trans)))
             pins = part.moved(trans)
             tails = [b for _, b in pins["s"]]
             for tail in tails:
@@ -249,6 +257,7 @@ def current_array(layout: db.Layout, outputs: Mapping[str, int], rows: int, colu
             head_bottom = segment_top + HEAD_GAP
             head_trans = db.Trans(x0 + head_dx, head_bottom - head.activ.bottom)
             cell.insert(db.CellInstArray(head.cell.cell_index(), head_trans))
+            placed.append(("head", head.activ.transformed(head_trans)))
             head_shapes = {pin: shapes[0][1] for pin, shapes in head.moved(head_trans).items()}
             strap = box(d.left, d.top - tech.OVERLAP, d.right, head_shapes["c2"].bottom + tech.OVERLAP)
             cell.shapes(m1).insert(strap)
@@ -278,6 +287,7 @@ def current_array(layout: db.Layout, outputs: Mapping[str, int], rows: int, colu
                 turned = sink.activ.transformed(turn)
                 sink_trans = db.Trans(sink_left - turned.left, sink_bottom - turned.bottom) * turn
                 cell.insert(db.CellInstArray(sink.cell.cell_index(), sink_trans))
+                placed.append(("sink", sink.activ.transformed(sink_trans)))
                 sink_shapes = {pin: shapes[0][1] for pin, shapes in sink.moved(sink_trans).items()}
                 drain = sink_shapes["c1"]
                 source = sink_shapes["c0"]
@@ -306,6 +316,29 @@ def current_array(layout: db.Layout, outputs: Mapping[str, int], rows: int, colu
                     if (side in ("left", "both") and piece.left <= x_left)
                     or (side in ("right", "both") and piece.right >= x_right))
 
+    # TAP COLUMNS
+    # Rule LU.b keeps every part of N+ Activ within 20 um of a substrate tie.
+    # Where the row strips leave some part further away, as tall segments do,
+    # a tap column stands in every gap between neighbouring columns of every
+    # row, from the row's strip to the segments' Activ top, so that every
+    # segment has a tie on each side. An array that is still too far from its
+    # ties is refused.
+    n_activ, ties = latchup.substrate_layers(cell)
+    if not latchup.far_from_ties(n_activ, ties).is_empty():
+        widths = [col_width if key == "column" else seg_width for key, _ in xs]
+        centres = [tech.snap((x0 + width + x1) // 2) for (_, x0), width, (_, x1) in zip(xs, widths, xs[1:])]
+        half_column = TAP_COLUMN_WIDTH // 2
+        for row in range(total_rows):
+            y_tap = row * row_pitch
+            top = y_tap + TAP_HEIGHT + TAP_GAP + seg_height
+            for x in centres:
+                column = box(x - half_column, y_tap + TAP_HEIGHT - tech.OVERLAP, x + half_column, top)
+                guard_ring.tap_strip(cell, "ptap", column.to_dtype(tech.DBU))
+        n_activ, ties = latchup.substrate_layers(cell)
+    far = [polygon.bbox() for polygon in latchup.far_from_ties(n_activ, ties).each()]
+    if far:
+        raise ValueError(_latchup_refusal(far, placed, w, l, series, switch_w, keep_alive_w, keep_alive_l))
+
     for net, boxes in trunks.items():
         for trunk in boxes:
             drawn.add_pin(net, tech.METAL3, trunk)
@@ -314,6 +347,21 @@ def current_array(layout: db.Layout, outputs: Mapping[str, int], rows: int, colu
     drawn.x_right = x_right
     drawn.row_pitch = row_pitch
     return drawn
+
+
+def _latchup_refusal(far, placed, w, l, series, switch_w, keep_alive_w, keep_alive_l):
+    """The refusal of an array with N+ Activ out of a tie's reach, naming the sizes of the part that is."""
+    kinds = {kind for part in far for kind, activ in placed if activ.overlaps(part)}
+    names = []
+    if kinds & {"segment", "column"}:
+        names.append(f"w = {w:g} um with l x series = {l:g} um x {series}")
+    if "head" in kinds:
+        names.append(f"switch_w = {switch_w:g} um")
+    if "sink" in kinds:
+        names.append(f"keep_alive_w = {keep_alive_w:g} um with keep_alive_l = {keep_alive_l:g} um")
+    sizes = " and ".join(names) or "the array's sizes"
+    verb = "leave" if len(names) > 1 else "leaves"
+    return f"{sizes} {verb} {latchup.describe(sorted(far, key=lambda b: (b.bottom, b.left)))}"
 
 
 def _head_columns(gate_xs, outer_xs, head_span, sink_width, pitch):
