@@ -9,7 +9,7 @@ sys.path.insert(0, os.getcwd())
 import klayout.db as db
 
 from gabbro.blocks import dac
-from gabbro.layout import current_array, latchup, tech
+from gabbro.layout import current_array, diff_pair, latchup, mirror, tech
 
 SMALL = dict(outputs={"vb": 2, "o1": 2, "o2": 4}, rows=2, columns=4, w=3.0, l=2.0, series=3, gate="vb")
 # Segments 45 um tall: with a tap column on each side, l = 9.3 um keeps the
@@ -32,14 +32,15 @@ def case(layout, draw):
         drawn = draw()
     except ValueError as error:
         return {"refused": str(error)}
-    cell = drawn.cell
+    found = {"far": [[b.left, b.bottom, b.right, b.top] for b in latchup.cell_far_parts(drawn.cell)]}
     array = getattr(drawn, "array", drawn)
     segment = layout.cell(array.cell.name + "_segment")
-    activ = db.Region(segment.begin_shapes_rec(layout.layer(*tech.ACTIV))).bbox()
-    return {"columns": len(columns_of(array.cell)),
-            "column_widths": sorted({b.width() for b in columns_of(array.cell)}),
-            "segment_activ": [activ.width(), activ.height()],
-            "far": [[b.left, b.bottom, b.right, b.top] for b in latchup.cell_far_parts(cell)]}
+    if segment is not None:
+        activ = db.Region(segment.begin_shapes_rec(layout.layer(*tech.ACTIV))).bbox()
+        found.update({"columns": len(columns_of(array.cell)),
+                      "column_widths": sorted({b.width() for b in columns_of(array.cell)}),
+                      "segment_activ": [activ.width(), activ.height()]})
+    return found
 
 
 def main(path):
@@ -52,6 +53,8 @@ def main(path):
         "long_l9p5": lambda: current_array.current_array(layout, name="lu_long_b", l=9.5, **LONG),
         "tall_head": lambda: current_array.current_array(layout, name="lu_tall_head", **TALL_HEAD),
         "dac1": lambda: dac.ctdsm_dac(layout, "lu_dac1", **dac.DAC1),
+        "pair_wide": lambda: diff_pair.diff_pair(layout, 1200.0, 1.0, 20, "ABBA", 1, name="lu_pair_wide"),
+        "mirror_wide": lambda: mirror.mirror(layout, (1, 4), 1200.0, 1.0, 20, name="lu_mirror_wide"),
     }
     found = {name: case(layout, draw) for name, draw in draws.items()}
     with open(path, "w") as stream:

@@ -244,6 +244,15 @@ def test_tall_head_is_refused(drawn):
     assert re.search(r"^switch_w = 50 um leaves \d+ part\(s\) of N\+ Activ", refusal), refusal
 
 
+# The matched primitives have their ring as their only tie, so a large
+# device leaves its middle out of reach. They must refuse such a size or
+# draw ties of their own.
+@pytest.mark.parametrize("name", ["pair_wide", "mirror_wide"])
+def test_wide_matched_device_is_refused_or_tied(drawn, name):
+    case = drawn[name]
+    assert "LU.b" in case.get("refused", "") or case["far"] == [], f"{name}: {len(case['far'])} part(s) out of reach"
+
+
 # BUILT CELLS
 # The stand-in for LU.b part by part, which the kit's deck under `signoff run`
 # judges shape by shape.

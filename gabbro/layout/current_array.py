@@ -317,12 +317,8 @@ def current_array(layout: db.Layout, outputs: Mapping[str, int], rows: int, colu
                     or (side in ("right", "both") and piece.right >= x_right))
 
     # TAP COLUMNS
-    # Rule LU.b keeps every part of N+ Activ within 20 um of a substrate tie.
-    # Where the row strips leave some part further away, as tall segments do,
-    # a tap column stands in every gap between neighbouring columns of every
-    # row, from the row's strip to the segments' Activ top, so that every
-    # segment has a tie on each side. An array that is still too far from its
-    # ties is refused.
+    # Drawn only where the row strips leave N+ Activ beyond LU.b's 20 um, so
+    # that arrays of short segments keep their geometry.
     n_activ, ties = latchup.substrate_layers(cell)
     if not latchup.far_from_ties(n_activ, ties).is_empty():
         widths = [col_width if key == "column" else seg_width for key, _ in xs]

@@ -43,6 +43,8 @@ The kit is `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 and 
 
 `make` runs `signoff run` on `signoff/primitives.toml` and on `signoff/ctdsm.toml`. The last line of each run is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which `make` prints at the end. Nothing on that list is signed off.
 
+The kit's KLayout deck, which `signoff` runs for DRC, judges rule LU.b (N+ Activ within 20 µm of a substrate tie) shape by shape, so a device with one end near a tie passes. `make test` takes the rule part by part on every built cell (`tests/test_latchup.py`).
+
 ## Blocks and primitives
 
 | cell | schematic | generator | benches | design note | sign-off |
@@ -61,7 +63,7 @@ Every larger cell is wired by the channel router `gabbro.layout.router` (`doc/ro
 
 | folder | holds |
 |---|---|
-| `gabbro/layout/` | primitives (devices, guard_ring, current_array, diff_pair, mirror) and the channel router |
+| `gabbro/layout/` | primitives (devices, guard_ring, current_array, diff_pair, mirror), the channel router and the latch-up rule LU.b taken part by part (`latchup`) |
 | `gabbro/blocks/` | generators of the ctdsm cells and the list of cells that `make` draws |
 | `gabbro/synthesis/` | NTF, discrete-time simulation, loop filter, d2c and pulse matching, ELD ladder, trim, the behavioural loop (ctmodel) and scaling, with the chosen design in `design.py` |
 | `gabbro/characterise/` | measurements on bench output |

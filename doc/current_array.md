@@ -11,6 +11,8 @@ Two test cells carry the row:
 
 Both cells extract with `parasitics = "rc"` (per-cell entries in `signoff/primitives.toml`).
 
+Rule LU.b keeps every part of N+ Activ within 20 µm of a substrate tie. Where the row strips alone leave part of a segment further away, as DAC1's 40 µm segments do, the primitive draws a tap column (ptap 0.36 µm wide under Metal1) in every gap between columns of every row, from the row's strip to the top of the segments' Activ. Each segment then has a tie on both sides. The two test cells need none. A size that still leaves N+ Activ out of reach is refused, and the message names w with l and series, switch_w or the keep-alive sizes, after the part that is out of reach. The kit's KLayout deck judges LU.b shape by shape and passes a device whose one end is near a tie, so `tests/test_latchup.py` runs the rule part by part (`gabbro.layout.latchup`) on every built cell.
+
 ## Bench
 
 `benches/array.sp` runs both cells in one operating point, and `benches/array.py` turns the unit currents in its log into `spread_pct`, one value a cell.

@@ -34,13 +34,15 @@ Over ±50 mV of vh and vc (grid in the sizing table) the charge at 0.6/0.7 V at 
 
 ## Layout
 
-The segments sit on a grid of six rows and three columns, drawn by `current_array`. The reference takes the two cells nearest the centre and each unit a pair of cells that are point-symmetric about the centre. A dummy row lies above and below the grid and a dummy device at each end of every row, all tied to `vss`. Each segment's head stands 0.85 µm above its drain as one diffusion strip with four gates (outp, vc, mp, gp, u, gn, mn, vc, outn), and the switched node `u` is a Metal1 strap of about 1 µm to the middle column. The keep-alive sinks stand on their side next to the strip. The channel above each row carries `outp`, `outn`, `vc`, the unit's gate nets and the array gate, which leave on spines left and right of the array. The 16 inverters sit in a row under the array, the PMOS in an ntap ring on `vh`, and the whole cell in its ptap ring. Each switched node carries a label with its schematic name (`xuk_u0`, `xuk_u1`), because the two segments of a unit are alike and LVS cannot name them otherwise.
+The segments sit on a grid of six rows and three columns, drawn by `current_array`. The reference takes the two cells nearest the centre and each unit a pair of cells that are point-symmetric about the centre. A dummy row lies above and below the grid and a dummy device at each end of every row, all tied to `vss`. A tap column stands in each of the four gaps of every row, because the row strips alone leave the middle of a 40 µm segment 29 µm from a tie, where rule LU.b allows 20 µm. Each segment's head stands 0.85 µm above its drain as one diffusion strip with four gates (outp, vc, mp, gp, u, gn, mn, vc, outn), and the switched node `u` is a Metal1 strap of about 1 µm to the middle column. The keep-alive sinks stand on their side next to the strip. The channel above each row carries `outp`, `outn`, `vc`, the unit's gate nets and the array gate, which leave on spines left and right of the array. The 16 inverters sit in a row under the array, the PMOS in an ntap ring on `vh`, and the whole cell in its ptap ring. Each switched node carries a label with its schematic name (`xuk_u0`, `xuk_u1`), because the two segments of a unit are alike and LVS cannot name them otherwise.
 
 | quantity | value |
 |---|---|
 | bounding box | 45,825 µm² (about 99 µm × 463 µm) |
-| extracted wiring capacitance (ctdsm_dac1.wiring_fF) | 2,479 fF |
-| switched node `u`, wiring | 5.4 fF, of which 1.7 fF to the array gate and none to another segment's node |
+| extracted wiring capacitance (ctdsm_dac1.wiring_fF) | 2,514 fF |
+| switched node `u`, wiring | 7.3 fF, of which 1.7 fF to the array gate, 3.9 fF to `vss` and none to another segment's node |
+
+The wiring figures are those of `signoff run signoff/ctdsm.toml` at 45fd8e9. The tap columns added 36 fF to the cell's wiring and 2.0 fF to `vss` on each switched node, whose drain column runs beside a tap column over the segment's full height. At 5ce77c6 the same command with `--only lvs,pex` gave 5.4 fF and 2,478 fF.
 
 The area is 3.8 times the plan's 12,000 µm² line for DAC1. The two dummy rows take about a quarter of it, and a thinner dummy row is the first saving to look at.
 
@@ -73,6 +75,8 @@ Figures of `signoff run signoff/ctdsm.toml` at 2c69ec4, on the Magic extraction 
 | history_pct, spread of periods with the same two bits | 0.40 to 0.80 % | 0.89 to 1.62 % | 0.21 to 0.40 % | |
 
 The cell was drawn again at ff10059 with the channel router's doglegs (router 0.2.0), which move `vc` to a second track at one pin column of each row's channel. The bounding box stays 45,825 µm², DRC, LVS and extraction pass, and `signoff run signoff/ctdsm.toml` in `.ci/run` at ff10059 gives unit_sigma_pct of 0.101 %, output_slope_pct of 0.016 to 0.042 % and charge_pct of -0.29 to -0.40 % at tt, -0.58 to -0.84 % at ss_hot and -0.18 to -0.23 % at ff_cold. The other figures in this section are those of 2c69ec4.
+
+The cell was drawn again at 45fd8e9 with a tap column in every gap of the array (current_array 0.5.0). The bounding box stays 45,825 µm², DRC, LVS and extraction pass, and `signoff run signoff/ctdsm.toml` in `.ci/run` at 45fd8e9 gives the same unit_sigma_pct, output_slope_pct and charge_pct ranges as at ff10059, with 81 of the 96 charge values outside ±0.2 % against 83.
 
 The 30 samples of unit_sigma_pct lie from 0.038 % to 0.140 %. The planted fault dac_unit_doubled_mismatch (unit 3 with four segments in the schematic and the generator) fails the same run's dac_mismatch row at 31.4 %.
 

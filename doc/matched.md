@@ -89,3 +89,4 @@ For the pair, one of side A's two units sits R I higher, so side A's current fal
 - Magic extracts the wiring with its typical values at every corner (Metal1 0.110 Ω per square, Metal2 and Metal3 0.088 Ω, a via 9 Ω), so ss_hot's res = "wcs" does not reach it, as in the current-array note.
 - The PMOS mirror's extraction holds `Rsubstrate untied_substrate 0 1m`, because the cell has no substrate tap of its own (the whole inside of its ring is NWell). In a block the substrate is tied by the NMOS rings around it.
 - The NMOS mirror's error is still half source bus and half drain wiring. The router draws every trunk of a channel at one width, so the output's trunk cannot be widened alone.
+- Both primitives tie their NMOS devices only through the ptap ring around them, and neither refuses a size whose middle lies more than 20 µm from it (rule LU.b). With 60 µm fingers, 20 to a device, the pair leaves 4 parts of N+ Activ out of reach and the mirror 5. The two cases are listed misses of `tests/test_latchup.py`, and the built test cells are clean.

@@ -22,3 +22,5 @@ Test cases that fail and are kept, with their reasons. `tests/conftest.py` reads
 | `tests/test_pair_mirror_hand_checks.py::test_mirror_source_wiring_alone_against_the_bench[tt-nmos]` | The plain recipe (the rise of each unit's source piece in the extracted vss wiring times gm/Id) gives 0.49 to 0.50 of the NMOS mirror's error (-0.0227 % against -0.0463 % at tt, -0.0170 % against -0.0359 % at ss_hot, -0.0282 % against -0.0566 % at ff_cold). The drain wiring gives the rest: the four output units' 400 uA share the out trunk and spine, so their drains sit on average about 0.78 mV below the input unit's at tt, and the unit's drain sensitivity (0.25 /V) turns that into about -0.02 %. With every wiring piece and the gate current, `test_mirror_wiring_against_the_bench` meets the bench within 1 % at every corner. See the matched-primitives note. |
 | `tests/test_pair_mirror_hand_checks.py::test_mirror_source_wiring_alone_against_the_bench[ss_hot-nmos]` | The plain recipe (the rise of each unit's source piece in the extracted vss wiring times gm/Id) gives 0.49 to 0.50 of the NMOS mirror's error (-0.0227 % against -0.0463 % at tt, -0.0170 % against -0.0359 % at ss_hot, -0.0282 % against -0.0566 % at ff_cold). The drain wiring gives the rest: the four output units' 400 uA share the out trunk and spine, so their drains sit on average about 0.78 mV below the input unit's at tt, and the unit's drain sensitivity (0.25 /V) turns that into about -0.02 %. With every wiring piece and the gate current, `test_mirror_wiring_against_the_bench` meets the bench within 1 % at every corner. See the matched-primitives note. |
 | `tests/test_pair_mirror_hand_checks.py::test_mirror_source_wiring_alone_against_the_bench[ff_cold-nmos]` | The plain recipe (the rise of each unit's source piece in the extracted vss wiring times gm/Id) gives 0.49 to 0.50 of the NMOS mirror's error (-0.0227 % against -0.0463 % at tt, -0.0170 % against -0.0359 % at ss_hot, -0.0282 % against -0.0566 % at ff_cold). The drain wiring gives the rest: the four output units' 400 uA share the out trunk and spine, so their drains sit on average about 0.78 mV below the input unit's at tt, and the unit's drain sensitivity (0.25 /V) turns that into about -0.02 %. With every wiring piece and the gate current, `test_mirror_wiring_against_the_bench` meets the bench within 1 % at every corner. See the matched-primitives note. |
+| `tests/test_latchup.py::test_wide_matched_device_is_refused_or_tied[pair_wide]` | The common-centroid pair ties its devices only through the ptap ring around it. With 60 µm fingers, 20 to a device (w = 1,200 µm, l = 1 µm, ABBA, one row), 4 parts of N+ Activ lie more than 20 µm from the ring, which breaks rule LU.b, and the primitive neither refuses the size nor draws ties of its own. The built test cells are clean. |
+| `tests/test_latchup.py::test_wide_matched_device_is_refused_or_tied[mirror_wide]` | The interdigitated mirror ties its devices only through the ptap ring around it. With 60 µm fingers, 20 to a unit (ratio 1:4, w = 1,200 µm, l = 1 µm), 5 parts of N+ Activ lie more than 20 µm from the ring, which breaks rule LU.b, and the primitive neither refuses the size nor draws ties of its own. The built test cells are clean. |
