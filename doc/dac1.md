@@ -42,7 +42,7 @@ The segments sit on a grid of six rows and three columns, drawn by `current_arra
 | extracted wiring capacitance (ctdsm_dac1.wiring_fF) | 2,514 fF |
 | switched node `u`, wiring | 7.3 fF, of which 1.7 fF to the array gate, 3.9 fF to `vss` and none to another segment's node |
 
-The wiring figures are those of `signoff run signoff/ctdsm.toml` at 45fd8e9. The tap columns added 36 fF to the cell's wiring and 2.0 fF to `vss` on each switched node, whose drain column runs beside a tap column over the segment's full height. At 5ce77c6 the same command with `--only lvs,pex` gave 5.4 fF and 2,478 fF.
+The wiring figures are those of `signoff run signoff/ctdsm.toml` at 45fd8e9. Each switched node's drain column runs beside a tap column over the segment's full height, and the tap columns account for 2.0 fF of the node's wiring to `vss` and 36 fF of the cell's wiring. These two shares are the difference from the cell without tap columns, for which the same command with `--only lvs,pex` at 5ce77c6 gave 5.4 fF and 2,478 fF.
 
 The area is 3.8 times the plan's 12,000 µm² line for DAC1. The two dummy rows take about a quarter of it, and a thinner dummy row is the first saving to look at.
 
@@ -74,9 +74,7 @@ Figures of `signoff run signoff/ctdsm.toml` at 2c69ec4, on the Magic extraction 
 | charge_pct, every unit and place | -0.34 to -0.46 % | -0.62 to -0.89 % | -0.21 to -0.30 % | dac_charge, within ±0.2 %, not met |
 | history_pct, spread of periods with the same two bits | 0.40 to 0.80 % | 0.89 to 1.62 % | 0.21 to 0.40 % | |
 
-The cell was drawn again at ff10059 with the channel router's doglegs (router 0.2.0), which move `vc` to a second track at one pin column of each row's channel. The bounding box stays 45,825 µm², DRC, LVS and extraction pass, and `signoff run signoff/ctdsm.toml` in `.ci/run` at ff10059 gives unit_sigma_pct of 0.101 %, output_slope_pct of 0.016 to 0.042 % and charge_pct of -0.29 to -0.40 % at tt, -0.58 to -0.84 % at ss_hot and -0.18 to -0.23 % at ff_cold. The other figures in this section are those of 2c69ec4.
-
-The cell was drawn again at 45fd8e9 with a tap column in every gap of the array (current_array 0.5.0). The bounding box stays 45,825 µm², DRC, LVS and extraction pass, and `signoff run signoff/ctdsm.toml` in `.ci/run` at 45fd8e9 gives the same unit_sigma_pct, output_slope_pct and charge_pct ranges as at ff10059, with 81 of the 96 charge values outside ±0.2 % against 83.
+The figures in this section are those of 2c69ec4, except for the following. The cell at 45fd8e9 routes `vc` on a second track at one pin column of each row's channel (router 0.2.0) and has a tap column in every gap of the array (current_array 0.5.0). Its bounding box is 45,825 µm², DRC, LVS and extraction pass, and `signoff run signoff/ctdsm.toml` in `.ci/run` at 45fd8e9 gives unit_sigma_pct of 0.101 %, output_slope_pct of 0.016 to 0.042 % and charge_pct of -0.29 to -0.40 % at tt, -0.58 to -0.84 % at ss_hot and -0.18 to -0.23 % at ff_cold, with 81 of the 96 charge values outside ±0.2 %.
 
 The 30 samples of unit_sigma_pct lie from 0.038 % to 0.140 %. The planted fault dac_unit_doubled_mismatch (unit 3 with four segments in the schematic and the generator) fails the same run's dac_mismatch row at 31.4 %.
 
