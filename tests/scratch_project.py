@@ -69,3 +69,21 @@ def drc(project, cells):
         return report["checks"]["drc"]["status"]
     except (OSError, ValueError, KeyError) as error:
         raise RuntimeError(f"DRC of the lopsided copy gives no result: {error!r}") from None
+
+
+def patched_copy(tmp_path, patch):
+    """A copy of the project's tracked files with one patch of tests/faults applied."""
+    for tool in ("git", "patch"):
+        if shutil.which(tool) is None:
+            raise RuntimeError(f"{tool} is not on PATH, so the planted fault cannot be applied")
+    copy = tmp_path / "copy"
+    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True, check=True)
+    for name in filter(None, files.stdout.split("\0")):
+        target = copy / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, target)
+    path = ROOT / "tests" / "faults" / patch
+    result = subprocess.run(["patch", "-p1", "-i", str(path)], cwd=copy, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"{patch} does not apply: {result.stdout}{result.stderr}")
+    return copy

@@ -9,13 +9,13 @@ import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
+import scratch_project
 from gabbro.layout import latchup, tech
 from gabbro.layout.tech import box
 from test_primitives import drawn_json, kit_environment
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
-FAULTS = ROOT / "tests" / "faults"
 KIT_DRC = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
 TIMEOUT = 600          # s, each drawing or DRC run
 TIE = box(0, 0, 1000, 1000)     # a 1 um substrate tie at the origin, nm
@@ -269,19 +269,9 @@ def test_built_cell_keeps_n_activ_within_reach_of_a_tie(cell):
 # PLANTED FAULT
 
 def test_array_without_tap_columns_is_refused(tmp_path):
-    for tool in ("git", "patch", "klayout"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH, so the planted fault cannot be drawn")
-    copy = tmp_path / "copy"
-    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True, check=True)
-    for name in filter(None, files.stdout.split("\0")):
-        target = copy / name
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / name, target)
-    patch = FAULTS / "tap_columns_removed.patch"
-    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
-    if result.returncode != 0:
-        pytest.fail(f"{patch.name} does not apply: {result.stdout}{result.stderr}")
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH, so the planted fault cannot be drawn")
+    copy = scratch_project.patched_copy(tmp_path, "tap_columns_removed.patch")
     _, env = kit_environment()
     out = tmp_path / "dac1.gds"
     try:

@@ -4,8 +4,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import scratch_project
+
 ROOT = Path(__file__).resolve().parent.parent
-FAULTS = ROOT / "tests" / "faults"
 
 
 CHECKS = ("drc", "lvs")
@@ -31,20 +32,12 @@ def caught(tmp_path, patch):
     baseline = statuses(ROOT / "build" / "signoff" / "ctdsm" / "report.json")
     if any(status != "pass" for status in baseline.values()):
         raise RuntimeError(f"the project's own report does not pass {CHECKS}: {baseline}")
-    for tool in ("git", "patch", "make", "signoff", "klayout", "xschem"):
+    for tool in ("make", "signoff", "klayout", "xschem"):
         if shutil.which(tool) is None:
             raise RuntimeError(f"{tool} is not on PATH, so the planted fault cannot be judged")
-    copy = tmp_path / "copy"
-    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True, check=True)
-    for name in filter(None, files.stdout.split("\0")):
-        target = copy / name
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / name, target)
+    copy = scratch_project.patched_copy(tmp_path, patch)
     (copy / "build").mkdir(exist_ok=True)
     (copy / "build" / "venv").symlink_to(ROOT / "build" / "venv")
-    result = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"{patch} does not apply: {result.stdout}{result.stderr}")
     env = dict(os.environ, HOME=str(tmp_path))
     (tmp_path / ".xschem").mkdir(exist_ok=True)
     result = subprocess.run(["make", "build/gds/ctdsm_dac1.gds", "build/xschem/ctdsm_dac1.spice"], cwd=copy,
