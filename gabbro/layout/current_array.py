@@ -319,8 +319,7 @@ def current_array(layout: db.Layout, outputs: Mapping[str, int], rows: int, colu
     # TAP COLUMNS
     # Drawn only where the row strips leave N+ Activ beyond LU.b's 20 um, so
     # that arrays of short segments keep their geometry.
-    n_activ, ties = latchup.substrate_layers(cell)
-    if not latchup.far_from_ties(n_activ, ties).is_empty():
+    if latchup.cell_far_parts(cell):
         widths = [col_width if key == "column" else seg_width for key, _ in xs]
         centres = [tech.snap((x0 + width + x1) // 2) for (_, x0), width, (_, x1) in zip(xs, widths, xs[1:])]
         half_column = TAP_COLUMN_WIDTH // 2
@@ -330,8 +329,7 @@ def current_array(layout: db.Layout, outputs: Mapping[str, int], rows: int, colu
             for x in centres:
                 column = box(x - half_column, y_tap + TAP_HEIGHT - tech.OVERLAP, x + half_column, top)
                 guard_ring.tap_strip(cell, "ptap", column.to_dtype(tech.DBU))
-        n_activ, ties = latchup.substrate_layers(cell)
-    far = [polygon.bbox() for polygon in latchup.far_from_ties(n_activ, ties).each()]
+    far = latchup.cell_far_parts(cell)
     if far:
         raise ValueError(_latchup_refusal(far, placed, w, l, series, switch_w, keep_alive_w, keep_alive_l))
 
@@ -357,7 +355,7 @@ def _latchup_refusal(far, placed, w, l, series, switch_w, keep_alive_w, keep_ali
         names.append(f"keep_alive_w = {keep_alive_w:g} um with keep_alive_l = {keep_alive_l:g} um")
     sizes = " and ".join(names) or "the array's sizes"
     verb = "leave" if len(names) > 1 else "leaves"
-    return f"{sizes} {verb} {latchup.describe(sorted(far, key=lambda b: (b.bottom, b.left)))}"
+    return f"{sizes} {verb} {latchup.describe(far)}"
 
 
 def _head_columns(gate_xs, outer_xs, head_span, sink_width, pitch):
